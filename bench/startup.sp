@@ -16,14 +16,18 @@ ren enr en 100
 renb enbr enb 100
 
 * DUT
-xbias vcc 0 en enb vg_div vg_out mirror_gate mirror_gate bias
+xbias vcc 0 en enb vg_div vg_out mirror_gate mirror_gate vg_div vg_out bias
 
-* gate-line loads with their drain-side switches closed
+* gate-line loads with their drain-side switches closed, and wire estimates
+* vg_div: inbuf 384u, two ecl_div2 960u, outbuf predriver 160u
+* vg_out: outbuf output tail 1380u
 vtail tail 0 1.5
-xmdiv ddiv vg_div 0 0 sg13_hv_nmos w=1400u l=1u ng=70
-xsdiv tail vcc ddiv 0 sg13_hv_nmos w=1400u l=0.5u ng=70
-xmout dout vg_out 0 0 sg13_hv_nmos w=1700u l=1u ng=85
-xsout tail vcc dout 0 sg13_hv_nmos w=1700u l=0.5u ng=85
+xmdiv ddiv vg_div 0 0 sg13_hv_nmos w=1504u l=1u ng=75
+xsdiv tail vcc ddiv 0 sg13_hv_nmos w=1504u l=0.5u ng=75
+xwdiv vg_div 0 cparasitic c=100f
+xmout dout vg_out 0 0 sg13_hv_nmos w=1380u l=1u ng=99
+xsout tail vcc dout 0 sg13_hv_nmos w=1380u l=0.5u ng=99
+xwout vg_out 0 cparasitic c=50f
 
 * saves
 .save v(vcc) v(vg_div) v(vg_out) v(xbias.ne)

@@ -8,7 +8,7 @@ xshift_div vcc vdig vss en_div div_on div_off lvlshift
 xshift_out vcc vdig vss en_out out_on out_off lvlshift
 
 * reference and gate lines
-xbias vcc vss bias_on bias_off vg_div vg_out mirror_gate mirror_gate bias
+xbias vcc vss bias_on bias_off vg_div vg_out mirror_gate mirror_gate vg_div vg_out bias
 
 * signal path
 xinbuf vcc vss inp inn clock0_p clock0_n vg_div div_on div_off inbuf

@@ -12,7 +12,10 @@ C {opin.sym} -400 -280 0 0 {name=p5 lab=vg_div}
 C {opin.sym} -400 -250 0 0 {name=p6 lab=vg_out}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=nb}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=loop_in}
-T {nb and loop_in are tied at the level above, so the loop bench can open the loop at the gate of MPA} -400 -160 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -160 0 0 {name=p9 lab=div_loop_in}
+C {iopin.sym} -400 -130 0 0 {name=p10 lab=out_loop_in}
+T {nb and loop_in are tied at the level above, so the loop bench can open the loop at the gate of MPA} -400 -100 0 0 0.2 0.2 {}
+T {div_loop_in and out_loop_in are tied to vg_div and vg_out at the level above, so the loop bench can open each line driver at the source of its M1} -400 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPB l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vcc}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nb}
@@ -25,18 +28,18 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 lab=loop_in}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=na}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vcc}
 T {core mirror, 50 uA at typ} 440 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q1_1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=na}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=na}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
-T {unit diode, Vce = Vbe} 840 -80 0 0 0.2 0.2 {}
+T {Q1 is four unit diodes, Vce = Vbe} 840 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=nc}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=na}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=ne}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
-T {N = 8 unit devices, ln 8 keeps return ratio near -10 dB} 1240 -80 0 0 0.2 0.2 {}
+T {Q2 is 32 unit devices, N = 8, ln 8 keeps return ratio near -10 dB} 1240 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q2_2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=nc}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=na}
@@ -144,7 +147,7 @@ C {lab_pin.sym} 2820 490 0 1 {name=l91 lab=vcc}
 C {lab_pin.sym} 2780 520 0 0 {name=l92 lab=nb}
 C {lab_pin.sym} 2820 550 0 1 {name=l93 lab=vb_div}
 C {lab_pin.sym} 2820 520 0 1 {name=l94 lab=vcc}
-T {replica current 100 uA, same l as the core for supply rejection} 2840 440 0 0 0.2 0.2 {}
+T {replica current 100 uA, half the core's l for twice its current} 2840 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=M1R_DIV l=0.5u w=17u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l95 lab=vb_div}
 C {lab_pin.sym} -20 780 0 0 {name=l96 lab=vb_div}
@@ -162,11 +165,11 @@ C {lab_pin.sym} 820 750 0 1 {name=l103 lab=vcc}
 C {lab_pin.sym} 780 780 0 0 {name=l104 lab=nb}
 C {lab_pin.sym} 820 810 0 1 {name=l105 lab=x_div}
 C {lab_pin.sym} 820 780 0 1 {name=l106 lab=vcc}
-T {follower bias, about 300 uA} 840 700 0 0 0.2 0.2 {}
+T {follower bias, about 250 uA} 840 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 780 0 0 {name=M1_DIV l=0.5u w=50u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 750 0 1 {name=l107 lab=x_div}
 C {lab_pin.sym} 1180 780 0 0 {name=l108 lab=vb_div}
-C {lab_pin.sym} 1220 810 0 1 {name=l109 lab=vg_div}
+C {lab_pin.sym} 1220 810 0 1 {name=l109 lab=div_loop_in}
 C {lab_pin.sym} 1220 780 0 1 {name=l110 lab=vss}
 T {flipped follower, wide for gm} 1240 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 780 0 0 {name=M2_DIV l=1u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -225,7 +228,7 @@ C {lab_pin.sym} 2420 1010 0 1 {name=l147 lab=vcc}
 C {lab_pin.sym} 2380 1040 0 0 {name=l148 lab=nb}
 C {lab_pin.sym} 2420 1070 0 1 {name=l149 lab=vb_out}
 C {lab_pin.sym} 2420 1040 0 1 {name=l150 lab=vcc}
-T {replica current 100 uA, same l as the core for supply rejection} 2440 960 0 0 0.2 0.2 {}
+T {replica current 100 uA, half the core's l for twice its current} 2440 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1040 0 0 {name=M1R_OUT l=0.5u w=17u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1010 0 1 {name=l151 lab=vb_out}
 C {lab_pin.sym} 2780 1040 0 0 {name=l152 lab=vb_out}
@@ -243,11 +246,11 @@ C {lab_pin.sym} 420 1270 0 1 {name=l159 lab=vcc}
 C {lab_pin.sym} 380 1300 0 0 {name=l160 lab=nb}
 C {lab_pin.sym} 420 1330 0 1 {name=l161 lab=x_out}
 C {lab_pin.sym} 420 1300 0 1 {name=l162 lab=vcc}
-T {follower bias, about 300 uA} 440 1220 0 0 0.2 0.2 {}
+T {follower bias, about 250 uA} 440 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=M1_OUT l=0.5u w=50u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1270 0 1 {name=l163 lab=x_out}
 C {lab_pin.sym} 780 1300 0 0 {name=l164 lab=vb_out}
-C {lab_pin.sym} 820 1330 0 1 {name=l165 lab=vg_out}
+C {lab_pin.sym} 820 1330 0 1 {name=l165 lab=out_loop_in}
 C {lab_pin.sym} 820 1300 0 1 {name=l166 lab=vss}
 T {flipped follower, wide for gm} 840 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=M2_OUT l=1u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -301,3 +304,139 @@ C {lab_pin.sym} 1620 1530 0 1 {name=l199 lab=vb_out}
 C {lab_pin.sym} 1580 1560 0 0 {name=l200 lab=enb}
 C {lab_pin.sym} 1620 1590 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} 1620 1560 0 1 {name=l202 lab=vss}
+T {rest of the core pair, each device its own instance so that each draws its own mismatch} 0 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 1820 0 0 {name=Q1_2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 1790 0 1 {name=l203 lab=na}
+C {lab_pin.sym} -20 1820 0 0 {name=l204 lab=na}
+C {lab_pin.sym} 20 1850 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 20 1820 0 1 {name=l206 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 1820 0 0 {name=Q1_3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 1790 0 1 {name=l207 lab=na}
+C {lab_pin.sym} 380 1820 0 0 {name=l208 lab=na}
+C {lab_pin.sym} 420 1850 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 420 1820 0 1 {name=l210 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 800 1820 0 0 {name=Q1_4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 1790 0 1 {name=l211 lab=na}
+C {lab_pin.sym} 780 1820 0 0 {name=l212 lab=na}
+C {lab_pin.sym} 820 1850 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 820 1820 0 1 {name=l214 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 1820 0 0 {name=Q2_9 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 1790 0 1 {name=l215 lab=nc}
+C {lab_pin.sym} 1180 1820 0 0 {name=l216 lab=na}
+C {lab_pin.sym} 1220 1850 0 1 {name=l217 lab=ne}
+C {lab_pin.sym} 1220 1820 0 1 {name=l218 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1600 1820 0 0 {name=Q2_10 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 1790 0 1 {name=l219 lab=nc}
+C {lab_pin.sym} 1580 1820 0 0 {name=l220 lab=na}
+C {lab_pin.sym} 1620 1850 0 1 {name=l221 lab=ne}
+C {lab_pin.sym} 1620 1820 0 1 {name=l222 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2000 1820 0 0 {name=Q2_11 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2020 1790 0 1 {name=l223 lab=nc}
+C {lab_pin.sym} 1980 1820 0 0 {name=l224 lab=na}
+C {lab_pin.sym} 2020 1850 0 1 {name=l225 lab=ne}
+C {lab_pin.sym} 2020 1820 0 1 {name=l226 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2400 1820 0 0 {name=Q2_12 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 1790 0 1 {name=l227 lab=nc}
+C {lab_pin.sym} 2380 1820 0 0 {name=l228 lab=na}
+C {lab_pin.sym} 2420 1850 0 1 {name=l229 lab=ne}
+C {lab_pin.sym} 2420 1820 0 1 {name=l230 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2800 1820 0 0 {name=Q2_13 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2820 1790 0 1 {name=l231 lab=nc}
+C {lab_pin.sym} 2780 1820 0 0 {name=l232 lab=na}
+C {lab_pin.sym} 2820 1850 0 1 {name=l233 lab=ne}
+C {lab_pin.sym} 2820 1820 0 1 {name=l234 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 2080 0 0 {name=Q2_14 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 2050 0 1 {name=l235 lab=nc}
+C {lab_pin.sym} -20 2080 0 0 {name=l236 lab=na}
+C {lab_pin.sym} 20 2110 0 1 {name=l237 lab=ne}
+C {lab_pin.sym} 20 2080 0 1 {name=l238 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 2080 0 0 {name=Q2_15 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 2050 0 1 {name=l239 lab=nc}
+C {lab_pin.sym} 380 2080 0 0 {name=l240 lab=na}
+C {lab_pin.sym} 420 2110 0 1 {name=l241 lab=ne}
+C {lab_pin.sym} 420 2080 0 1 {name=l242 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 800 2080 0 0 {name=Q2_16 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 2050 0 1 {name=l243 lab=nc}
+C {lab_pin.sym} 780 2080 0 0 {name=l244 lab=na}
+C {lab_pin.sym} 820 2110 0 1 {name=l245 lab=ne}
+C {lab_pin.sym} 820 2080 0 1 {name=l246 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 2080 0 0 {name=Q2_17 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 2050 0 1 {name=l247 lab=nc}
+C {lab_pin.sym} 1180 2080 0 0 {name=l248 lab=na}
+C {lab_pin.sym} 1220 2110 0 1 {name=l249 lab=ne}
+C {lab_pin.sym} 1220 2080 0 1 {name=l250 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1600 2080 0 0 {name=Q2_18 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 2050 0 1 {name=l251 lab=nc}
+C {lab_pin.sym} 1580 2080 0 0 {name=l252 lab=na}
+C {lab_pin.sym} 1620 2110 0 1 {name=l253 lab=ne}
+C {lab_pin.sym} 1620 2080 0 1 {name=l254 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2000 2080 0 0 {name=Q2_19 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2020 2050 0 1 {name=l255 lab=nc}
+C {lab_pin.sym} 1980 2080 0 0 {name=l256 lab=na}
+C {lab_pin.sym} 2020 2110 0 1 {name=l257 lab=ne}
+C {lab_pin.sym} 2020 2080 0 1 {name=l258 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2400 2080 0 0 {name=Q2_20 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 2050 0 1 {name=l259 lab=nc}
+C {lab_pin.sym} 2380 2080 0 0 {name=l260 lab=na}
+C {lab_pin.sym} 2420 2110 0 1 {name=l261 lab=ne}
+C {lab_pin.sym} 2420 2080 0 1 {name=l262 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2800 2080 0 0 {name=Q2_21 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2820 2050 0 1 {name=l263 lab=nc}
+C {lab_pin.sym} 2780 2080 0 0 {name=l264 lab=na}
+C {lab_pin.sym} 2820 2110 0 1 {name=l265 lab=ne}
+C {lab_pin.sym} 2820 2080 0 1 {name=l266 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 2340 0 0 {name=Q2_22 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 2310 0 1 {name=l267 lab=nc}
+C {lab_pin.sym} -20 2340 0 0 {name=l268 lab=na}
+C {lab_pin.sym} 20 2370 0 1 {name=l269 lab=ne}
+C {lab_pin.sym} 20 2340 0 1 {name=l270 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 2340 0 0 {name=Q2_23 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 2310 0 1 {name=l271 lab=nc}
+C {lab_pin.sym} 380 2340 0 0 {name=l272 lab=na}
+C {lab_pin.sym} 420 2370 0 1 {name=l273 lab=ne}
+C {lab_pin.sym} 420 2340 0 1 {name=l274 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 800 2340 0 0 {name=Q2_24 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 2310 0 1 {name=l275 lab=nc}
+C {lab_pin.sym} 780 2340 0 0 {name=l276 lab=na}
+C {lab_pin.sym} 820 2370 0 1 {name=l277 lab=ne}
+C {lab_pin.sym} 820 2340 0 1 {name=l278 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 2340 0 0 {name=Q2_25 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 2310 0 1 {name=l279 lab=nc}
+C {lab_pin.sym} 1180 2340 0 0 {name=l280 lab=na}
+C {lab_pin.sym} 1220 2370 0 1 {name=l281 lab=ne}
+C {lab_pin.sym} 1220 2340 0 1 {name=l282 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1600 2340 0 0 {name=Q2_26 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 2310 0 1 {name=l283 lab=nc}
+C {lab_pin.sym} 1580 2340 0 0 {name=l284 lab=na}
+C {lab_pin.sym} 1620 2370 0 1 {name=l285 lab=ne}
+C {lab_pin.sym} 1620 2340 0 1 {name=l286 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2000 2340 0 0 {name=Q2_27 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2020 2310 0 1 {name=l287 lab=nc}
+C {lab_pin.sym} 1980 2340 0 0 {name=l288 lab=na}
+C {lab_pin.sym} 2020 2370 0 1 {name=l289 lab=ne}
+C {lab_pin.sym} 2020 2340 0 1 {name=l290 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2400 2340 0 0 {name=Q2_28 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 2310 0 1 {name=l291 lab=nc}
+C {lab_pin.sym} 2380 2340 0 0 {name=l292 lab=na}
+C {lab_pin.sym} 2420 2370 0 1 {name=l293 lab=ne}
+C {lab_pin.sym} 2420 2340 0 1 {name=l294 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2800 2340 0 0 {name=Q2_29 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2820 2310 0 1 {name=l295 lab=nc}
+C {lab_pin.sym} 2780 2340 0 0 {name=l296 lab=na}
+C {lab_pin.sym} 2820 2370 0 1 {name=l297 lab=ne}
+C {lab_pin.sym} 2820 2340 0 1 {name=l298 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 2600 0 0 {name=Q2_30 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 2570 0 1 {name=l299 lab=nc}
+C {lab_pin.sym} -20 2600 0 0 {name=l300 lab=na}
+C {lab_pin.sym} 20 2630 0 1 {name=l301 lab=ne}
+C {lab_pin.sym} 20 2600 0 1 {name=l302 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 2600 0 0 {name=Q2_31 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 2570 0 1 {name=l303 lab=nc}
+C {lab_pin.sym} 380 2600 0 0 {name=l304 lab=na}
+C {lab_pin.sym} 420 2630 0 1 {name=l305 lab=ne}
+C {lab_pin.sym} 420 2600 0 1 {name=l306 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 800 2600 0 0 {name=Q2_32 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 2570 0 1 {name=l307 lab=nc}
+C {lab_pin.sym} 780 2600 0 0 {name=l308 lab=na}
+C {lab_pin.sym} 820 2630 0 1 {name=l309 lab=ne}
+C {lab_pin.sym} 820 2600 0 1 {name=l310 lab=vss}
