@@ -20,24 +20,24 @@ T {150 ohm x 2 mA, 300 mV swing} -360 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 -400 0 0 {name=R2 w=2e-6 l=0.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -430 0 1 {name=l3 lab=vcc}
 C {lab_pin.sym} -300 -370 0 1 {name=l4 lab=master_n}
-C {sg13g2_pr/npn13G2.sym} -500 -250 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -500 -250 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} -480 -280 0 1 {name=l5 lab=master_n}
 C {lab_pin.sym} -520 -250 0 0 {name=l6 lab=slave_n}
 C {lab_pin.sym} -480 -220 0 1 {name=l7 lab=master_data}
 C {lab_pin.sym} -480 -250 0 1 {name=l8 lab=vss}
-T {data pair, 2 mA peak in Nx=1} -460 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -400 -250 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+T {data pair, Nx=2 because it carries up to 2.8 mA at fast_hot (model valid to 3 mA per emitter)} -460 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -400 -250 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} -380 -280 0 1 {name=l9 lab=master_p}
 C {lab_pin.sym} -420 -250 0 0 {name=l10 lab=slave_p}
 C {lab_pin.sym} -380 -220 0 1 {name=l11 lab=master_data}
 C {lab_pin.sym} -380 -250 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -250 -250 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -250 -250 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} -230 -280 0 1 {name=l13 lab=master_n}
 C {lab_pin.sym} -270 -250 0 0 {name=l14 lab=master_p}
 C {lab_pin.sym} -230 -220 0 1 {name=l15 lab=master_hold}
 C {lab_pin.sym} -230 -250 0 1 {name=l16 lab=vss}
-T {hold pair, bases on collectors} -210 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -150 -250 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+T {hold pair, bases on collectors, Nx=2 as the data pair} -210 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -150 -250 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} -130 -280 0 1 {name=l17 lab=master_p}
 C {lab_pin.sym} -170 -250 0 0 {name=l18 lab=master_n}
 C {lab_pin.sym} -130 -220 0 1 {name=l19 lab=master_hold}
@@ -78,24 +78,24 @@ T {150 ohm x 2 mA, 300 mV swing} 240 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -400 0 0 {name=R4 w=2e-6 l=0.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -430 0 1 {name=l39 lab=vcc}
 C {lab_pin.sym} 300 -370 0 1 {name=l40 lab=slave_n}
-C {sg13g2_pr/npn13G2.sym} 100 -250 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 100 -250 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 120 -280 0 1 {name=l41 lab=slave_n}
 C {lab_pin.sym} 80 -250 0 0 {name=l42 lab=master_p}
 C {lab_pin.sym} 120 -220 0 1 {name=l43 lab=slave_data}
 C {lab_pin.sym} 120 -250 0 1 {name=l44 lab=vss}
-T {data pair} 140 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 -250 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+T {data pair, Nx=2 as in the master} 140 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 -250 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 220 -280 0 1 {name=l45 lab=slave_p}
 C {lab_pin.sym} 180 -250 0 0 {name=l46 lab=master_n}
 C {lab_pin.sym} 220 -220 0 1 {name=l47 lab=slave_data}
 C {lab_pin.sym} 220 -250 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 350 -250 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 350 -250 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 370 -280 0 1 {name=l49 lab=slave_n}
 C {lab_pin.sym} 330 -250 0 0 {name=l50 lab=slave_p}
 C {lab_pin.sym} 370 -220 0 1 {name=l51 lab=slave_hold}
 C {lab_pin.sym} 370 -250 0 1 {name=l52 lab=vss}
-T {hold pair} 390 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 450 -250 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
+T {hold pair, Nx=2 as in the master} 390 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 450 -250 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 470 -280 0 1 {name=l53 lab=slave_p}
 C {lab_pin.sym} 430 -250 0 0 {name=l54 lab=slave_n}
 C {lab_pin.sym} 470 -220 0 1 {name=l55 lab=slave_hold}
@@ -174,24 +174,4 @@ C {lab_pin.sym} 920 0 0 1 {name=l93 lab=follower_n}
 C {lab_pin.sym} 880 30 0 0 {name=l94 lab=vg}
 C {lab_pin.sym} 920 60 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 920 30 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -400 -550 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -400 -580 0 1 {name=l97 lab=master_p}
-C {lab_pin.sym} -400 -520 0 1 {name=l98 lab=vss}
-T {latch collector wiring} -360 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -300 -550 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -300 -580 0 1 {name=l99 lab=master_n}
-C {lab_pin.sym} -300 -520 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 -550 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 -580 0 1 {name=l101 lab=slave_p}
-C {lab_pin.sym} 200 -520 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 -550 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 -580 0 1 {name=l103 lab=slave_n}
-C {lab_pin.sym} 300 -520 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -300 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 -330 0 1 {name=l105 lab=outp}
-C {lab_pin.sym} 1100 -270 0 1 {name=l106 lab=vss}
-T {clock net to the next stage} 1140 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 -300 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 -330 0 1 {name=l107 lab=outn}
-C {lab_pin.sym} 1200 -270 0 1 {name=l108 lab=vss}
 T {ECL master-slave divide-by-2, inverting feedback from slave to master} -800 -700 0 0 0.3 0.3 {}
