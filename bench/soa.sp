@@ -9,12 +9,13 @@ Misard npn13G2 stress through power-down, wake-up and operation
 .include netlist/misard.spice
 
 * parameters
-.param fin=17e9 amp=0.25 bias_on=10n div_on=20n out_on=30n operate=40n all_off=47n finish=80n
+.param fin=17e9 amp=0.25 bias_on=10n div_on=20n out_on=25n operate=29n all_off=35n finish=57n sweep_from=20n
 .csparam fin={fin}
 .csparam bias_on={bias_on}
 .csparam all_off={all_off}
 .csparam operate={operate}
 .csparam finish={finish}
+.csparam sweep_from={sweep_from}
 
 * supplies from a 1 ns power-up, then the sequencer's enable order
 vcc vcc 0 pwl(0 0 1n {vdd})
@@ -26,7 +27,8 @@ ren_bias en_bias_source en_bias 100
 ren_div en_div_source en_div 100
 ren_out en_out_source en_out 100
 
-* input from a 100 ohm differential source
+* input from a 100 ohm differential source, present from power-up because it
+* adds to the input pair's Vcb while the coupling capacitors charge
 vinp source_p 0 sin(0 {amp/2} {fin})
 vinn source_n 0 sin(0 {-amp/2} {fin})
 rinp source_p inp 50
@@ -40,28 +42,52 @@ rload outp outn 100
 cloadp outp 0 200f
 cloadn outn 0 200f
 
-* output stage alone, its tail gate swept slowly through the run, one input fully on
+* output stage alone, its tail gate swept slowly once its bias has settled, one input fully on
 vsweep_supply sweep_vcc 0 pwl(0 0 1n {vdd})
-vsweep_gate sweep_gate 0 pwl(0 0 {finish} 1.8)
+vsweep_gate sweep_gate 0 pwl(0 0 {sweep_from} 0 {finish} 1.8)
 vsweep_high sweep_p 0 pwl(0 0 1n {vdd - 0.9})
 vsweep_low sweep_n 0 pwl(0 0 1n {vdd - 1.25})
-isweep_predriver sweep_vcc sweep_predriver 100u
-xsweep_reference sweep_predriver sweep_predriver 0 0 sg13_hv_nmos w=8u l=1u ng=1 m=1
-xsweep sweep_vcc 0 sweep_p sweep_n sweep_outp sweep_outn sweep_predriver sweep_gate sweep_vcc 0 outbuf
+
+* its predriver tail from a bias of its own, so that the common-mode drop follows the corner
+vsweep_enable sweep_enable_source 0 pwl(0 0 1n {vdig})
+rsweep_enable sweep_enable_source sweep_enable 100
+xsweep_shift sweep_vcc vdig 0 sweep_enable sweep_bias_on sweep_bias_off lvlshift
+xsweep_bias sweep_vcc 0 sweep_bias_on sweep_bias_off sweep_vg_div sweep_vg_out sweep_mirror sweep_mirror sweep_vg_div sweep_vg_out bias
+xsweep_out_line 0 sweep_vg_out 0 0 sg13_hv_nmos w=1200u l=1u ng=86 m=1
+xsweep_div_line 0 sweep_vg_div 0 0 sg13_hv_nmos w=1000u l=1u ng=50 m=1
+xsweep sweep_vcc 0 sweep_p sweep_n sweep_outp sweep_outn sweep_vg_div sweep_gate sweep_vcc 0 outbuf
 rsweep_load sweep_outp sweep_outn 100
+
+* saves: every npn13G2 terminal (names from listing e), the supply current and the outputs
+* A terminal missing here stops the measurement, so add the nodes of any new npn13G2.
+.save i(vcc) v(vcc) v(outp) v(outn)
+.save v(xdut.xbias.na) v(xdut.xbias.nc) v(xdut.xbias.ne) v(xdut.xbias.nq)
+.save v(xdut.clock0_n) v(xdut.clock0_p) v(xdut.xinbuf.basen) v(xdut.xinbuf.basep) v(xdut.xinbuf.coln)
++ v(xdut.xinbuf.colp) v(xdut.xinbuf.tail)
+.save v(xdut.clock1_n) v(xdut.clock1_p) v(xdut.xdiv1.master_data) v(xdut.xdiv1.master_hold)
++ v(xdut.xdiv1.master_n) v(xdut.xdiv1.master_p) v(xdut.xdiv1.master_tail) v(xdut.xdiv1.slave_data)
++ v(xdut.xdiv1.slave_hold) v(xdut.xdiv1.slave_n) v(xdut.xdiv1.slave_p) v(xdut.xdiv1.slave_tail)
+.save v(xdut.clock2_n) v(xdut.clock2_p) v(xdut.xdiv2.master_data) v(xdut.xdiv2.master_hold)
++ v(xdut.xdiv2.master_n) v(xdut.xdiv2.master_p) v(xdut.xdiv2.master_tail) v(xdut.xdiv2.slave_data)
++ v(xdut.xdiv2.slave_hold) v(xdut.xdiv2.slave_n) v(xdut.xdiv2.slave_p) v(xdut.xdiv2.slave_tail)
+.save v(xdut.xoutbuf.outtail) v(xdut.xoutbuf.pdn) v(xdut.xoutbuf.pdp) v(xdut.xoutbuf.pretail)
+.save v(sweep_n) v(sweep_outn) v(sweep_outp) v(sweep_p) v(xsweep.outtail) v(xsweep.pdn) v(xsweep.pdp)
++ v(xsweep.pretail)
 
 * control
 .control
 set num_threads=1
 listing e > soa_listing.txt
-* start from zero because the power-down operating point does not converge
-tran 2p $&finish uic
+* Start from zero because the power-down operating point does not converge, and
+* leave the step to the truncation error, which holds it near 2 ps while the
+* dividers run and lets it grow elsewhere.
+tran 20p $&finish uic
 write soa_tran.raw
 echo "fin = $&fin" > soa_settings.txt
 echo "bias_on = $&bias_on" >> soa_settings.txt
 echo "all_off = $&all_off" >> soa_settings.txt
 echo "operate = $&operate" >> soa_settings.txt
-echo "sweep_from = 5e-9" >> soa_settings.txt
+echo "sweep_from = $&sweep_from" >> soa_settings.txt
 .endc
 
 .end

@@ -14,10 +14,10 @@ C {ipin.sym} -600 -220 0 0 {name=p7 lab=vg_div}
 C {ipin.sym} -600 -160 0 0 {name=p9 lab=vg_out}
 C {ipin.sym} -600 -130 0 0 {name=p10 lab=en_out}
 C {ipin.sym} -660 -130 0 0 {name=p_enb_out lab=enb_out}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=4e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=4e-6 l=3.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 1 {name=l1 lab=vcc}
 C {lab_pin.sym} 0 -370 0 1 {name=l2 lab=cm}
-T {275 ohm, 0.55 V drop from the 2 mA predriver tail} 40 -470 0 0 0.2 0.2 {}
+T {about 0.55 V drop at typ from the 2 mA predriver tail, which balances the predriver Vce at -20 C against the output pair Vce at 85 C} 40 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R2 w=2e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 1 {name=l3 lab=cm}
 C {lab_pin.sym} 0 -170 0 1 {name=l4 lab=pdn}
@@ -25,13 +25,13 @@ T {190 ohm, 0.38 V swing switches the output pair} 40 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=R3 w=2e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -230 0 1 {name=l5 lab=cm}
 C {lab_pin.sym} 200 -170 0 1 {name=l6 lab=pdp}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=pdn}
 C {lab_pin.sym} -20 0 0 0 {name=l8 lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l9 lab=pretail}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=vss}
-T {Nx=1, 2 mA when switched} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+T {Nx=2, 1.4 mA per emitter at fast_hot} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 220 -30 0 1 {name=l11 lab=pdp}
 C {lab_pin.sym} 180 0 0 0 {name=l12 lab=inn}
 C {lab_pin.sym} 220 30 0 1 {name=l13 lab=pretail}
@@ -49,13 +49,13 @@ T {50 ohm back termination, rppd tracks R1} 740 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 -400 0 0 {name=R5 w=24e-6 l=4.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -430 0 1 {name=l25 lab=vcc}
 C {lab_pin.sym} 900 -370 0 1 {name=l26 lab=outn}
-C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=12}
 C {lab_pin.sym} 720 -30 0 1 {name=l27 lab=outn}
 C {lab_pin.sym} 680 0 0 0 {name=l28 lab=pdp}
 C {lab_pin.sym} 720 30 0 1 {name=l29 lab=outtail}
 C {lab_pin.sym} 720 0 0 1 {name=l30 lab=vss}
-T {Nx=8, 21 mA peak at fast_hot} 740 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=8}
+T {Nx=12, 1.75 mA per emitter at 21 mA, under the model's 2.25 mA knee} 740 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=12}
 C {lab_pin.sym} 920 -30 0 1 {name=l31 lab=outp}
 C {lab_pin.sym} 880 0 0 0 {name=l32 lab=pdn}
 C {lab_pin.sym} 920 30 0 1 {name=l33 lab=outtail}
@@ -63,21 +63,21 @@ C {lab_pin.sym} 920 0 0 1 {name=l34 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=M3 l=0.5u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1220 0 0 0 {name=DM3 l=0.5u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 -30 0 1 {name=lDM3_d lab=vcc}
-C {lab_pin.sym} 1200 0 0 0 {name=lDM3_g lab=enb_out}
+C {lab_pin.sym} 1200 0 0 0 {name=lDM3_g lab=enb_gate}
 C {lab_pin.sym} 1240 30 0 1 {name=lDM3_s lab=outsw}
 C {lab_pin.sym} 1240 0 0 1 {name=lDM3_b lab=vss}
 T {dump switch, keeps the mirror saturated while the group is off} 1260 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -30 0 1 {name=l35 lab=outtail}
-C {lab_pin.sym} 1080 0 0 0 {name=l36 lab=en_out}
+C {lab_pin.sym} 1080 0 0 0 {name=l36 lab=en_gate}
 C {lab_pin.sym} 1120 30 0 1 {name=l37 lab=outsw}
 C {lab_pin.sym} 1120 0 0 1 {name=l38 lab=vss}
 T {drain-side switch, wide for headroom at slow_cold} 1140 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 200 0 0 {name=M4 l=1u w=1380u ng=99 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 200 0 0 {name=M4 l=1u w=1200u ng=86 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 1 {name=l39 lab=outsw}
 C {lab_pin.sym} 1080 200 0 0 {name=l40 lab=vg_out}
 C {lab_pin.sym} 1120 230 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1120 200 0 1 {name=l42 lab=vss}
-T {17.3 mA output tail, under 21 mA at fast_hot} 1140 130 0 0 0.2 0.2 {}
+T {15 mA output tail at typ, 21 mA at fast_hot} 1140 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 -400 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1300 -430 0 1 {name=l43 lab=outp}
 C {lab_pin.sym} 1300 -370 0 1 {name=l44 lab=vss}
@@ -89,3 +89,16 @@ C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=C3 model=cap_cmim w=26e-6 l=26e-6 
 C {lab_pin.sym} 1400 370 0 1 {name=lc3_p lab=outtail}
 C {lab_pin.sym} 1400 430 0 1 {name=lc3_m lab=vss}
 T {1 pF holds the tail node while en_out's edge couples through the switch} 1440 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=M5 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 1 {name=lm5_d lab=outtail}
+C {lab_pin.sym} 1380 200 0 0 {name=lm5_g lab=vg_div}
+C {lab_pin.sym} 1420 230 0 1 {name=lm5_s lab=vss}
+C {lab_pin.sym} 1420 200 0 1 {name=lm5_b lab=vss}
+T {0.2 mA keeps the output pair biased while en_out is low, so its emitters never float up and crash at the wake edge} 1440 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 -400 0 0 {name=R6 w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -430 0 1 {name=lr6_p lab=en_out}
+C {lab_pin.sym} 1600 -370 0 1 {name=lr6_m lab=en_gate}
+T {2.6 kohm into each switch gate slows the en_out edge, which cuts the Vce overshoot of the output pair at wake-up} 1640 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 -400 0 0 {name=R7 w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -430 0 1 {name=lr7_p lab=enb_out}
+C {lab_pin.sym} 1800 -370 0 1 {name=lr7_m lab=enb_gate}

@@ -2,25 +2,41 @@ Misard inbuf cell bench
 
 * include
 .include build/corner/tt_3.3_27_1.2.spice
+.include build/netlist/lvlshift.spice
+.include build/netlist/bias.spice
 .include build/netlist/inbuf.spice
 
 * parameters
-.param fin=17e9 amp=0.25 on=1
+.param fin=17e9 amp=0.25 on=1 bias_on=0.5n div_on=10n signal_on=12n finish=14n
+.csparam finish={finish}
 
-* supplies and enable
+* supplies
 Vcc vcc 0 {vdd}
 Vload vccload 0 {vdd}
-Ven en 0 {vdd*on}
-Venb enb 0 {vdd*(1-on)}
+Vdig vdig 0 {vdig}
 
-* gate line, PTAT 100 uA into a w=8u diode
-Bbias vccload vg I={on}*100u*(temper+273.15)/300.15
-XMbias vg vg 0 0 sg13_hv_nmos w=8u l=1u ng=1 m=1
-Rpull vg 0 {1+1e12*on}
+* The bias starts from power-down with the input silent, so the solver takes
+* long steps until en_div and then the input start.
+Vbias_in bias_source 0 pwl(0 0 {bias_on} 0 {bias_on + 0.1n} {vdig*on})
+Vdiv_in div_source 0 pwl(0 0 {div_on} 0 {div_on + 0.1n} {vdig*on})
+Ren_bias bias_source bias_in 100
+Ren_div div_source div_in 100
+Xshift_bias vcc vdig 0 bias_in bias_on bias_off lvlshift
+Xshift_div vcc vdig 0 div_in en enb lvlshift
+
+* bias with its own gate lines, the rest of the div group as gate load
+Xbias vcc 0 bias_on bias_off vg vgout mirror_gate mirror_gate vg vgout bias
+XMdivload 0 vg 0 0 sg13_hv_nmos w=800u l=1u ng=40 m=1
+XMoutload 0 vgout 0 0 sg13_hv_nmos w=1380u l=1u ng=99 m=1
+
+* guide the operating point through the bias core, as the macro benches do
+.nodeset v(mirror_gate)={vdd - 1.5} v(xbias.na)=0.77 v(xbias.nc)=0.77 v(xbias.ne)=0.056
+.nodeset v(xbias.ncas)=1.89 v(xbias.nq)=0.77 v(vg)=1.1 v(vgout)=1.1
+.nodeset v(xbias.x_div)=1.48 v(xbias.x_out)=1.48 v(xbias.vb_div)=2.16 v(xbias.vb_out)=2.16
 
 * input, 50 ohm per side, amp is the open-circuit differential peak
-Vsp sp 0 sin(0 {amp/2} {fin})
-Vsn sn 0 sin(0 {amp/2} {fin} 0 0 180)
+Vsp sp 0 sin(0 {amp/2} {fin} {signal_on})
+Vsn sn 0 sin(0 {amp/2} {fin} {signal_on} 0 180)
 Rsp sp inp 50
 Rsn sn inn 50
 
@@ -40,7 +56,8 @@ XRb2 vccload cb2 0 rppd w=2e-6 l=0.9e-6 m=1 b=0
 XMb tb vg 0 0 sg13_hv_nmos w=160u l=1u ng=8 m=1
 
 * saves
-.save v(outp) v(outn) v(vcc) i(vcc) v(xdut.coln) v(xdut.colp) v(xdut.tail) v(xdut.basep) v(xdut.basen) v(xdut.vref) v(xdut.tailsw)
+.save @n.xdut.xm4.nsg13_hv_nmos[ids] @n.xdut.xm6.nsg13_hv_nmos[ids]
+.save v(outp) v(outn) v(vcc) i(vcc) v(vg) v(xdut.coln) v(xdut.colp) v(xdut.tail) v(xdut.basep) v(xdut.basen) v(xdut.vref) v(xdut.tailsw)
 
 * control
 .control
@@ -50,9 +67,10 @@ foreach freq 11e9 14e9 17e9
   echo "inbuf bench: running $freq Hz"
   alterparam fin=$freq
   reset
-  tran 0.5p 1.5n 0 1p
-  let tend = 1.5n
+  tran 0.5p $&finish 0 1p
+  let tend = finish
   let tstart = tend - 10/$freq
+  let steady = time ge tstart
   let vdiff = v(outp) - v(outn)
   meas tran dmax max vdiff from=$&tstart to=$&tend
   meas tran dmin min vdiff from=$&tstart to=$&tend
@@ -64,10 +82,16 @@ foreach freq 11e9 14e9 17e9
   echo "inbuf.gain_$&ghz = $&gain"
   let icc = 1000*abs(iavg)
   echo "inbuf.icc_ma_$&ghz = $&icc"
-  let vce_q1 = vecmax(v(xdut.coln) - v(xdut.tail))
-  let vce_q2 = vecmax(v(xdut.colp) - v(xdut.tail))
-  let vce_q3 = vecmax(v(vcc) - v(outp))
-  let vce_q4 = vecmax(v(vcc) - v(outn))
+  meas tran ipair avg @n.xdut.xm4.nsg13_hv_nmos[ids] from=$&tstart to=$&tend
+  meas tran ifollower avg @n.xdut.xm6.nsg13_hv_nmos[ids] from=$&tstart to=$&tend
+  let pair_ma = 1000*abs(ipair)
+  let follower_ma = 1000*abs(ifollower)
+  echo "inbuf.pair_tail_ma_$&ghz = $&pair_ma"
+  echo "inbuf.follower_ma_$&ghz = $&follower_ma"
+  let vce_q1 = vecmax((v(xdut.coln) - v(xdut.tail))*steady)
+  let vce_q2 = vecmax((v(xdut.colp) - v(xdut.tail))*steady)
+  let vce_q3 = vecmax((v(vcc) - v(outp))*steady)
+  let vce_q4 = vecmax((v(vcc) - v(outn))*steady)
   let vce = vector(4)
   let vce[0] = vce_q1
   let vce[1] = vce_q2
@@ -76,15 +100,15 @@ foreach freq 11e9 14e9 17e9
   let vce_max = vecmax(vce)
   echo "inbuf.vce_max_v_$&ghz = $&vce_max"
   echo "inbuf.vce_q1_q4_v_$&ghz = $&vce_q1 $&vce_q2 $&vce_q3 $&vce_q4"
-  let vbc_fwd = vecmax(v(xdut.basep) - v(xdut.coln))
+  let vbc_fwd = vecmax((v(xdut.basep) - v(xdut.coln))*steady)
   echo "inbuf.vbc_fwd_v_$&ghz = $&vbc_fwd"
-  let tailv = vecmin(v(xdut.tail))
-  let swv = vecmin(v(xdut.tailsw))
+  let tailv = vecmin(v(xdut.tail)*steady + 9*(1 - steady))
+  let swv = vecmin(v(xdut.tailsw)*steady + 9*(1 - steady))
   echo "inbuf.tail_min_v_$&ghz = $&tailv"
   echo "inbuf.mirror_drain_min_v_$&ghz = $&swv"
 end
 
-* power-down, vg pulled to vss, input left on
+* power-down, bias off, input left on
 echo "inbuf bench: power-down"
 alterparam on=0
 alterparam fin=17e9
