@@ -25,7 +25,7 @@ COSIM := $(BUILD)/cosim/misard_seq_cosim.so
 .DELETE_ON_ERROR:
 .PHONY: all netlists cosim sim wake cells test unit smoke cases signoff layout pex sens model flow datasheet
 
-all: netlists cosim
+all: netlists cosim $(BUILD)/extracted/ecl_div2_merged.spice
 
 netlists: $(NETLISTS)
 
@@ -64,6 +64,7 @@ test: all unit smoke cases signoff
 
 unit:
 	python3 tests/test_measure.py
+	python3 tests/test_merge_fingers.py
 
 smoke: cosim
 	@mkdir -p $(BUILD)/cosim/icarus
@@ -77,8 +78,32 @@ cases: netlists
 	tests/cases/run_cases.sh
 
 signoff: all
+	signoff run signoff/ecl_div2.toml
 	signoff run signoff/misard.toml
 
 # parts not built yet
-layout pex sens model flow datasheet:
+sens model flow datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# first ecl_div2, drawn, with the PDK's DRC deck on one thread
+KLAYOUT_TECH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+
+$(BUILD)/gds/ecl_div2.gds: layout/ecl_div2.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd output=$@ -r $<
+
+layout: $(BUILD)/gds/ecl_div2.gds
+	rm -rf $(BUILD)/drc/ecl_div2
+	python3 $(KLAYOUT_TECH)/tech/drc/run_drc.py --path=$< --topcell=ecl_div2 --run_dir=$(BUILD)/drc/ecl_div2 \
+		--mp=1 --density_thr=1 --no_density
+
+# extract and match it, and merge its parallel fingers for the macro's runs
+$(BUILD)/extracted/ecl_div2.spice: $(BUILD)/gds/ecl_div2.gds $(BUILD)/netlist/ecl_div2.spice
+	signoff extract signoff/ecl_div2.toml ecl_div2
+
+$(BUILD)/extracted/ecl_div2_merged.spice: $(BUILD)/extracted/ecl_div2.spice scripts/merge_fingers.py
+	python3 scripts/merge_fingers.py $< $@
+
+# the whole macro at typical with the extracted cell in both dividers
+pex: layout $(BUILD)/extracted/ecl_div2_merged.spice
+	scripts/run_bench.py sim --extracted --process tt --vcc 3.3 --temp 27 fin=$(FIN)

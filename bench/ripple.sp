@@ -9,23 +9,33 @@ Misard output edges under supply ripple
 .include netlist/misard.spice
 
 * parameters
-.param fin=14e9 amp=0.25 ripple=0 start=20n
+.param fin=14e9 amp=0.25 ripple=0 bias_on=0.5n groups_on=25n settle=8n max_step=2p
+.param start={groups_on + settle}
 .param stop={start + 20n}
 .csparam fin={fin}
 .csparam start={start}
 .csparam stop={stop}
+.csparam step={1 / (fin * 25)}
+.csparam max_step={max_step}
 
 * supplies and enables
-vcc vcc 0 sin({vdd} {ripple} 50e6)
+* The bias starts alone, with the divider and output tails steered to their
+* dumps and the input silent, until the groups and the input start together.
+* The ripple starts with them, so both runs are the same until then and a core
+* still creeping after its start-up cancels. Keep the maximum step at 2 ps over
+* the whole run, because longer steps before the window leave about 0.1 ps of
+* edge noise, as large as the effect measured.
+vcc vcc 0 sin({vdd} {ripple} 50e6 {groups_on})
 vdig vdig 0 {vdig}
-ven enable_source 0 pwl(0 0 0.5n 0 0.6n {vdig})
-ren_bias enable_source en_bias 100
-ren_div enable_source en_div 100
-ren_out enable_source en_out 100
+ven_bias bias_source 0 pwl(0 0 {bias_on} 0 {bias_on + 0.1n} {vdig})
+ven_groups groups_source 0 pwl(0 0 {groups_on} 0 {groups_on + 0.1n} {vdig})
+ren_bias bias_source en_bias 100
+ren_div groups_source en_div 100
+ren_out groups_source en_out 100
 
 * input from a 100 ohm differential source
-vinp source_p 0 sin(0 {amp/2} {fin})
-vinn source_n 0 sin(0 {-amp/2} {fin})
+vinp source_p 0 sin(0 {amp/2} {fin} {groups_on})
+vinn source_n 0 sin(0 {-amp/2} {fin} {groups_on})
 rinp source_p inp 50
 rinn source_n inn 50
 
@@ -46,11 +56,11 @@ set num_threads=1
 let finish = stop + 0.3e-9
 
 * run without ripple, then with 30 mV at 50 MHz
-tran 1p $&finish
+tran $&step $&finish 0 $&max_step
 wrdata ripple_quiet.txt v(outp)-v(outn)
 alterparam ripple=0.03
 reset
-tran 1p $&finish
+tran $&step $&finish 0 $&max_step
 wrdata ripple_supply.txt v(outp)-v(outn)
 echo "fin = $&fin" > ripple_settings.txt
 echo "start = $&start" >> ripple_settings.txt

@@ -9,24 +9,31 @@ Misard whole macro, divide and output
 .include netlist/misard.spice
 
 * parameters
-.param fin=14e9 amp=0.25 start=20n periods=24
+.param fin=14e9 amp=0.25 bias_on=0.5n groups_on=25n settle=8n periods=24 steps=25 max_step=100p
+.param start={groups_on + settle}
 .param stop={start + periods * 4 / fin}
 .csparam fin={fin}
 .csparam start={start}
 .csparam stop={stop}
 .csparam periods={periods}
+.csparam step={1 / (fin * steps)}
+.csparam max_step={max_step}
 
 * supplies and enables
+* The bias starts alone, with the divider and output tails steered to their
+* dumps and the input silent, so the solver takes long steps until the groups
+* and the input start together.
 vcc vcc 0 {vdd}
 vdig vdig 0 {vdig}
-ven enable_source 0 pwl(0 0 0.5n 0 0.6n {vdig})
-ren_bias enable_source en_bias 100
-ren_div enable_source en_div 100
-ren_out enable_source en_out 100
+ven_bias bias_source 0 pwl(0 0 {bias_on} 0 {bias_on + 0.1n} {vdig})
+ven_groups groups_source 0 pwl(0 0 {groups_on} 0 {groups_on + 0.1n} {vdig})
+ren_bias bias_source en_bias 100
+ren_div groups_source en_div 100
+ren_out groups_source en_out 100
 
 * input from a 100 ohm differential source
-vinp source_p 0 sin(0 {amp/2} {fin})
-vinn source_n 0 sin(0 {-amp/2} {fin})
+vinp source_p 0 sin(0 {amp/2} {fin} {groups_on})
+vinn source_n 0 sin(0 {-amp/2} {fin} {groups_on})
 rinp source_p inp 50
 rinn source_n inn 50
 
@@ -45,7 +52,7 @@ cloadn outn 0 200f
 .control
 set num_threads=1
 let finish = stop + 0.2e-9
-tran 1p $&finish
+tran $&step $&finish 0 $&max_step
 meas tran supply avg i(vcc) from=$&start to=$&stop
 echo "fin = $&fin" > sim_settings.txt
 echo "start = $&start" >> sim_settings.txt

@@ -9,15 +9,20 @@ Misard power-down current
 .include netlist/misard.spice
 
 * parameters
-.param fin=17e9 amp=0.25
+.param fin=17e9 amp=0.25 bias_on=0.5n groups_on=20n drop=25n settle=100n window=20n
+.csparam groups_on={groups_on}
+.csparam drop={drop}
+.csparam from={drop + 0.1n + settle}
+.csparam to={drop + 0.1n + settle + window}
 
-* supplies, enables held low
+* supplies, a wake in two steps, then every enable dropped at once
 vcc vcc 0 {vdd}
 vdig vdig 0 {vdig}
-ven enable_source 0 0
-ren_bias enable_source en_bias 100
-ren_div enable_source en_div 100
-ren_out enable_source en_out 100
+ven_bias bias_source 0 pwl(0 0 {bias_on} 0 {bias_on + 0.1n} {vdig} {drop} {vdig} {drop + 0.1n} 0)
+ven_groups groups_source 0 pwl(0 0 {groups_on} 0 {groups_on + 0.1n} {vdig} {drop} {vdig} {drop + 0.1n} 0)
+ren_bias bias_source en_bias 100
+ren_div groups_source en_div 100
+ren_out groups_source en_out 100
 
 * input from a 100 ohm differential source
 vinp source_p 0 sin(0 {amp/2} {fin})
@@ -39,10 +44,13 @@ cloadn outn 0 200f
 * control
 .control
 set num_threads=1
-tran 2p 100n
-meas tran supply avg i(vcc) from=50n to=100n
-meas tran logic avg i(vdig) from=50n to=100n
+tran 10p $&to 0 10p
+meas tran awake avg i(vcc) from=$&groups_on to=$&drop
+meas tran supply avg i(vcc) from=$&from to=$&to
+meas tran logic avg i(vdig) from=$&from to=$&to
+let awake_ma = abs(awake) * 1e3
 let sleep_ua = (abs(supply) + abs(logic)) * 1e6
+echo "awake_ma = $&awake_ma"
 echo "icc_ua = $&sleep_ua"
 .endc
 

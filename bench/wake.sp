@@ -9,17 +9,21 @@ Misard wake-up with the sequencer in co-simulation
 .include netlist/misard.spice
 
 * parameters
-.param fin=11e9 amp=0.25 enable_at=21.5n
-.param finish={enable_at + 55n}
+.param fin=11e9 amp=0.25 enable_at=11.5n max_step=20p
+.param finish={enable_at + 43n}
 .csparam fin={fin}
 .csparam vdig={vdig}
 .csparam finish={finish}
+.csparam step={1 / (fin * 25)}
+.csparam max_step={max_step}
 
 * supplies
 vcc vcc 0 {vdd}
 vdig vdig 0 {vdig}
 
 * sequencer inputs: 200 MHz clock, reset released early, enable just after a clock edge
+* Reset leaves its synchroniser on the 11 ns edge, so an enable at 11.5 ns waits
+* almost a whole clock for its first counted edge, the latest phase.
 vclk clk 0 pulse(0 {vdig} 1n 100p 100p 2.4n 5n)
 vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdig})
 venable enable 0 pwl(0 0 {enable_at} 0 {enable_at + 0.1n} {vdig})
@@ -57,7 +61,7 @@ cloadn outn 0 200f
 * control
 .control
 set num_threads=1
-tran 2p $&finish
+tran $&step $&finish 0 $&max_step
 echo "fin = $&fin" > wake_settings.txt
 echo "vdig = $&vdig" >> wake_settings.txt
 wrdata wake_wave.txt v(enable) v(ready) v(outp)-v(outn)

@@ -304,8 +304,12 @@ def stress_window(time, supply, bias_on, all_off):
     if not before.any():
         raise MeasureError("no power-down interval before en_bias rises")
     idle = np.abs(supply[before]).mean()
+    if time[-1] < all_off + 20e-9:
+        raise MeasureError(f"the run ends {1e9 * (all_off + 20e-9 - time[-1]):.3f} ns before the stress window can")
     high = np.where(np.abs(supply) > 2 * idle)[0]
-    back = time[high[-1] + 1] if len(high) and high[-1] + 1 < len(time) else time[-1]
+    if len(high) and high[-1] + 1 >= len(time):
+        raise MeasureError(f"the supply current never returns within twice its power-down level of {1e6 * idle:.3f} uA")
+    back = time[high[-1] + 1] if len(high) else time[-1]
     end = max(all_off + 20e-9, back)
     return (time >= bias_on) & (time <= end), end, idle
 
@@ -336,26 +340,39 @@ def require(values, names, path):
         raise MeasureError(f"{path}: missing {', '.join(missing)}")
 
 
+def divider_figures(time, reference, output, fin, start, periods, ratio):
+    """Print the errors, swing and delay of a divide-by-ratio output over the given output periods."""
+    stop = start + periods * ratio / fin
+    errors = division_errors(time, output, start, fin, periods, ratio)
+    if time[-1] < stop:
+        print(f"note: the run ends {1e9 * (stop - time[-1]):.3f} ns before the window does")
+    swing = smallest_swing(time, output, start, stop)
+    try:
+        delay = phase_delay(time, reference, output, start, stop)
+    except MeasureError:
+        delay = float("nan")
+    print(f"errors = {errors}")
+    print(f"swing_mv = {1000 * swing:.2f}")
+    if math.isfinite(delay):
+        print(f"delay_ps = {1e12 * delay:.3f}")
+
+
 def sim_figures(folder):
     settings_path = os.path.join(folder, "sim_settings.txt")
     settings = parameters(settings_path)
     require(settings, ["fin", "start", "periods", "icc"], settings_path)
     time, (input_differential, output_differential) = read_wrdata(os.path.join(folder, "sim_wave.txt"), 2)
-    fin, start, periods = settings["fin"], settings["start"], int(settings["periods"])
-    stop = start + periods * 4 / fin
-    errors = division_errors(time, output_differential, start, fin, periods)
-    if time[-1] < stop:
-        print(f"note: the run ends {1e9 * (stop - time[-1]):.3f} ns before the window does")
-    swing = smallest_swing(time, output_differential, start, stop)
-    try:
-        delay = phase_delay(time, input_differential, output_differential, start, stop)
-    except MeasureError:
-        delay = float("nan")
-    print(f"errors = {errors}")
-    print(f"swing_mv = {1000 * swing:.2f}")
+    divider_figures(time, input_differential, output_differential, settings["fin"], settings["start"],
+                    int(settings["periods"]), 4)
     print(f"icc_ma = {1000 * abs(settings['icc']):.3f}")
-    if math.isfinite(delay):
-        print(f"delay_ps = {1e12 * delay:.3f}")
+
+
+def toggle_figures(folder):
+    settings_path = os.path.join(folder, "toggle_settings.txt")
+    settings = parameters(settings_path)
+    require(settings, ["fin", "start", "periods"], settings_path)
+    time, (clock, output) = read_wrdata(os.path.join(folder, "toggle_wave.txt"), 2)
+    divider_figures(time, clock, output, settings["fin"], settings["start"], int(settings["periods"]), 2)
 
 
 def ripple_figures(folder):
@@ -402,8 +419,6 @@ def soa_figures(folder):
     if errors:
         raise MeasureError(f"the operating phase shows {errors} division errors, so the stress window is not trusted")
     window, end, idle = stress_window(time, supply, settings["bias_on"], settings["all_off"])
-    if end >= time[-1]:
-        print(f"note: supply current never returned within twice {1e6 * idle:.3f} uA; window runs to the end")
     macro = npn_terminals(listing, "xdut")
     (vce, vce_device), (vcb, vcb_device) = stress(tran, macro, window, tran_path)
     swept = npn_terminals(listing, "xsweep")
@@ -419,7 +434,8 @@ def soa_figures(folder):
 
 
 def main(arguments):
-    benches = {"sim": sim_figures, "ripple": ripple_figures, "wake": wake_figures, "soa": soa_figures}
+    benches = {"sim": sim_figures, "toggle": toggle_figures, "ripple": ripple_figures, "wake": wake_figures,
+               "soa": soa_figures}
     if len(arguments) != 1 or arguments[0] not in benches:
         print(f"usage: measure.py {'|'.join(benches)}  (reads $SIGNOFF_DIR)", file=sys.stderr)
         return 2

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Known-answer tests of the edge measurements."""
 
+import contextlib
+import io
 import math
 import os
+import shutil
 import sys
 import tempfile
 import unittest
@@ -293,6 +296,39 @@ class SafeOperatingArea(unittest.TestCase):
         self.assertAlmostEqual(end, 62e-9, delta=0.2e-9)
         self.assertAlmostEqual(idle, 1e-6)
 
+    def test_supply_that_never_returns_fails(self):
+        time = np.arange(0, 100e-9, 0.1e-9)
+        supply = np.where(time > 5e-9, 19e-3, 1e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.stress_window(time, supply, 5e-9, 42e-9)
+
+    def test_soa_bench_with_a_supply_that_never_returns_exits_nonzero(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        time = np.arange(0, 60e-9, 1e-12)
+        output = divided(time, frequency=17e9)
+        vectors = {"time": time, "i(vcc)": np.where(time > 4e-9, -19e-3, -1e-6), "outp": output / 2, "outn": -output / 2,
+                   "xdut.xa.c1": np.full(len(time), 3.6), "xdut.xa.b1": np.full(len(time), 2.9),
+                   "xdut.xa.e1": np.full(len(time), 2.1), "xdut.xa.c2": np.full(len(time), 2.1),
+                   "xdut.xa.b2": np.full(len(time), 1.2), "c3": np.full(len(time), 3.6),
+                   "b3": np.full(len(time), 2.9), "e3": np.full(len(time), 2.1)}
+        shutil.copy(self.raw(vectors), os.path.join(folder, "soa_tran.raw"))
+        with open(os.path.join(folder, "soa_listing.txt"), "w") as handle:
+            handle.write(self.listing)
+        with open(os.path.join(folder, "soa_settings.txt"), "w") as handle:
+            handle.write("fin = 17e9\nbias_on = 4e-9\nall_off = 36e-9\noperate = 30e-9\nsweep_from = 5e-9\n")
+        os.environ["SIGNOFF_DIR"] = folder
+        self.assertEqual(measure.main(["soa"]), 1)
+        vectors["i(vcc)"] = np.where((time > 4e-9) & (time < 40e-9), -19e-3, -1e-6)
+        shutil.copy(self.raw(vectors), os.path.join(folder, "soa_tran.raw"))
+        self.assertEqual(measure.main(["soa"]), 0)
+
+    def test_run_shorter_than_the_window_fails(self):
+        time = np.arange(0, 55e-9, 0.1e-9)
+        supply = np.where((time > 5e-9) & (time < 45e-9), 20e-3, 1e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.stress_window(time, supply, 5e-9, 42e-9)
+
 
 class Files(unittest.TestCase):
     def write(self, text):
@@ -335,6 +371,41 @@ class Files(unittest.TestCase):
         folder = tempfile.mkdtemp()
         os.environ["SIGNOFF_DIR"] = folder
         self.assertEqual(measure.main(["sim"]), 1)
+
+
+class Toggle(unittest.TestCase):
+    def folder(self, output):
+        folder = tempfile.mkdtemp()
+        with open(os.path.join(folder, "toggle_settings.txt"), "w") as handle:
+            handle.write(f"fin = {FIN}\nstart = 2e-9\nperiods = 24\n")
+        if output:
+            time = timeline()
+            np.savetxt(os.path.join(folder, "toggle_wave.txt"), np.column_stack([time, clock(time), time, output(time)]))
+        return folder
+
+    def figures(self, folder):
+        lines = io.StringIO()
+        with contextlib.redirect_stdout(lines):
+            measure.toggle_figures(folder)
+        return {name.strip(): float(value) for name, _, value in (line.partition("=") for line in lines.getvalue().splitlines()) if value}
+
+    def test_exact_divide_by_two(self):
+        figures = self.figures(self.folder(lambda time: divided(time, ratio=2, amplitude=0.3)))
+        self.assertEqual(figures["errors"], 0)
+        self.assertAlmostEqual(figures["swing_mv"], 300, delta=2)
+        self.assertAlmostEqual(figures["delay_ps"], 30, delta=0.5)
+
+    def test_divide_by_four_is_caught(self):
+        figures = self.figures(self.folder(lambda time: divided(time, ratio=4)))
+        self.assertEqual(figures["errors"], 24)
+
+    def test_missing_wave_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.toggle_figures(self.folder(None))
+
+    def test_empty_folder_exits_nonzero(self):
+        os.environ["SIGNOFF_DIR"] = tempfile.mkdtemp()
+        self.assertEqual(measure.main(["toggle"]), 1)
 
 
 # run with a closing count line

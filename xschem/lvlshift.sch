@@ -95,4 +95,4 @@ C {lab_pin.sym} 2020 670 0 1 {name=lb5 lab=outb_pre}
 C {lab_pin.sym} 1980 700 0 0 {name=lb6 lab=out}
 C {lab_pin.sym} 2020 730 0 1 {name=lb7 lab=vss}
 C {lab_pin.sym} 2020 700 0 1 {name=lb8 lab=vss}
-T {outb is taken from out, so outb falls only after out has risen and a tail is never left with neither switch closed} 1640 620 0 0 0.2 0.2 {}
+T {outb is taken from out, so on a rising enable the dump opens only after the signal switch has closed. On a falling enable both are open for the out to outb delay, about 0.6 ns at typical, while the tail node holds on its capacitance.} 1640 620 0 0 0.2 0.2 {}
