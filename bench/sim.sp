@@ -9,7 +9,7 @@ Misard whole macro, divide and output
 .include netlist/misard.spice
 
 * parameters
-.param fin=14e9 amp=0.25 bias_on=0.5n groups_on=25n settle=8n periods=24 steps=25 max_step=100p
+.param fin=14e9 amp=0.25 bias_on=2n groups_on=25n settle=8n periods=24 steps=25 max_step=100p
 .param start={groups_on + settle}
 .param stop={start + periods * 4 / fin}
 .csparam fin={fin}
@@ -20,10 +20,11 @@ Misard whole macro, divide and output
 .csparam max_step={max_step}
 
 * supplies and enables
-* The bias starts alone, with the divider and output tails steered to their
-* dumps and the input silent, so the solver takes long steps until the groups
-* and the input start together.
-vcc vcc 0 {vdd}
+* VCC powers up from zero with uic, because the power-down operating point
+* fails under some mismatch samples. The bias starts alone, with the divider
+* and output tails steered to their dumps and the input silent, so the solver
+* takes long steps until the groups and the input start together.
+vcc vcc 0 pwl(0 0 1n {vdd})
 vdig vdig 0 {vdig}
 ven_bias bias_source 0 pwl(0 0 {bias_on} 0 {bias_on + 0.1n} {vdig})
 ven_groups groups_source 0 pwl(0 0 {groups_on} 0 {groups_on + 0.1n} {vdig})
@@ -52,7 +53,7 @@ cloadn outn 0 200f
 .control
 set num_threads=1
 let finish = stop + 0.2e-9
-tran $&step $&finish 0 $&max_step
+tran $&step $&finish 0 $&max_step uic
 meas tran supply avg i(vcc) from=$&start to=$&stop
 echo "fin = $&fin" > sim_settings.txt
 echo "start = $&start" >> sim_settings.txt

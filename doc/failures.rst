@@ -52,3 +52,39 @@ Each entry is a failure met while the circuits and benches were built, with its 
    * - The soa bench's operating point did not converge with the swept output stage present.
      - The power-down state together with a second biased output stage defeated gmin and source stepping.
      - The soa bench powers up VCC from zero with ``uic`` and sweeps the output tail slowly within the transient.
+   * - The sim and sleep benches stopped with NaN at every node when they started from the enabled operating point.
+     - Every homotopy of ngspice (gmin and source stepping) stalled in the self-heating HBTs of the bias core, with the latches balanced and the switched tails at zero current. The power-down operating point converges.
+     - The benches start from power-down. en_bias rises at 0.5 ns with the divider and output tails steered to their dumps and the input silent, so the solver takes long steps, and the groups and the input start together at 25 ns.
+   * - With the window 3 ns after the groups started, sim gave 468 mV of swing against 476 mV once settled.
+     - When en_div and en_out close, vg_div and vg_out dip by 20 to 50 mV and their drivers take 4 to 9 ns to recover, against the 2 ns budgeted for a group. The old window at 20 ns from power-up was not settled either (+3 mV of swing, +0.6 mA), because the bias core was still settling.
+     - The sim window starts 8 ns after the groups, where swing, current and delay agree with a run settled for 30 ns within 0.1 mV, 0.01 mA and 0.05 ps.
+   * - The ripple bench gave 0.18 to 0.23 ps of edge modulation against 0.06 ps, with the same circuit.
+     - Longer time steps before the window, and a grid of breakpoints that forced the step inside it, left edge noise of about 0.1 ps from edge to edge. ngspice restarts its integration at first order at every breakpoint.
+     - The ripple bench keeps a 2 ps maximum step over the whole run, and the ripple starts with the groups, so both runs are the same until then.
+   * - The loop and startup benches loaded vg_out with 1700 um and vg_div with 1400 um of mirror gates.
+     - The widths were copied from the plan rather than counted in the leaf cells, which hold 1380 um and 1504 um, and neither line had wire.
+     - The loads are counted from the leaf netlists, with 50 fF and 100 fF of wire.
+   * - The loop bench printed the loop index as the crossover frequency.
+     - The frequency vector of an ac plot is complex, and storing it into a real results vector failed without a message.
+     - The crossover is taken from the real part of the frequency.
+   * - The loop bench lost its results between analyses.
+     - Vectors made after the first ac analysis belong to that plot and are not seen from the next.
+     - The results are defined before the first analysis, in the constant plot.
+   * - The first extraction of ecl_div2 gave 14 to 24 fF on each latch collector against the 5 fF estimated, and 7.6 fF between clkp and clkn.
+     - Four collector lines 0.6 um apart and two clock lines 0.4 um apart ran along a row of 18 cells.
+     - The latches are placed in the order master hold, master data, slave data, slave hold, with lines 1.2 um apart and equal lengths for p and n. The clock coupling fell to 2.6 fF.
+   * - One PTAT common-mode drop in outbuf left the predriver near 1.51 V at -20 C and the output pair near 1.55 V at 85 C.
+     - The drop adds to the output pair's Vce and subtracts from the predriver's, and it grows with temperature while Vbe shrinks.
+     - Open. The output tail was cut to 21 mA at fast_hot on twelve emitters and the drop trimmed. A flat drop of about 0.55 V is needed to hold both under 1.5 V.
+   * - Input pair with two emitters in inbuf: a follower reached 1.576 V at typical and 3.6 V.
+     - The larger swing and the kick of the pair's tail at en_div added on the follower.
+     - Reverted. R4 and R5 must be resized before it is tried again.
+   * - The soa bench's swept predriver read 1.69 V, and the cell benches did not converge at an enabled operating point.
+     - The swept stage was read while its bias was still starting.
+     - The swept stage is read from 20 ns, and the cell benches start from power-down.
+   * - In the first whole sign-off run, 12 of the 60 mismatch samples of sim stopped at "timestep too small" in the operating point.
+     - The power-down operating point, with every HBT at zero current and self-heating, does not converge under some mismatch draws.
+     - sim and ripple power VCC up from zero in 1 ns with uic, as soa already did, so no operating point is solved.
+   * - With the trapezoidal rule, sim ran a quarter faster at typical, but 29 of its 73 sign-off runs stopped at "timestep too small" in the output pair just after the groups started.
+     - The trapezoidal rule rings on the stiff switching of the tails.
+     - The benches keep Gear integration.
