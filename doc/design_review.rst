@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Misard architecture, all sections) was reviewed before design work started, and a second set of cases was raised later against the architecture and the specification. Each finding below has a failing case, the fix taken into the design, and the test or run that covers it. Where the covering run does not pass yet, the row says so and the figure stands in signoff/pending.
+The architecture (Misard architecture, all sections) was reviewed before design work started, and a second set of cases was raised later against the architecture and the specification. R9 to R17 come from a review of the first whole build, which read the landed netlists, benches, measurements and sign-off files. Each finding below has a failing case, the fix taken into the design, and the test or run that covers it. Where the covering run does not pass yet, the row says so and the figure stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,48 @@ The architecture (Misard architecture, all sections) was reviewed before design 
      - Blocks wake_ready
      - Tails steer their current between a signal switch and a dump switch to VCC, so every mirror stays saturated from en_bias on and its gate line sees only the step of a saturated drain. outb is taken from out, so the dump opens after the signal switch closes.
      - wake and soa at every corner
+   * - R9
+     - outbuf's output pair reached 1.576 V collector to emitter at slow_hot, 2 ns after en_out, and 1.676 V with slow HBTs against fast MOS and resistors at 3.6 V and 85 C.
+     - Blocks npn_vce_biased at an allowed crossing
+     - The output pair has twelve emitters and its tail is cut to 15 mA at typical and 21 mA at fast_hot. The common-mode drop was trimmed, a 0.2 mA keep-alive holds the output emitters while en_out is low, and 2.6 kohm in front of each tail switch gate slows the en_out edge. The highest Vce fell to 1.548 V at slow_hot and 1.514 V at slow_cold, under the 1.6 V limit but above the 1.5 V target at those two corners. The drop adds to the output pair and subtracts from the predriver, so a PTAT drop cannot hold both at both temperature ends. A drop that stays near 0.55 V over temperature is needed, and the open margin stands in signoff/pending.
+     - soa at every corner at 3.6 V (CI run of 90f24b2), and soa at the five crossings in doc/corners.rst
+   * - R10
+     - One Q1 against eight Q2 set every tail current and PTAT drop with about 5% spread, 20 to 40 mV of Vce, and no row drew samples on soa.
+     - Erodes the Vce margin
+     - Q1 is four separate instances against 32 Q2, so N stays 8. The spread of the PTAT voltage fell from 4.2% to 2.1% (1 sigma, 30 fixed-seed startup samples at typical). The row npn_vce_mismatch runs soa with 8 fixed-seed samples at 3.6 V at slow_hot, where Vce is highest.
+     - npn_vce_mismatch, and startup samples at typical
+   * - R11
+     - The sleep bench never woke the macro, so a gate line left charged after a wake would be missed. Without MOFFL_OUT, vg_out holds about 1.1 V and M4 sinks about 19 mA through its dump switch.
+     - The bench could not measure its row
+     - sleep wakes the macro (bias first, then the groups), drops every enable at once and averages VCC plus VDIG current over 20 ns from 100 ns after the drop. soa fails, with a message, when the supply current does not return within twice its power-down level inside its window.
+     - sleep at every corner, the line_held case in tests/cases (15.1 mA in power-down without MOFFL_OUT, in the CI run of 90f24b2), and the soa tests in tests/test_measure.py
+   * - R12
+     - The gate lines are driven by flipped voltage followers, two-pole loops on 3 to 4 pF, and only the core's loop was probed.
+     - The bench could not show a requirement of the check
+     - Each driver's loop is brought out as two ports (div_loop_in, out_loop_in), tied at the level above, and the loop bench breaks it with a Tian probe at the source of M1. The loads are counted from the leaf netlists. The smallest margin is 52.1 degrees (fast_hot), with crossovers near 130 MHz.
+     - line_loops at every corner, and the loop bench at the five crossings
+   * - R13
+     - At mos_sf, -20 C, VDIG 1.08 V and VCC 3.6 V the level shifter's pull-down meets the cross-coupled PMOS near 1:1.
+     - Would block every wake row
+     - None needed. The lvlshift cell bench flips at mos_sf and mos_fs at -20 and 85 C with VDIG 1.08 V and VCC 3.6 V, within 1.0 to 1.6 ns, faster than at mos_ss (doc/corners.rst).
+     - lvlshift cell bench at sf and fs
+   * - R14
+     - Nx=1 pairs carried 2.2 to 2.8 mA, above the model's knee of about 2.25 mA, and the output pair 3 mA per emitter at fast_hot, the model's limit.
+     - Erodes margin
+     - The data and hold pairs of ecl_div2 have two emitters (1.4 mA per emitter at fast_hot), which costs about 4% of toggle swing at 17 GHz. In outbuf the predriver pair has two emitters and the output pair twelve (1.75 mA per emitter at 21 mA). The inbuf input pair keeps one emitter, because with two its follower reached 1.576 V at typical and 3.6 V, so R4 and R5 must be resized first. It carries 2.58 mA at fast_hot (inbuf cell bench at 3.6 V and 85 C), inside the model's 3 mA but above its knee, and stands in signoff/pending.
+     - output_swing at every corner, and the cell benches at slow_hot and fast_hot
+   * - R15
+     - The soa bench's swept output stage took a fixed 2 mA predriver current, which understates the output pair's Vce by about 0.1 V at 85 C.
+     - The bench was weaker than its row
+     - The swept stage's predriver runs from its own bias cell behind a level shifter, so its drop follows the corner as the macro's does, and it is read from 20 ns, once that bias has settled.
+     - soa at every corner
+   * - R16
+     - lvlshift said a tail never has both switches open, and bias said MPR has the core's length.
+     - Misleads the next designer
+     - Both comments are corrected. On a falling enable both switches of a tail are open for the out-to-outb delay, about 0.6 ns at typical. MPR_DIV and MPR_OUT have half the core's length for twice its current.
+     - Reading of both schematics
+   * - R17
+     - With no input and the macro enabled, the chain free-runs and drives a clock to the PLL.
+     - Behaviour the PLL sees, not a row
+     - Recorded. With no input and the macro enabled at typical, the input buffer stays quiet (5 mV), the first divider's output self-oscillates at 17.7 GHz, and the second divider and the output run at 8.86 GHz, with 457 mV peak differential at the output (sim bench with amp=0 on the extracted ecl_div2). The PLL therefore sees a clock near 8.9 GHz whenever the macro is enabled without an LO. The datasheet is not written yet.
+     - The zero-input case in tests/cases, which must score errors

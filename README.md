@@ -1,6 +1,6 @@
 # Misard
 
-Misard is a divide-by-4 prescaler hard macro on IHP SG13G2. It takes the 11 to 17 GHz LO of a 240 GHz FMCW radar transceiver and hands a quarter-rate CML clock to an off-chip PLL. It runs from one 3.0 to 3.6 V supply (VCC) between -20 and 85 C with no trim. A wake-up sequencer in SystemVerilog switches it on in steps between radar frames, so the macro sleeps at a few nA and is ready with a correct output within 40 ns.
+Misard is a divide-by-4 prescaler hard macro on IHP SG13G2. It takes the 11 to 17 GHz LO of a 240 GHz FMCW radar transceiver and hands a quarter-rate CML clock to an off-chip PLL. It runs from one 3.0 to 3.6 V supply (VCC) between -20 and 85 C with no trim. A wake-up sequencer in SystemVerilog switches it on in steps between radar frames, so the macro sleeps at about 1 uA and is ready with a correct output within 40 ns.
 
 ```
             en_bias   en_div            en_out        (VDIG logic, from misard_seq)
@@ -21,39 +21,73 @@ Misard is a divide-by-4 prescaler hard macro on IHP SG13G2. It takes the 11 to 1
 Each divide-by-2 (ecl_div2) is a static master-slave pair of ECL D-latches with inverting feedback from the slave to the master. A static divider holds the whole band across process, voltage and temperature, where an injection-locked or Miller divider would lock over a narrow range around its free-running frequency. What sets this one apart is its level plan on a 3.0 to 3.6 V supply with a 1.6 V npn13G2:
 
 - The data and hold pairs take their bases straight from the latch collectors (L0), and only the clock path is level-shifted by emitter followers (L1). There is exactly one level shift between any two pairs, so no latch npn sees more than Vbe plus the swing.
+- The data, hold and clock pairs have two emitters each, so none carries more than about 1.4 mA per emitter at fast_hot, inside the model's 3 mA and under its knee.
 - Every tail is an sg13_hv_nmos mirror with l = 1 um, so the voltage that VCC and temperature add lands on a device with no 1.6 V limit, and the tail current hardly moves with supply ripple.
-- A tail is never switched off by its gate. Each one steers its current between the signal switch and a dump switch to VCC, so the mirror stays saturated and its gate line undisturbed while a group switches.
+- A tail is never switched off by its gate. Each one steers its current between the signal switch and a dump switch to VCC, so the mirror stays saturated while a group switches. Its drain still steps, and the gate line takes about 8 ns to recover from that kick.
 - The swing is PTAT (about 300 mV at typical), because the PTAT resistor of the bias and the latch loads are both rppd.
 
-The cell bench (bench/cells/ecl_div2.sp, schematic, typical) drives it with a 300 mV differential clock at 17 GHz from 50 ohm per side and loads it with a second stage. It divides by exactly 2 with 346 mV peak differential at its followers and 13.2 mA for the two stages. The whole macro also divides at 20 GHz at typical, a stretch row of the sign-off run below.
+The cell is drawn (layout/ecl_div2.py, 109.1 by 65.8 um), and both dividers of the macro simulate its extraction. Each pair is placed side by side and mirrored with one emitter line, each clock pair is centred under its latch, and the four load resistors are interleaved. The drawn cell alone divides a 17 GHz clock by exactly 2 at every corner (signoff/ecl_div2.toml).
+
+![ecl_div2 layout](doc/ecl_div2_layout.png)
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads) in the sign-off run named in the last column. Nothing is drawn or extracted yet. Corners: typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs, 3.0 V, -20 C), slow_hot (ss, wcs, 3.0 V, 85 C), fast_hot (ff, bcs, 3.6 V, 85 C). The SOA rows run every corner at 3.6 V.
+Both dividers are simulated from the extracted ecl_div2, with its parallel MOS fingers merged (see Make targets), and every other block from its schematic netlist with estimated wire loads. Corners: typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs, 3.0 V, -20 C), slow_hot (ss, wcs, 3.0 V, 85 C), fast_hot (ff, bcs, 3.6 V, 85 C). The SOA rows run every corner at 3.6 V.
 
-| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Unit |
-|---|---|---|---|---|---|---|
-| Division errors, 11, 14 and 17 GHz, 250 mV | at most 0 | 0 | 0 | 0 | 0 | periods |
-| Division errors, 20 mismatch samples at each of 11, 14 and 17 GHz | at most 0 | 0 | | | | periods |
-| Output swing at 17 GHz, peak differential | at least 300 | 485 | 382 | 458 | 611 | mV |
-| Output edge modulation, 30 mV 50 MHz on VCC, 14 GHz | at most 0.5 | 0.056 | 0.075 | 0.105 | 0.035 | ps |
-| Highest npn13G2 Vce while enabled, at 3.6 V | at most 1.6 | 1.543 | 1.529 | 1.576 | 1.568 | V |
-| Highest npn13G2 Vcb in any state, at 3.6 V | at most 4.0 | 3.18 | 3.26 | 3.27 | 3.08 | V |
-| Supply current, 14 GHz | at most 80 | 37.8 | | | | mA |
-| Power-down current | at most 20 | 0.0003 | 0.0001 | 0.0014 | 0.018 | uA |
-| Enable to ready with a correct output, 11 GHz | at most 40 | 34.5 | 34.5 | 34.5 | 34.5 | ns |
-| Bias start-up, worst of enable, step and ramp | at most 40 | 14.3 | 19.4 | 26.0 | 18.4 | ns |
-| Bias loop return ratio, largest over frequency | at most -6 | -9.18 | -9.14 | -9.16 | -9.22 | dB |
-| Division at 20 GHz (stretch) | at most 0 | 0 | | | | periods |
+| Row | Limit | typical, schematic | typical | slow_cold | slow_hot | fast_hot | Unit |
+|---|---|---|---|---|---|---|---|
+| Division errors, 11, 14 and 17 GHz, 250 mV | at most 0 | 0 | 0 | 0 | 0 | 0 | periods |
+| Output swing at 17 GHz, peak differential | at least 300 | 428 | 425 | 331 | 450 | 544 | mV |
+| Output edge modulation, 30 mV 50 MHz on VCC, 14 GHz | at most 0.5 | 0.102 | 0.094 | 0.105 | 0.140 | 0.093 | ps |
+| Highest npn13G2 Vce while enabled, at 3.6 V | at most 1.6 | 1.500 | 1.496 | 1.514 | 1.548 | 1.500 | V |
+| Highest npn13G2 Vcb in any state, at 3.6 V | at most 4.0 | 3.18 | 3.18 | 3.26 | 3.27 | 3.08 | V |
+| Supply current, 14 GHz | at most 80 | 34.5 | 34.5 |  |  |  | mA |
+| Power-down current, 100 ns after a wake | at most 20 | 0.74 | 0.74 | 0.68 | 0.99 | 0.84 | uA |
+| Enable to ready with a correct output, 11 GHz | at most 40 | 34.5 | 34.5 | 34.5 | 34.5 | 34.5 | ns |
+| Bias start-up, worst of enable, step and ramp | at most 40 | 19.7 | 19.7 | 18.0 | 29.7 | 22.0 | ns |
+| Bias loop return ratio, largest over frequency | at most -6 | -9.62 | -9.62 | -9.60 | -9.60 | -9.64 | dB |
+| Gate-line driver phase margin, smallest | at least 45 | 53.4 | 53.4 | 55.0 | 57.3 | 52.1 | degrees |
+| Division at 20 GHz (stretch) | at most 0 | 0 | 0 |  |  |  | periods |
+| Division errors, 20 mismatch samples at each of 11, 14 and 17 GHz, typical | at most 0 | | worst 0 of 60 samples | | | | periods |
+| Highest npn13G2 Vce, 8 mismatch samples at slow_hot, 3.6 V (project row) | at most 1.6 | | worst 1.555 of 8 samples | | | | V |
 
-The figures come from `signoff run signoff/misard.toml` on commit eb78e87 (schematic netlists). The model, logic bench, flow and noise rows are not built yet and stand in signoff/pending. The output tail carries about 24 mA at fast_hot (611 mV into 25 ohm), above its 21 mA budget, which keeps the on side's forward Vbc below 0.3 V. That budget is not held yet.
+The four corner columns come from `signoff run signoff/misard.toml` in the CI run of commit 90f24b2 (extracted ecl_div2). The column "typical, schematic" comes from `signoff sim signoff/misard.toml sim ripple soa sleep wake startup loop --corner typ --samples 0 --schematic` on the same commit, where ecl_div2 is its schematic, which has no wire loads since the cell was drawn. The model, logic bench, flow and noise rows are not built yet and stand in signoff/pending, as do the open margins of the design review: the output pair reaches 1.548 V at slow_hot, within the 1.6 V limit but short of the 1.5 V design target, and the input pair runs above the npn13G2 knee at fast_hot.
+
+Note that with no LO and the macro enabled, the chain free-runs. At typical the output then carries about 8.9 GHz at 457 mV peak differential (sim with amp=0 on the extracted divider), which the PLL will see.
+
+The drawn ecl_div2 passes its own sign-off (signoff/ecl_div2.toml): zero DRC errors, an LVS match, and exact division of a 17 GHz clock at every corner, with the swing and delay below (extracted, same run).
+
+| Corner | Errors at 17 GHz | Swing at the followers (mV) | Delay (ps) |
+|---|---|---|---|
+| typical | 0 | 221.3 | 44.2 |
+| slow_cold | 0 | 227.8 | 45.9 |
+| slow_hot | 0 | 186.0 | 47.0 |
+| fast_hot | 0 | 205.5 | 42.8 |
+
+Its area is 7178.8 um2, and Magic extracts 291 fF of wiring, 14 to 19 fF of it on each latch collector.
+
+## Run time
+
+One whole CI run of commit 90f24b2 took 2183 s (36 minutes) on 8 cores in a fresh clone with an empty HOME, and ended SIGNOFF PASS for ecl_div2 and SIGNOFF OPEN for the macro. The sign-off's runs add up to 228 CPU-minutes, read from the time stamps of that run's folders, with eight runs side by side.
+
+| Bench | Runs | CPU-minutes | Seconds a run |
+|---|---|---|---|
+| sim | 73 | 106.3 | 87 |
+| soa | 12 | 53.2 | 266 |
+| ripple | 4 | 31.4 | 471 |
+| wake | 4 | 21.2 | 318 |
+| sleep | 4 | 13.2 | 198 |
+| startup, loop, toggle | 12 | 2.1 | 4 to 15 |
+| faults | 5 | 1.8 | 12 to 58 |
+
+The same benches as they stood in commit 6e1dd60 add up to about 413 CPU-minutes on this machine, from one run of each old deck at typical and 14 GHz (five side by side) times that sign-off's run counts. The new decks are therefore 1.8 times cheaper, although soa now runs 8 more mismatch samples. That is short of a factor of 3, and over the budget of 150 CPU-minutes that keeps CI within 120 minutes on a 2-core machine, so the item stands in signoff/pending. The largest costs are the 8 ns that the gate lines need to recover after the tails switch on (sim and ripple wait for it), the 1.2 ps time steps that ngspice takes whenever d_cosim is in the circuit (wake), and soa's 12 runs.
 
 ## Set-up
 
-The project needs the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk), ngspice 45 with OSDI, xschem, Verilator, Icarus Verilog, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on the pending list, signoff/pending.
+The project needs the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk), ngspice 45 with OSDI, xschem, KLayout, Verilator, Icarus Verilog, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on the pending list, signoff/pending.
 
 ```
-make            # netlists from xschem, and the sequencer library for d_cosim
+make            # netlists from xschem, the sequencer library for d_cosim, and the drawn, extracted ecl_div2
 make test       # measurement tests, co-simulation and bench cases, then signoff run
 ```
 
@@ -63,14 +97,16 @@ CI runs `.ci/run`, which checks the tools, installs what is missing and calls `m
 
 | target | what it does |
 |---|---|
-| `make sim CORNER=ss VCC=3.0 TEMP=-20 FIN=17e9` | the whole macro at transistor level, enabled, 24 output periods; prints errors, swing, supply current and delay |
+| `make sim CORNER=ss VCC=3.0 TEMP=-20 FIN=17e9` | the whole macro at transistor level from its schematics, 24 output periods; prints errors, swing, supply current and delay |
 | `make wake CORNER=ff TEMP=85` | power-down, enable and ready at 11 GHz with misard_seq in d_cosim through Verilator |
 | `make cells` | the cell benches under bench/cells at typical |
-| `make unit` | known-answer tests of the edge measurements (tests/test_measure.py) |
+| `make unit` | known-answer tests of the edge measurements (tests/test_measure.py) and of the finger merge (tests/test_merge_fingers.py) |
 | `make smoke` | the sequencer in d_cosim and its short Icarus bench |
-| `make cases` | bench cases that must score division errors: zero input, no differential clock at the first divider |
-| `make signoff` | `signoff run signoff/misard.toml` |
-| `make layout pex`, `make sens`, `make model flow datasheet` | not built yet; they stop with a message and stand in signoff/pending |
+| `make cases` | bench cases that the benches must catch: zero input and no differential clock at the first divider (division errors), and a bias without the out line's discharge device (power-down current) |
+| `make signoff` | `signoff run signoff/ecl_div2.toml`, then `signoff run signoff/misard.toml` |
+| `make layout` | draws ecl_div2 (layout/ecl_div2.py) into build/gds and runs the PDK's KLayout DRC deck on it on one thread |
+| `make pex` | extracts and matches ecl_div2 (`signoff extract`), merges its parallel MOS fingers (scripts/merge_fingers.py) and runs sim at typical on the extracted cell |
+| `make sens`, `make model flow datasheet` | not built yet; they stop with a message and stand in signoff/pending |
 
 VCC defaults to 3.3, 3.0 or 3.6 V for CORNER tt, ss or ff.
 
@@ -93,13 +129,16 @@ Every bench is a plain ngspice deck under bench/ and prints `name = value` lines
 
 | bench | what it runs | figures |
 |---|---|---|
-| sim | whole macro enabled, sine at fin from a 100 ohm differential source, 100 ohm and 200 fF per side load, 24 output periods from 20 ns | errors, swing_mv, icc_ma, delay_ps |
-| ripple | whole macro at 14 GHz, once quiet and once with 30 mV at 50 MHz on VCC, one ripple period | edge_mod_ps |
-| soa | power-up, sequenced wake-up, 17 GHz operation, power-down, and a slow sweep of a separate output stage's tail, at 3.6 V | vce_max_v, vcb_max_v, errors |
-| sleep | enables low with the 17 GHz input present, VCC plus VDIG current over the last 50 ns | icc_ua |
-| wake | misard_seq in d_cosim, enable just after a clock edge, 11 GHz input | ready_ns, valid_ns |
+| sim | whole macro, bias from 0.5 ns, divider and output groups and the sine at fin from 25 ns (100 ohm differential source), 100 ohm and 200 fF per side load, 24 output periods from 33 ns | errors, swing_mv, icc_ma, delay_ps |
+| ripple | whole macro at 14 GHz as sim, once quiet and once with 30 mV at 50 MHz on VCC from 25 ns, one ripple period from 33 ns, 2 ps steps | edge_mod_ps |
+| soa | power-up, sequenced wake-up, 17 GHz operation, power-down, and a slow sweep of a separate output stage's tail fed from its own bias, at 3.6 V | vce_max_v, vcb_max_v, errors |
+| sleep | a wake (bias, then the groups), every enable dropped at 25 ns, VCC plus VDIG current over 20 ns from 100 ns after the drop, 17 GHz input present | icc_ua, awake_ma |
+| wake | misard_seq in d_cosim, enable just after the 11 ns clock edge, 11 GHz input | ready_ns, valid_ns |
 | startup | bias with its real gate-line loads, from en_bias, a 10 ns VCC step and a 1 us VCC ramp | settle_ns |
-| loop | bias alone, .ac of the return ratio with a Tian probe at the gate of its mirror | peak_gain_db |
+| loop | bias alone, .ac of the return ratios with Tian probes at the core's mirror gate and at the source of each line driver's M1 | peak_gain_db, line_margin_deg |
+| toggle | the drawn ecl_div2 alone, 17 GHz at L1 from 50 ohm per side, loaded by a second stage (signoff/ecl_div2.toml) | errors, swing_mv, delay_ps |
+
+The whole-macro benches start from the power-down operating point, because the enabled one does not converge, and bring the bias up first with the groups steered to their dumps and the input silent, so the solver takes long steps until the groups and the input start together.
 
 sim.errors judges phase lock. Output edges must sit on a grid of four input periods, within a quarter input period of their mean phase, and every missing, extra or displaced edge counts, as does each period that the window lacks. sim.delay_ps is the time from the last rising input crossing to each rising output crossing, so it is the delay modulo one input period. wake.ready_ns prints the window length unless the output is already valid when ready rises. soa reads every npn13G2 instance from ngspice's expanded listing.
 
@@ -107,3 +146,4 @@ sim.errors judges phase lock. Output edges must sit on a grid of four input peri
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/failures.rst: design failures met on the way.
+- doc/corners.rst: the blocks at crossed device corners, outside CI.
