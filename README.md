@@ -129,7 +129,7 @@ Every bench is a plain ngspice deck under bench/ and prints `name = value` lines
 
 | bench | what it runs | figures |
 |---|---|---|
-| sim | whole macro, bias from 0.5 ns, divider and output groups and the sine at fin from 25 ns (100 ohm differential source), 100 ohm and 200 fF per side load, 24 output periods from 33 ns | errors, swing_mv, icc_ma, delay_ps |
+| sim | whole macro, VCC from zero in 1 ns, bias from 2 ns, divider and output groups and the sine at fin from 25 ns (100 ohm differential source), 100 ohm and 200 fF per side load, 24 output periods from 33 ns | errors, swing_mv, icc_ma, delay_ps |
 | ripple | whole macro at 14 GHz as sim, once quiet and once with 30 mV at 50 MHz on VCC from 25 ns, one ripple period from 33 ns, 2 ps steps | edge_mod_ps |
 | soa | power-up, sequenced wake-up, 17 GHz operation, power-down, and a slow sweep of a separate output stage's tail fed from its own bias, at 3.6 V | vce_max_v, vcb_max_v, errors |
 | sleep | a wake (bias, then the groups), every enable dropped at 25 ns, VCC plus VDIG current over 20 ns from 100 ns after the drop, 17 GHz input present | icc_ua, awake_ma |
@@ -138,7 +138,7 @@ Every bench is a plain ngspice deck under bench/ and prints `name = value` lines
 | loop | bias alone, .ac of the return ratios with Tian probes at the core's mirror gate and at the source of each line driver's M1 | peak_gain_db, line_margin_deg |
 | toggle | the drawn ecl_div2 alone, 17 GHz at L1 from 50 ohm per side, loaded by a second stage (signoff/ecl_div2.toml) | errors, swing_mv, delay_ps |
 
-The whole-macro benches start from the power-down operating point, because the enabled one does not converge, and bring the bias up first with the groups steered to their dumps and the input silent, so the solver takes long steps until the groups and the input start together.
+sim and ripple power VCC up from zero with uic, because the enabled operating point never converges and the power-down one fails under some mismatch samples. sleep and wake start from the power-down operating point. Each brings the bias up first, with the divider and output groups steered to their dumps, so the solver takes long steps until the groups start.
 
 sim.errors judges phase lock. Output edges must sit on a grid of four input periods, within a quarter input period of their mean phase, and every missing, extra or displaced edge counts, as does each period that the window lacks. sim.delay_ps is the time from the last rising input crossing to each rising output crossing, so it is the delay modulo one input period. wake.ready_ns prints the window length unless the output is already valid when ready rises. soa reads every npn13G2 instance from ngspice's expanded listing.
 
