@@ -9,8 +9,8 @@ Misard whole macro, divide and output
 .include netlist/misard.spice
 
 * parameters
-.param fin=14e9 amp=0.25 bias_on=2n groups_on=25n settle=8n periods=24 steps=25 max_step=100p
-.param start={groups_on + settle}
+.param fin=14e9 amp=0.25 bias_on=2n out_on=12n div_on=25n input_delay=1n settle=6n periods=24 steps=25 max_step=100p
+.param start={div_on + settle}
 .param stop={start + periods * 4 / fin}
 .csparam fin={fin}
 .csparam start={start}
@@ -21,20 +21,23 @@ Misard whole macro, divide and output
 
 * supplies and enables
 * VCC powers up from zero with uic, because the power-down operating point
-* fails under some mismatch samples. The bias starts alone, with the divider
-* and output tails steered to their dumps and the input silent, so the solver
-* takes long steps until the groups and the input start together.
+* fails under some mismatch samples. The output group starts 10 ns after the
+* bias and 13 ns before the divider group, against the sequencer's order, so
+* that its gate line has rung out while the solver still takes long steps.
+* The dividers and the input start last, the input 1 ns later to cover the
+* level shifter's delay.
 vcc vcc 0 pwl(0 0 1n {vdd})
 vdig vdig 0 {vdig}
 ven_bias bias_source 0 pwl(0 0 {bias_on} 0 {bias_on + 0.1n} {vdig})
-ven_groups groups_source 0 pwl(0 0 {groups_on} 0 {groups_on + 0.1n} {vdig})
+ven_out out_source 0 pwl(0 0 {out_on} 0 {out_on + 0.1n} {vdig})
+ven_div div_source 0 pwl(0 0 {div_on} 0 {div_on + 0.1n} {vdig})
 ren_bias bias_source en_bias 100
-ren_div groups_source en_div 100
-ren_out groups_source en_out 100
+ren_div div_source en_div 100
+ren_out out_source en_out 100
 
 * input from a 100 ohm differential source
-vinp source_p 0 sin(0 {amp/2} {fin} {groups_on})
-vinn source_n 0 sin(0 {-amp/2} {fin} {groups_on})
+vinp source_p 0 sin(0 {amp/2} {fin} {div_on + input_delay})
+vinn source_n 0 sin(0 {-amp/2} {fin} {div_on + input_delay})
 rinp source_p inp 50
 rinn source_n inn 50
 

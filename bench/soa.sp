@@ -27,10 +27,14 @@ ren_bias en_bias_source en_bias 100
 ren_div en_div_source en_div 100
 ren_out en_out_source en_out 100
 
-* input from a 100 ohm differential source, present from power-up because it
-* adds to the input pair's Vcb while the coupling capacitors charge
-vinp source_p 0 sin(0 {amp/2} {fin})
-vinn source_n 0 sin(0 {-amp/2} {fin})
+* input from a 100 ohm differential source
+* The input is present from power-up, because it adds to the input pair's Vcb
+* while the coupling capacitors charge. It fades out 5 ns after the enables
+* fall, so the solver can take long steps through the rest of the power-down
+* window, whose input stress the first 10 ns already hold.
+vinput_gate input_gate 0 pwl(0 1 {all_off + 5n} 1 {all_off + 5.5n} 0)
+binp source_p 0 v = v(input_gate) * {amp/2} * sin(2 * pi * {fin} * time)
+binn source_n 0 v = -v(input_gate) * {amp/2} * sin(2 * pi * {fin} * time)
 rinp source_p inp 50
 rinn source_n inn 50
 
@@ -80,8 +84,8 @@ set num_threads=1
 listing e > soa_listing.txt
 * Start from zero because the power-down operating point does not converge, and
 * leave the step to the truncation error, which holds it near 2 ps while the
-* dividers run and lets it grow elsewhere.
-tran 20p $&finish uic
+* dividers run and lets it grow to 100 ps once the input has faded.
+tran 20p $&finish 0 100p uic
 write soa_tran.raw
 echo "fin = $&fin" > soa_settings.txt
 echo "bias_on = $&bias_on" >> soa_settings.txt

@@ -49,26 +49,26 @@ C {lab_pin.sym} 980 -200 0 0 {name=l16 lab=vg}
 C {lab_pin.sym} 1020 -170 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 1020 -200 0 1 {name=l18 lab=vss}
 T {0.2 mA reference tail} 1040 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R4 w=2e-6 l=1.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R4 w=2e-6 l=1.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l19 lab=vcc}
 C {lab_pin.sym} 0 30 0 1 {name=l20 lab=coln}
-T {210 ohm, 2 mA gives 0.4 V for gain at 17 GHz} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R5 w=2e-6 l=1.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {160 ohm, 0.32 V at 2 mA, kept low because the drop adds to the followers' Vce} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R5 w=2e-6 l=1.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l21 lab=vcc}
 C {lab_pin.sym} 200 30 0 1 {name=l22 lab=colp}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 170 0 1 {name=l23 lab=coln}
 C {lab_pin.sym} -20 200 0 0 {name=l24 lab=basep}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 20 200 0 1 {name=l26 lab=vss}
-T {Nx=1, 2 mA when switched} 40 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+T {Nx=2, 1.4 mA an emitter at fast_hot, under the 2.25 mA knee} 40 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 220 170 0 1 {name=l27 lab=colp}
 C {lab_pin.sym} 180 200 0 0 {name=l28 lab=basen}
 C {lab_pin.sym} 220 230 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 220 200 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M3 l=1u w=160u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=DM3 l=1u w=160u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M3 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=DM3 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=lDM3_d lab=vcc}
 C {lab_pin.sym} 500 200 0 0 {name=lDM3_g lab=enb}
 C {lab_pin.sym} 540 230 0 1 {name=lDM3_s lab=tailsw}
@@ -78,26 +78,26 @@ C {lab_pin.sym} 420 170 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 380 200 0 0 {name=l32 lab=en}
 C {lab_pin.sym} 420 230 0 1 {name=l33 lab=tailsw}
 C {lab_pin.sym} 420 200 0 1 {name=l34 lab=vss}
-T {drain-side switch} 440 130 0 0 0.2 0.2 {}
+T {drain-side switch, small as in ecl_div2, because its gate edge kicks the floating tail above VCC} 440 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M4 l=1u w=160u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l35 lab=tailsw}
 C {lab_pin.sym} 380 400 0 0 {name=l36 lab=vg}
 C {lab_pin.sym} 420 430 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 420 400 0 1 {name=l38 lab=vss}
 T {2 mA pair tail} 440 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 720 -30 0 1 {name=l39 lab=vcc}
 C {lab_pin.sym} 680 0 0 0 {name=l40 lab=colp}
 C {lab_pin.sym} 720 30 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 720 0 0 1 {name=l42 lab=vss}
-T {follower to L1} 740 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+T {follower to L1, Nx=2 because the load draws 4 mA peaks at 17 GHz (fast_hot)} 740 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 920 -30 0 1 {name=l43 lab=vcc}
 C {lab_pin.sym} 880 0 0 0 {name=l44 lab=coln}
 C {lab_pin.sym} 920 30 0 1 {name=l45 lab=outn}
 C {lab_pin.sym} 920 0 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=M5 l=1u w=104u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 200 0 0 {name=DM5 l=1u w=104u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=M5 l=0.45u w=26u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 200 0 0 {name=DM5 l=0.45u w=26u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 170 0 1 {name=lDM5_d lab=vcc}
 C {lab_pin.sym} 800 200 0 0 {name=lDM5_g lab=enb}
 C {lab_pin.sym} 840 230 0 1 {name=lDM5_s lab=folpsw}
@@ -107,15 +107,15 @@ C {lab_pin.sym} 720 170 0 1 {name=l47 lab=outp}
 C {lab_pin.sym} 680 200 0 0 {name=l48 lab=en}
 C {lab_pin.sym} 720 230 0 1 {name=l49 lab=folpsw}
 C {lab_pin.sym} 720 200 0 1 {name=l50 lab=vss}
-T {drain-side switch} 740 130 0 0 0.2 0.2 {}
+T {drain-side switch, small for the same reason} 740 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 400 0 0 {name=M6 l=1u w=104u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l51 lab=folpsw}
 C {lab_pin.sym} 680 400 0 0 {name=l52 lab=vg}
 C {lab_pin.sym} 720 430 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 720 400 0 1 {name=l54 lab=vss}
 T {1.3 mA follower tail} 740 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=M7 l=1u w=104u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 200 0 0 {name=DM7 l=1u w=104u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=M7 l=0.45u w=26u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 200 0 0 {name=DM7 l=0.45u w=26u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 170 0 1 {name=lDM7_d lab=vcc}
 C {lab_pin.sym} 1000 200 0 0 {name=lDM7_g lab=enb}
 C {lab_pin.sym} 1040 230 0 1 {name=lDM7_s lab=folnsw}

@@ -49,24 +49,39 @@ T {50 ohm back termination, rppd tracks R1} 740 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 -400 0 0 {name=R5 w=24e-6 l=4.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -430 0 1 {name=l25 lab=vcc}
 C {lab_pin.sym} 900 -370 0 1 {name=l26 lab=outn}
-C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=12}
+C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 720 -30 0 1 {name=l27 lab=outn}
 C {lab_pin.sym} 680 0 0 0 {name=l28 lab=pdp}
 C {lab_pin.sym} 720 30 0 1 {name=l29 lab=outtail}
 C {lab_pin.sym} 720 0 0 1 {name=l30 lab=vss}
-T {Nx=12, 1.75 mA per emitter at 21 mA, under the model's 2.25 mA knee} 740 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=12}
+T {two Nx=6 units a side, because the model holds only Nx=1 to 10; 1.75 mA per emitter at 21 mA, under the model's 2.25 mA knee} 740 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 920 -30 0 1 {name=l31 lab=outp}
 C {lab_pin.sym} 880 0 0 0 {name=l32 lab=pdn}
 C {lab_pin.sym} 920 30 0 1 {name=l33 lab=outtail}
 C {lab_pin.sym} 920 0 0 1 {name=l34 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 700 200 0 0 {name=Q3B model=npn13G2 spiceprefix=X Nx=6}
+C {lab_pin.sym} 720 170 0 1 {name=l27b lab=outn}
+C {lab_pin.sym} 680 200 0 0 {name=l28b lab=pdp}
+C {lab_pin.sym} 720 230 0 1 {name=l29b lab=outtail}
+C {lab_pin.sym} 720 200 0 1 {name=l30b lab=vss}
+C {sg13g2_pr/npn13G2.sym} 900 200 0 0 {name=Q4B model=npn13G2 spiceprefix=X Nx=6}
+C {lab_pin.sym} 920 170 0 1 {name=l31b lab=outp}
+C {lab_pin.sym} 880 200 0 0 {name=l32b lab=pdn}
+C {lab_pin.sym} 920 230 0 1 {name=l33b lab=outtail}
+C {lab_pin.sym} 920 200 0 1 {name=l34b lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=M3 l=0.5u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 0 0 0 {name=DM3 l=0.5u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1240 -30 0 1 {name=lDM3_d lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 0 0 0 {name=DM3 l=0.5u w=100u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1240 -30 0 1 {name=lDM3_d lab=outp}
 C {lab_pin.sym} 1200 0 0 0 {name=lDM3_g lab=enb_gate}
 C {lab_pin.sym} 1240 30 0 1 {name=lDM3_s lab=outsw}
 C {lab_pin.sym} 1240 0 0 1 {name=lDM3_b lab=vss}
-T {dump switch, keeps the mirror saturated while the group is off} 1260 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 200 0 0 {name=DM4 l=0.5u w=100u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1240 170 0 1 {name=lDM4_d lab=outn}
+C {lab_pin.sym} 1200 200 0 0 {name=lDM4_g lab=enb_gate}
+C {lab_pin.sym} 1240 230 0 1 {name=lDM4_s lab=outsw}
+C {lab_pin.sym} 1240 200 0 1 {name=lDM4_b lab=vss}
+T {dump switches, one per output load with half the tail each, hold both outputs at their common mode while en_out is low, so the off collector never sits near VCC while the tail builds up} 1260 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -30 0 1 {name=l35 lab=outtail}
 C {lab_pin.sym} 1080 0 0 0 {name=l36 lab=en_gate}
 C {lab_pin.sym} 1120 30 0 1 {name=l37 lab=outsw}

@@ -7,8 +7,16 @@ Misard inbuf cell bench
 .include build/netlist/inbuf.spice
 
 * parameters
-.param fin=17e9 amp=0.25 on=1 bias_on=0.5n div_on=10n signal_on=12n finish=14n
-.csparam finish={finish}
+* The bias needs up to 36 ns from en_bias to come within 0.1% (ss, 3.0 V,
+* 85 C), so en_div and the input wait until 36 ns at every corner. Steps are
+* held to 10 ps because at ff and 85 C the self-heating HBTs stopped at
+* "timestep too small" about 2 ns after en_div with 100 ps (and once with 5 ps).
+.param fin=17e9 amp=0.25 on=1 bias_on=0.5n div_on=36n settle=4n periods=10 max_step=10p
+.param start={div_on + settle}
+.csparam div_on={div_on}
+.csparam start={start}
+.csparam periods={periods}
+.csparam max_step={max_step}
 
 * supplies
 Vcc vcc 0 {vdd}
@@ -16,7 +24,7 @@ Vload vccload 0 {vdd}
 Vdig vdig 0 {vdig}
 
 * The bias starts from power-down with the input silent, so the solver takes
-* long steps until en_div and then the input start.
+* long steps until en_div and the input start together.
 Vbias_in bias_source 0 pwl(0 0 {bias_on} 0 {bias_on + 0.1n} {vdig*on})
 Vdiv_in div_source 0 pwl(0 0 {div_on} 0 {div_on + 0.1n} {vdig*on})
 Ren_bias bias_source bias_in 100
@@ -35,8 +43,8 @@ XMoutload 0 vgout 0 0 sg13_hv_nmos w=1380u l=1u ng=99 m=1
 .nodeset v(xbias.x_div)=1.48 v(xbias.x_out)=1.48 v(xbias.vb_div)=2.16 v(xbias.vb_out)=2.16
 
 * input, 50 ohm per side, amp is the open-circuit differential peak
-Vsp sp 0 sin(0 {amp/2} {fin} {signal_on})
-Vsn sn 0 sin(0 {amp/2} {fin} {signal_on} 0 180)
+Vsp sp 0 sin(0 {amp/2} {fin} {div_on})
+Vsn sn 0 sin(0 {amp/2} {fin} {div_on} 0 180)
 Rsp sp inp 50
 Rsn sn inn 50
 
@@ -57,6 +65,7 @@ XMb tb vg 0 0 sg13_hv_nmos w=160u l=1u ng=8 m=1
 
 * saves
 .save @n.xdut.xm4.nsg13_hv_nmos[ids] @n.xdut.xm6.nsg13_hv_nmos[ids]
+.save @q.xdut.xq1.qnpn13g2[ic] @q.xdut.xq3.qnpn13g2[ic]
 .save v(outp) v(outn) v(vcc) i(vcc) v(vg) v(xdut.coln) v(xdut.colp) v(xdut.tail) v(xdut.basep) v(xdut.basen) v(xdut.vref) v(xdut.tailsw)
 
 * control
@@ -67,9 +76,10 @@ foreach freq 11e9 14e9 17e9
   echo "inbuf bench: running $freq Hz"
   alterparam fin=$freq
   reset
-  tran 0.5p $&finish 0 1p
-  let tend = finish
-  let tstart = tend - 10/$freq
+  let tstart = start
+  let tend = start + periods/$freq
+  let tstep = 0.02/$freq
+  tran $&tstep $&tend 0 $&max_step
   let steady = time ge tstart
   let vdiff = v(outp) - v(outn)
   meas tran dmax max vdiff from=$&tstart to=$&tend
@@ -88,6 +98,22 @@ foreach freq 11e9 14e9 17e9
   let follower_ma = 1000*abs(ifollower)
   echo "inbuf.pair_tail_ma_$&ghz = $&pair_ma"
   echo "inbuf.follower_ma_$&ghz = $&follower_ma"
+
+  * measure peak collector currents of Q1 and Q3, all emitters together
+  meas tran pair_peak max @q.xdut.xq1.qnpn13g2[ic] from=$&tstart to=$&tend
+  meas tran follower_peak max @q.xdut.xq3.qnpn13g2[ic] from=$&tstart to=$&tend
+  let pair_peak_ma = 1000*pair_peak
+  let follower_peak_ma = 1000*follower_peak
+  echo "inbuf.pair_peak_ma_$&ghz = $&pair_peak_ma"
+  echo "inbuf.follower_peak_ma_$&ghz = $&follower_peak_ma"
+
+  * check that vg has settled before en_div
+  let before = div_on - 2e-9
+  meas tran vg_before find v(vg) at=$&before
+  meas tran vg_enable find v(vg) at=$&div_on
+  let drift_mv = 1000*(vg_enable - vg_before)
+  echo "inbuf.vg_drift_mv_$&ghz = $&drift_mv"
+
   let vce_q1 = vecmax((v(xdut.coln) - v(xdut.tail))*steady)
   let vce_q2 = vecmax((v(xdut.colp) - v(xdut.tail))*steady)
   let vce_q3 = vecmax((v(vcc) - v(outp))*steady)

@@ -7,7 +7,9 @@ Misard outbuf cell bench
 .include build/netlist/outbuf.spice
 
 * parameters
-.param fout=4.25e9 on=1 bias_on=0.5n signal_on=12n out_on=18n out_off=26n finish=28n
+* The bias needs up to 36 ns from en_bias to settle (ss, 3.0 V, 85 C), so the
+* replica input waits until then at every corner.
+.param fout=4.25e9 on=1 bias_on=0.5n signal_on=36n out_on=42n out_off=50n finish=52n
 .csparam out_on={out_on}
 .csparam out_off={out_off}
 .csparam finish={finish}
