@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The locked corners pair every device corner with its process: slow MOS with slow HBTs, resistors and capacitors, and so on. The PDK ships the HBT, resistor and capacitor corners apart from the MOS corner, so an allowed die can also mix them. Each block's shortest bench was therefore run once at the crossings below, outside CI. The locked corners are unchanged. No crossing became a row of the sign-off, because no row was missed at one. One run could not be completed and stands in signoff/pending, as described below.
+The locked corners pair every device corner with its process: slow MOS with slow HBTs, resistors and capacitors, and so on. The PDK ships the HBT, resistor and capacitor corners apart from the MOS corner, so an allowed die can also mix them. Each block's shortest bench was therefore run once at the crossings below, outside CI. The locked corners are unchanged. No crossing became a row of the sign-off, because no row was missed at one. The stress, whole-macro and buffer runs below were repeated on commit 484a1a0, once inbuf and outbuf had changed (design review R9 and R14). The bias, divider and level-shifter runs are from the first round, because those cells did not change.
 
 You can repeat every run with ``scripts/run_bench.py``, whose ``--mos``, ``--hbt``, ``--res`` and ``--cap`` options cross a device corner against ``--process``. Add ``--extracted`` to simulate the drawn ecl_div2 from ``build/extracted`` (run ``make pex`` first). A device corner that is not named follows the process.
 
@@ -116,7 +116,7 @@ The toggle bench drove the extracted ecl_div2 alone at 17 GHz, loaded by a secon
 Stress and the whole macro
 --------------------------
 
-The soa bench ran at 3.6 V at each crossing, on the extracted divider, and divided with zero errors in its 17 GHz phase every time. No npn13G2 exceeds the 1.6 V of npn_vce_biased. The crossing that broke the limit before (slow HBTs against fast MOS and resistors at 85 C, 1.676 V with the previous output stage) now reads 1.546 V. Like slow_cold and slow_hot, four of the five crossings miss the 1.5 V design target of design review R9, which stands in signoff/pending.
+The soa bench ran at 3.6 V at each crossing, on the extracted divider, and divided with zero errors in its 17 GHz phase every time. No npn13G2 exceeds the 1.6 V of npn_vce_biased. The crossing that broke the limit in the first build (slow HBTs against fast MOS and resistors at 85 C, 1.676 V) reads 1.545 V, set by the swept output stage near the top of its tail sweep, where its tail carries far more than the macro's own. Two crossings miss the 1.5 V design target of design review R9, as slow_cold does, and the open margin stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -126,52 +126,71 @@ The soa bench ran at 3.6 V at each crossing, on the extracted divider, and divid
      - Device
      - vcb_max_v
    * - slow, fast passives
-     - 1.516
+     - 1.513
      - outbuf predriver (Q2)
+     - 3.062
+   * - fast, hot (the same as fast_hot at 3.6 V)
+     - 1.499
+     - swept output pair (Q4B)
      - 3.071
-   * - fast, hot
-     - 1.500
-     - swept output pair (Q4)
-     - 3.080
    * - fast, cold
-     - 1.559
-     - outbuf output pair (Q3)
-     - 3.069
+     - 1.480
+     - outbuf predriver (Q2)
+     - 3.064
    * - slow HBT, fast MOS
-     - 1.546
-     - swept output pair (Q4)
-     - 3.080
+     - 1.545
+     - swept output pair (Q4B)
+     - 3.069
    * - fast HBT, slow MOS
-     - 1.519
-     - inbuf follower (Q3)
-     - 3.258
+     - 1.474
+     - outbuf predriver (Q2)
+     - 3.252
 
-The sim bench ran the whole macro at 17 GHz and 3.0 V with the extracted divider. At fast process, 85 C and 3.0 V it also divides at 14 GHz (515.7 mV), but at 11 GHz the simulation stops at "timestep too small" in outbuf's output pair (Q4), about 3 ns after the groups start, with Gear integration, with itl4 at 40 and with gmin at 1e-10 alike. Whether the circuit or only its simulation fails there is not known yet, so that case stands in signoff/pending.
+The sim bench ran the whole macro at 3.0 V with the extracted divider. In the first round, fast process at 85 C and 3.0 V stopped at 11 GHz with "timestep too small" in outbuf's output pair. It now divides at 11, 14 and 17 GHz (doc/failures.rst tells what changed).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing, at 3.0 V
+     - fin (GHz)
      - sim.errors
      - swing_mv
      - icc_ma
    * - fast, hot, low supply
+     - 11
      - 0
-     - 517.3
+     - 517.2
      - 44.8
+   * - fast, hot, low supply
+     - 14
+     - 0
+     - 517.7
+     - 44.8
+   * - fast, hot, low supply
+     - 17
+     - 0
+     - 520.1
+     - 44.8
+   * - slow, fast passives, -20 C
+     - 17
+     - 0
+     - 363.9
+     - 30.9
    * - slow HBT, fast MOS, 85 C
+     - 17
      - 0
-     - 513.0
-     - 44.5
+     - 515.6
+     - 44.6
    * - fast HBT, slow MOS, -20 C
+     - 17
      - 0
-     - 329.3
-     - 25.5
+     - 334.0
+     - 25.7
 
 Buffers
 -------
 
-The outbuf cell bench (real bias cell and level shifters, 4.25 GHz input) stays within its targets at the three crossings that are not HBT crossings. The inbuf cell bench starts its bias at 0.5 ns and measures from 12 ns, so at fast process, 85 C and 3.0 V, where the bias needs 18.6 ns from its enable, it measures a buffer whose tails have not started. The whole-macro sim row above covers the input buffer at that crossing.
+The buffer cell benches now open their window after the bias has settled at every corner (36 ns from en_bias), so they measure the buffers as biased. The outbuf bench drives a replica of the second divider's output at 4.25 GHz through the real bias cell and level shifters, and the inbuf bench runs at 17 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -179,29 +198,29 @@ The outbuf cell bench (real bias cell and level shifters, 4.25 GHz input) stays 
    * - Crossing
      - outbuf swing (mV)
      - outbuf tail (mA)
-     - outbuf Vce max (V)
-     - inbuf swing at 17 GHz (mV)
+     - outbuf Vce max, steady / with the en_out ramp (V)
+     - inbuf swing (mV)
      - inbuf pair tail (mA)
    * - slow, fast passives, 3.0 V, -20 C
-     - 357.5
+     - 358.3
      - 13.1
-     - 1.525
-     - 251.4
-     - 1.66
+     - 1.516 / 1.537
+     - 305.5
+     - 1.78
    * - fast, hot, low supply
-     - 504.4
-     - 18.6
-     - 1.402
-     - not measured (bias not up)
-     - 0.42
+     - 518.6
+     - 19.0
+     - 1.396 / 1.419
+     - 430.6
+     - 2.60
    * - fast, cold, high supply
-     - 387.2
+     - 385.2
      - 14.0
-     - 1.459
-     - 319.2
-     - 2.07
+     - 1.460 / 1.478
+     - 327.1
+     - 1.91
 
-The inbuf swing at slow process and -20 C (251 mV at its own bench load) is under the 300 mV that its budget names, as in the first build. The whole chain still divides there, because the first divider switches fully on less.
+At slow process, -20 C and fast resistors, outbuf's predriver sits at 1.516 V in steady operation, over the 1.5 V design target, and soa reads 1.513 V on the same device at 3.6 V. That is the same open margin as slow_cold (design review R9).
 
 Level shifter at skewed MOS corners
 -----------------------------------

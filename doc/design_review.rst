@@ -60,13 +60,13 @@ The architecture (Misard architecture, all sections) was reviewed before design 
    * - S2
      - Closing a source-side or drain-side tail switch disturbs the precharged gate line, because the mirror's channel forms or its drain steps by about 1.5 V.
      - Blocks wake_ready
-     - Tails steer their current between a signal switch and a dump switch to VCC, so every mirror stays saturated from en_bias on and its gate line sees only the step of a saturated drain. outb is taken from out, so the dump opens after the signal switch closes.
+     - Tails steer their current between a signal switch and a dump switch (to VCC, or in outbuf into the output loads), so every mirror stays saturated from en_bias on and its gate line sees only the step of a saturated drain. outb is taken from out, so the dump opens after the signal switch closes. That step still makes the gate lines ring for 7 to 10 ns, against the 2 ns of the plan. wake_ready is met with it, and sim starts the output group early so that the ringing stays out of its window.
      - wake and soa at every corner
    * - R9
      - outbuf's output pair reached 1.576 V collector to emitter at slow_hot, 2 ns after en_out, and 1.676 V with slow HBTs against fast MOS and resistors at 3.6 V and 85 C.
      - Blocks npn_vce_biased at an allowed crossing
-     - The output pair has twelve emitters and its tail is cut to 15 mA at typical and 21 mA at fast_hot. The common-mode drop was trimmed, a 0.2 mA keep-alive holds the output emitters while en_out is low, and 2.6 kohm in front of each tail switch gate slows the en_out edge. The highest Vce fell to 1.548 V at slow_hot and 1.514 V at slow_cold, under the 1.6 V limit but above the 1.5 V target at those two corners. The drop adds to the output pair and subtracts from the predriver, so a PTAT drop cannot hold both at both temperature ends. A drop that stays near 0.55 V over temperature is needed, and the open margin stands in signoff/pending.
-     - soa at every corner at 3.6 V (CI run of 90f24b2), and soa at the five crossings in doc/corners.rst
+     - The output tail is cut to 15 mA at typical and 21 mA at fast_hot, a 0.2 mA keep-alive holds the output emitters while en_out is low, and 2.6 kohm in front of each tail switch gate slows the en_out edge. The peak was a transient rather than the PTAT drop. While the tail built up, the off collector sat near VCC because the dump switch returned the tail there, so the tail is now dumped through two half-width switches, one into each output load. The highest Vce is 1.468 V at slow_hot and 1.510 V at slow_cold (sign-off run below). The slow_cold figure is outbuf's predriver near 70 uA while the bias starts, where no resistor drop helps, and one of the 8 slow_hot mismatch samples reaches 1.502 V. Both stand in signoff/pending against the 1.5 V target. A third try, four emitters in the predriver and two Nx=8 units a side in the output pair, raised both figures (1.520 V at slow_cold, 1.482 V at slow_hot) and was dropped.
+     - soa at every corner at 3.6 V and npn_vce_mismatch (sign-off run of commit 484a1a0, see the README), and soa at the five crossings in doc/corners.rst
    * - R10
      - One Q1 against eight Q2 set every tail current and PTAT drop with about 5% spread, 20 to 40 mV of Vce, and no row drew samples on soa.
      - Erodes the Vce margin
@@ -90,8 +90,8 @@ The architecture (Misard architecture, all sections) was reviewed before design 
    * - R14
      - Nx=1 pairs carried 2.2 to 2.8 mA, above the model's knee of about 2.25 mA, and the output pair 3 mA per emitter at fast_hot, the model's limit.
      - Erodes margin
-     - The data and hold pairs of ecl_div2 have two emitters (1.4 mA per emitter at fast_hot), which costs about 4% of toggle swing at 17 GHz. In outbuf the predriver pair has two emitters and the output pair twelve (1.75 mA per emitter at 21 mA). The inbuf input pair keeps one emitter, because with two its follower reached 1.576 V at typical and 3.6 V, so R4 and R5 must be resized first. It carries 2.58 mA at fast_hot (inbuf cell bench at 3.6 V and 85 C), inside the model's 3 mA but above its knee, and stands in signoff/pending.
-     - output_swing at every corner, and the cell benches at slow_hot and fast_hot
+     - The data and hold pairs of ecl_div2 have two emitters (1.4 mA per emitter at fast_hot), which costs about 4% of toggle swing at 17 GHz. In outbuf the predriver pair has two emitters and each side of the output pair two Nx=6 instances, because the model holds Nx = 1 to 10 only (1.75 mA per emitter at 21 mA). In inbuf the input pair and the followers have two emitters, the loads are 160 ohm and the tail switches are sized as in ecl_div2, so the pair carries 1.36 mA per emitter at fast_hot and the followers peak at 2.0 mA per emitter at 17 GHz. The old 2.58 mA came from a cell bench that read the bias before it had settled; settled, the pair tail is 2.71 mA at fast_hot.
+     - output_swing at every corner, and the inbuf and outbuf cell benches at every corner
    * - R15
      - The soa bench's swept output stage took a fixed 2 mA predriver current, which understates the output pair's Vce by about 0.1 V at 85 C.
      - The bench was weaker than its row

@@ -75,10 +75,10 @@ Each entry is a failure met while the circuits and benches were built, with its 
      - The latches are placed in the order master hold, master data, slave data, slave hold, with lines 1.2 um apart and equal lengths for p and n. The clock coupling fell to 2.6 fF.
    * - One PTAT common-mode drop in outbuf left the predriver near 1.51 V at -20 C and the output pair near 1.55 V at 85 C.
      - The drop adds to the output pair's Vce and subtracts from the predriver's, and it grows with temperature while Vbe shrinks.
-     - Open. The output tail was cut to 21 mA at fast_hot on twelve emitters and the drop trimmed. A flat drop of about 0.55 V is needed to hold both under 1.5 V.
+     - The output tail was cut to 21 mA at fast_hot and the drop trimmed. The output pair's peak turned out to be a transient at en_out (next row), not the steady drop, and fell to 1.47 V. The predriver's peak at -20 C comes during the bias start-up at about 70 uA, where no resistor drop helps, and stays open.
    * - Input pair with two emitters in inbuf: a follower reached 1.576 V at typical and 3.6 V.
      - The larger swing and the kick of the pair's tail at en_div added on the follower.
-     - Reverted. R4 and R5 must be resized before it is tried again.
+     - Reverted at first. It was taken later with smaller tail switches and 160 ohm loads (see below). A second try with two emitters on the pair alone gave 1.495 V, so the 1.576 V could not be reproduced.
    * - The soa bench's swept predriver read 1.69 V, and the cell benches did not converge at an enabled operating point.
      - The swept stage was read while its bias was still starting.
      - The swept stage is read from 20 ns, and the cell benches start from power-down.
@@ -88,3 +88,31 @@ Each entry is a failure met while the circuits and benches were built, with its 
    * - With the trapezoidal rule, sim ran a quarter faster at typical, but 29 of its 73 sign-off runs stopped at "timestep too small" in the output pair just after the groups started.
      - The trapezoidal rule rings on the stiff switching of the tails.
      - The benches keep Gear integration.
+   * - outbuf's output pair reached 1.548 V collector to emitter at slow_hot and 3.6 V, 2.6 ns after en_out, against 1.435 V in steady operation.
+     - The dump switch returned the output tail to VCC. While the tail current built up through the signal switch, the off collector still sat near VCC, and the emitters already followed a switching base with nearly their full Vbe.
+     - The tail is dumped through two half-width switches, one into each output load, so both outputs sit at their common mode before en_out and the off collector rises only to its steady level. The peak fell to 1.468 V at slow_hot.
+   * - outbuf's output pair used Nx=12, and sim stopped at "timestep too small" in it whenever the tolerances were loosened.
+     - The npn13G2 model holds Nx = 1 to 10 only, and its substrate capacitance, 23 fF minus 1.5 fF per unit of Nx, is nearly gone at 12.
+     - Each side is two Nx=6 instances in parallel.
+   * - An inbuf follower reached 1.50 V collector to emitter 2 ns after en_div (soa, typical, 3.6 V), the highest Vce of the macro there, and the input pair's emitters were kicked to 5.2 V.
+     - The 160 um and 104 um tail switches coupled the en_div edge into the floating tail and follower emitters, and the recovery added to a 210 ohm collector drop.
+     - The switches are sized as in ecl_div2 (40 um and 26 um, l = 0.45 um), the loads are 160 ohm, and the pair and followers have two emitters. The follower peaks at 1.35 V, and the pair carries 1.4 mA per emitter at fast_hot.
+   * - The inbuf cell bench gave 2.58 mA of pair current at fast_hot and measured a buffer with no tail current at ff, 3.0 V, 85 C.
+     - It measured 12 ns after en_bias, while the bias needs up to 36 ns to settle.
+     - en_div and the input start at 36 ns and the window opens 4 ns later. The settled pair current at fast_hot is 2.71 mA.
+   * - With the window 8 ns after the groups, sim read the output swing 5 mV under its settled value at typical (423.6 against 428.6 mV) and 4 mV under at slow_cold.
+     - The out gate line dips by 44 mV when the output tail switches from its dump and rings for about 10 ns, and the output swing follows it. An earlier check against a 30 ns settle had been made before outbuf's gate resistors and keep-alive were added.
+     - sim starts the output group 13 ns before the divider group, while the solver still takes long steps. With the window 6 ns after en_div, the swing is within 0.4 mV of a 30 ns settle at typical and 0.15 mV at slow_cold.
+   * - The ripple bench's two runs gave 0.094 ps of edge modulation at typical where the same circuit gives 0.080 ps.
+     - The quiet and the rippled run took different time steps, which left about 0.015 ps of edge noise between them even with 2 ps steps.
+     - Both copies of the macro run in one transient, so they share every time point. The figure is the same within 0.002 ps with 2, 20 and 100 ps maximum steps and with 3 or 8 ns of settling.
+   * - At ff, 3.0 V and 85 C, sim at 11 GHz stopped at "timestep too small" in outbuf's output pair, after "The temperature limiting function received NaN". The same message stopped fast_hot runs after small changes to inbuf.
+     - A Newton iterate turned non-finite in a self-heating HBT just after a group's switches closed. The state there is real but mild (the on device about 0.15 V into saturation, the tail mirror's drain at the edge of saturation), and the failure moved with the maximum step.
+     - It has not recurred since the inbuf tail switches were cut and outbuf dumps into its loads. The crossing divides with 0 errors and 517 mV at 11 GHz. Which change removed it is not known, so any change to these cells must be run at every corner.
+   * - Tried to cut run time and dropped: d_cosim with irreversible=0, a sine in place of the sequencer's pulse clock, a fast sine source on a spare node to pace the steps, and reltol=3e-4.
+     - With irreversible=0, the sequencer never raised ready. The sine clock did not change wake's 1.35 ps steps. The pacing source forced 0.8 to 1.5 ps steps and more edge noise. reltol=3e-4 moved sim's delay by 0.66 ps.
+     - None is used. wake's small steps after the dividers start remain unexplained.
+   * - Four emitters in outbuf's predriver and two Nx=8 units a side in its output pair raised the highest Vce to 1.520 V at slow_cold and 1.482 V at slow_hot, and fast_hot stopped at "timestep too small" in the output pair again.
+     - The larger area was meant to lower Vbe under both, but the peaks are transients whose size the larger capacitances raised. The cause of the solver failure is the one above.
+     - Dropped. The earlier sizes stand, and the margin stays open in signoff/pending after three tries.
+

@@ -23,7 +23,7 @@ Each divide-by-2 (ecl_div2) is a static master-slave pair of ECL D-latches with 
 - The data and hold pairs take their bases straight from the latch collectors (L0), and only the clock path is level-shifted by emitter followers (L1). There is exactly one level shift between any two pairs, so no latch npn sees more than Vbe plus the swing.
 - The data, hold and clock pairs have two emitters each, so none carries more than about 1.4 mA per emitter at fast_hot, inside the model's 3 mA and under its knee.
 - Every tail is an sg13_hv_nmos mirror with l = 1 um, so the voltage that VCC and temperature add lands on a device with no 1.6 V limit, and the tail current hardly moves with supply ripple.
-- A tail is never switched off by its gate. Each one steers its current between the signal switch and a dump switch to VCC, so the mirror stays saturated while a group switches. Its drain still steps, and the gate line takes about 8 ns to recover from that kick.
+- A tail is never switched off by its gate. Each one steers its current between the signal switch and a dump switch, so the mirror stays saturated while a group switches. Its drain still steps, and the gate lines take 7 to 10 ns to ring out after that kick, against the 2 ns of the plan.
 - The swing is PTAT (about 300 mV at typical), because the PTAT resistor of the bias and the latch loads are both rppd.
 
 The cell is drawn (layout/ecl_div2.py, 109.1 by 65.8 um), and both dividers of the macro simulate its extraction. Each pair is placed side by side and mirrored with one emitter line, each clock pair is centred under its latch, and the four load resistors are interleaved. The drawn cell alone divides a 17 GHz clock by exactly 2 at every corner (signoff/ecl_div2.toml).
@@ -37,23 +37,23 @@ Both dividers are simulated from the extracted ecl_div2, with its parallel MOS f
 | Row | Limit | typical, schematic | typical | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|---|---|
 | Division errors, 11, 14 and 17 GHz, 250 mV | at most 0 | 0 | 0 | 0 | 0 | 0 | periods |
-| Output swing at 17 GHz, peak differential | at least 300 | 428 | 425 | 331 | 450 | 544 | mV |
-| Output edge modulation, 30 mV 50 MHz on VCC, 14 GHz | at most 0.5 | 0.102 | 0.094 | 0.105 | 0.140 | 0.093 | ps |
-| Highest npn13G2 Vce while enabled, at 3.6 V | at most 1.6 | 1.500 | 1.496 | 1.514 | 1.548 | 1.500 | V |
-| Highest npn13G2 Vcb in any state, at 3.6 V | at most 4.0 | 3.18 | 3.18 | 3.26 | 3.27 | 3.08 | V |
-| Supply current, 14 GHz | at most 80 | 34.5 | 34.5 |  |  |  | mA |
-| Power-down current, 100 ns after a wake | at most 20 | 0.74 | 0.74 | 0.68 | 0.99 | 0.84 | uA |
+| Output swing at 17 GHz, peak differential | at least 300 | 433 | 430 | 336 | 447 | 549 | mV |
+| Output edge modulation, 30 mV 50 MHz on VCC, 14 GHz | at most 0.5 | 0.066 | 0.082 | 0.123 | 0.146 | 0.053 | ps |
+| Highest npn13G2 Vce while enabled, at 3.6 V | at most 1.6 | 1.406 | 1.397 | 1.510 | 1.468 | 1.499 | V |
+| Highest npn13G2 Vcb in any state, at 3.6 V | at most 4.0 | 3.17 | 3.17 | 3.25 | 3.25 | 3.07 | V |
+| Supply current, 14 GHz | at most 80 | 34.6 | 34.6 |  |  |  | mA |
+| Power-down current, 100 ns after a wake | at most 20 | 0.68 | 0.69 | 0.62 | 0.91 | 0.77 | uA |
 | Enable to ready with a correct output, 11 GHz | at most 40 | 34.5 | 34.5 | 34.5 | 34.5 | 34.5 | ns |
 | Bias start-up, worst of enable, step and ramp | at most 40 | 19.7 | 19.7 | 18.0 | 29.7 | 22.0 | ns |
 | Bias loop return ratio, largest over frequency | at most -6 | -9.62 | -9.62 | -9.60 | -9.60 | -9.64 | dB |
 | Gate-line driver phase margin, smallest | at least 45 | 53.4 | 53.4 | 55.0 | 57.3 | 52.1 | degrees |
 | Division at 20 GHz (stretch) | at most 0 | 0 | 0 |  |  |  | periods |
 | Division errors, 20 mismatch samples at each of 11, 14 and 17 GHz, typical | at most 0 | | worst 0 of 60 samples | | | | periods |
-| Highest npn13G2 Vce, 8 mismatch samples at slow_hot, 3.6 V (project row) | at most 1.6 | | worst 1.555 of 8 samples | | | | V |
+| Highest npn13G2 Vce, 8 mismatch samples at slow_hot, 3.6 V (project row) | at most 1.6 | | worst 1.502 of 8 samples | | | | V |
 
-The four corner columns come from `signoff run signoff/misard.toml` in the CI run of commit 90f24b2 (extracted ecl_div2). The column "typical, schematic" comes from `signoff sim signoff/misard.toml sim ripple soa sleep wake startup loop --corner typ --samples 0 --schematic` on the same commit, where ecl_div2 is its schematic, which has no wire loads since the cell was drawn. The model, logic bench, flow and noise rows are not built yet and stand in signoff/pending, as do the open margins of the design review: the output pair reaches 1.548 V at slow_hot, within the 1.6 V limit but short of the 1.5 V design target, and the input pair runs above the npn13G2 knee at fast_hot.
+The four corner columns come from `signoff run signoff/misard.toml` on commit 484a1a0 (extracted ecl_div2). The column "typical, schematic" comes from `signoff sim signoff/misard.toml sim ripple soa sleep wake startup loop --corner typ --samples 0 --schematic` on the same commit, where ecl_div2 is its schematic, which has no wire loads since the cell was drawn. The model, logic bench, flow and noise rows are not built yet and stand in signoff/pending, as does the open margin of design review R9. Every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.510 V at slow_cold while the bias starts, and one slow_hot mismatch sample puts the output pair at 1.502 V, short of the 1.5 V design target.
 
-Note that with no LO and the macro enabled, the chain free-runs. At typical the output then carries about 8.9 GHz at 457 mV peak differential (sim with amp=0 on the extracted divider), which the PLL will see.
+Note that with no LO and the macro enabled, the chain free-runs. At typical the output then carries about 9.0 GHz at 456 mV peak differential (sim with amp=0 on the extracted divider, commit 484a1a0), which the PLL will see. The schematic divider of the zero_input case stays balanced instead, because nothing breaks its symmetry in simulation.
 
 The drawn ecl_div2 passes its own sign-off (signoff/ecl_div2.toml): zero DRC errors, an LVS match, and exact division of a 17 GHz clock at every corner, with the swing and delay below (extracted, same run).
 
@@ -68,19 +68,24 @@ Its area is 7178.8 um2, and Magic extracts 291 fF of wiring, 14 to 19 fF of it o
 
 ## Run time
 
-One whole CI run of commit 90f24b2 took 2183 s (36 minutes) on 8 cores in a fresh clone with an empty HOME, and ended SIGNOFF PASS for ecl_div2 and SIGNOFF OPEN for the macro. The sign-off's runs add up to 228 CPU-minutes, read from the time stamps of that run's folders, with eight runs side by side.
+The sign-off of commit 484a1a0 (`signoff run signoff/misard.toml` on 8 cores, eight runs side by side) took 25 minutes of wall time, and its runs add up to 181 CPU-minutes, read from the time stamps of the run folders. The two circuit faults took another 57 s of wall time. The ecl_div2 sign-off was not part of this run and is not counted.
 
 | Bench | Runs | CPU-minutes | Seconds a run |
 |---|---|---|---|
-| sim | 73 | 106.3 | 87 |
-| soa | 12 | 53.2 | 266 |
-| ripple | 4 | 31.4 | 471 |
-| wake | 4 | 21.2 | 318 |
-| sleep | 4 | 13.2 | 198 |
-| startup, loop, toggle | 12 | 2.1 | 4 to 15 |
-| faults | 5 | 1.8 | 12 to 58 |
+| sim | 73 | 79.5 | 65 |
+| soa | 12 | 41.6 | 208 |
+| wake | 4 | 20.9 | 313 |
+| sleep | 4 | 19.7 | 295 |
+| ripple | 4 | 17.9 | 268 |
+| startup, loop | 8 | 1.3 | 5 to 29 |
 
-The same benches as they stood in commit 6e1dd60 add up to about 413 CPU-minutes on this machine, from one run of each old deck at typical and 14 GHz (five side by side) times that sign-off's run counts. The new decks are therefore 1.8 times cheaper, although soa now runs 8 more mismatch samples. That is short of a factor of 3, and over the budget of 150 CPU-minutes that keeps CI within 120 minutes on a 2-core machine, so the item stands in signoff/pending. The largest costs are the 8 ns that the gate lines need to recover after the tails switch on (sim and ripple wait for it), the 1.2 ps time steps that ngspice takes whenever d_cosim is in the circuit (wake), and soa's 12 runs.
+The same benches as they stood in commit 6e1dd60 add up to about 413 CPU-minutes on this machine, and those of commit 90f24b2 to 228. The present decks are 2.3 times cheaper than the first, short of the factor of 3 that was aimed at, and near the budget of 150 CPU-minutes that keeps CI within 120 minutes on a 2-core machine. This was not measured on a 2-core machine, where a run took about three quarters of its time here in an earlier test. The item stands in signoff/pending. The savings came from three changes:
+
+- sim starts the output group 13 ns before the dividers, so its gate line rings out while the solver still takes long steps, and the window opens 6 ns after en_div instead of 8 ns. The swing is within 0.4 mV of a 30 ns settle at typical.
+- ripple simulates both copies of the macro in one transient instead of two runs at a fixed 2 ps step.
+- soa lets its input fade 5 ns after the enables fall, and its step grow to 100 ps.
+
+The largest remaining costs are sim's 60 mismatch runs, soa's 12 runs with a second bias cell for the swept stage, and wake, where ngspice takes 1.35 ps steps once the dividers run while d_cosim is in the circuit, against about 3 ps in sim.
 
 ## Set-up
 
@@ -129,16 +134,16 @@ Every bench is a plain ngspice deck under bench/ and prints `name = value` lines
 
 | bench | what it runs | figures |
 |---|---|---|
-| sim | whole macro, VCC from zero in 1 ns, bias from 2 ns, divider and output groups and the sine at fin from 25 ns (100 ohm differential source), 100 ohm and 200 fF per side load, 24 output periods from 33 ns | errors, swing_mv, icc_ma, delay_ps |
-| ripple | whole macro at 14 GHz as sim, once quiet and once with 30 mV at 50 MHz on VCC from 25 ns, one ripple period from 33 ns, 2 ps steps | edge_mod_ps |
-| soa | power-up, sequenced wake-up, 17 GHz operation, power-down, and a slow sweep of a separate output stage's tail fed from its own bias, at 3.6 V | vce_max_v, vcb_max_v, errors |
+| sim | whole macro, VCC from zero in 1 ns, bias from 2 ns, output group from 12 ns, divider group from 25 ns and the sine at fin from 26 ns (100 ohm differential source), 100 ohm and 200 fF per side load, 24 output periods from 31 ns | errors, swing_mv, icc_ma, delay_ps |
+| ripple | two copies of the whole macro in one transient at 14 GHz, one quiet and one with 30 mV at 50 MHz on its VCC from 25 ns, one ripple period from 28 ns | edge_mod_ps |
+| soa | power-up, sequenced wake-up, 17 GHz operation, power-down, and a slow sweep of a separate output stage's tail fed from its own bias, at 3.6 V; the input fades out 5 ns after the enables fall | vce_max_v, vcb_max_v, errors |
 | sleep | a wake (bias, then the groups), every enable dropped at 25 ns, VCC plus VDIG current over 20 ns from 100 ns after the drop, 17 GHz input present | icc_ua, awake_ma |
 | wake | misard_seq in d_cosim, enable just after the 11 ns clock edge, 11 GHz input | ready_ns, valid_ns |
 | startup | bias with its real gate-line loads, from en_bias, a 10 ns VCC step and a 1 us VCC ramp | settle_ns |
 | loop | bias alone, .ac of the return ratios with Tian probes at the core's mirror gate and at the source of each line driver's M1 | peak_gain_db, line_margin_deg |
 | toggle | the drawn ecl_div2 alone, 17 GHz at L1 from 50 ohm per side, loaded by a second stage (signoff/ecl_div2.toml) | errors, swing_mv, delay_ps |
 
-sim and ripple power VCC up from zero with uic, because the enabled operating point never converges and the power-down one fails under some mismatch samples. sleep and wake start from the power-down operating point. Each brings the bias up first, with the divider and output groups steered to their dumps, so the solver takes long steps until the groups start.
+sim, ripple and soa power VCC up from zero with uic, because the enabled operating point never converges and the power-down one fails under some mismatch samples. sleep and wake start from the power-down operating point. Each brings the bias up first, with the divider and output groups steered to their dumps, so the solver takes long steps until the groups start. sim starts the output group 13 ns before the dividers, against the sequencer's order, so that the out gate line has rung out before the window opens.
 
 sim.errors judges phase lock. Output edges must sit on a grid of four input periods, within a quarter input period of their mean phase, and every missing, extra or displaced edge counts, as does each period that the window lacks. sim.delay_ps is the time from the last rising input crossing to each rising output crossing, so it is the delay modulo one input period. wake.ready_ns prints the window length unless the output is already valid when ready rises. soa reads every npn13G2 instance from ngspice's expanded listing.
 
