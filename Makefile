@@ -4,6 +4,8 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
 CELLS := inbuf ecl_div2 outbuf bias lvlshift
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -65,6 +67,8 @@ test: all unit smoke cases signoff
 unit:
 	python3 tests/test_measure.py
 	python3 tests/test_merge_fingers.py
+	tests/test_logic_bench.sh
+	python3 tests/test_flow_figures.py
 
 smoke: cosim
 	@mkdir -p $(BUILD)/cosim/icarus
@@ -82,8 +86,12 @@ signoff: all
 	signoff run signoff/misard.toml
 
 # parts not built yet
-sens model flow datasheet:
+sens model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# sequencer through the stock OpenROAD flow
+flow:
+	scripts/flow.sh
 
 # first ecl_div2, drawn, with the PDK's DRC deck on one thread
 KLAYOUT_TECH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout

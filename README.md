@@ -51,6 +51,15 @@ Both dividers are simulated from the extracted ecl_div2, with its parallel MOS f
 | Division errors, 20 mismatch samples at each of 11, 14 and 17 GHz, typical | at most 0 | | worst 0 of 60 samples | | | | periods |
 | Highest npn13G2 Vce, 8 mismatch samples at slow_hot, 3.6 V (project row) | at most 1.6 | | worst 1.502 of 8 samples | | | | V |
 
+The sequencer has its own rows, which stand at one corner because no transistor corner bears on them. The reset test runs in Icarus, and the flow is the stock OpenROAD flow for IHP SG13G2 with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate in the SDC (`make flow`, run on the working tree after commit d76670d).
+
+| Row | Limit | Result | Unit |
+|---|---|---|---|
+| Sequencer outputs that are unknown after reset | at most 0 | 0 | outputs |
+| Router violations after the stock flow | at most 0 | 0 | markers |
+| Worst setup slack, slow and fast corners | at least 0 | 3.35 (slow) | ns |
+| Worst hold slack, slow and fast corners | at least 0 | 0.125 (fast) | ns |
+
 The four corner columns come from `signoff run signoff/misard.toml` on commit 484a1a0 (extracted ecl_div2). The column "typical, schematic" comes from `signoff sim signoff/misard.toml sim ripple soa sleep wake startup loop --corner typ --samples 0 --schematic` on the same commit, where ecl_div2 is its schematic, which has no wire loads since the cell was drawn. The model, logic bench, flow and noise rows are not built yet and stand in signoff/pending, as does the open margin of design review R9. Every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.510 V at slow_cold while the bias starts, and one slow_hot mismatch sample puts the output pair at 1.502 V, short of the 1.5 V design target.
 
 Note that with no LO and the macro enabled, the chain free-runs. At typical the output then carries about 9.0 GHz at 456 mV peak differential (sim with amp=0 on the extracted divider, commit 484a1a0), which the PLL will see. The schematic divider of the zero_input case stays balanced instead, because nothing breaks its symmetry in simulation.
@@ -68,7 +77,7 @@ Its area is 7178.8 um2, and Magic extracts 291 fF of wiring, 14 to 19 fF of it o
 
 ## Run time
 
-The sign-off of commit 484a1a0 (`signoff run signoff/misard.toml` on 8 cores, eight runs side by side) took 25 minutes of wall time, and its runs add up to 181 CPU-minutes, read from the time stamps of the run folders. The two circuit faults took another 57 s of wall time. The ecl_div2 sign-off was not part of this run and is not counted.
+The sign-off of commit 484a1a0 (`signoff run signoff/misard.toml` on 8 cores, eight runs side by side, nothing else running) took 25 minutes of wall time, and its runs add up to 181 CPU-minutes, read from the time stamps of the run folders. The two circuit faults took another 57 s of wall time. In the CI run of commit d76670d the same runs added up to 203 CPU-minutes (sim 99.6), with the sequencer's flow running at low priority beside them, and ecl_div2's four toggle runs to 0.8. The sequencer's flow itself takes about 2 CPU-minutes and its reset test a second.
 
 | Bench | Runs | CPU-minutes | Seconds a run |
 |---|---|---|---|
@@ -89,14 +98,14 @@ The largest remaining costs are sim's 60 mismatch runs, soa's 12 runs with a sec
 
 ## Set-up
 
-The project needs the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk), ngspice 45 with OSDI, xschem, KLayout, Verilator, Icarus Verilog, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on the pending list, signoff/pending.
+The project needs the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk), ngspice 45 with OSDI, xschem, KLayout, Verilator, Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on the pending list, signoff/pending.
 
 ```
 make            # netlists from xschem, the sequencer library for d_cosim, and the drawn, extracted ecl_div2
 make test       # measurement tests, co-simulation and bench cases, then signoff run
 ```
 
-CI runs `.ci/run`, which checks the tools, installs what is missing and calls `make test`. One whole CI run of commit 47b23ff took 1389 s (23 minutes) on 8 cores in a fresh clone with an empty HOME, and ended SIGNOFF OPEN with the same figures as the table above. It prints signoff/pending before it starts.
+CI runs `.ci/run`, which checks the tools, installs what is missing and calls `make test`. One whole CI run of commit d76670d took 1959 s (33 minutes) on 8 cores in a fresh clone with an empty HOME, and ended SIGNOFF PASS for ecl_div2 and SIGNOFF OPEN for the macro, with the figures of the table above. That run had no logic or flow bench yet. It prints signoff/pending before it starts.
 
 ## Make targets
 
@@ -105,13 +114,14 @@ CI runs `.ci/run`, which checks the tools, installs what is missing and calls `m
 | `make sim CORNER=ss VCC=3.0 TEMP=-20 FIN=17e9` | the whole macro at transistor level from its schematics, 24 output periods; prints errors, swing, supply current and delay |
 | `make wake CORNER=ff TEMP=85` | power-down, enable and ready at 11 GHz with misard_seq in d_cosim through Verilator |
 | `make cells` | the cell benches under bench/cells at typical |
-| `make unit` | known-answer tests of the edge measurements (tests/test_measure.py) and of the finger merge (tests/test_merge_fingers.py) |
+| `make unit` | known-answer tests of the edge measurements (tests/test_measure.py), of the finger merge (tests/test_merge_fingers.py), of the reset test (tests/test_logic_bench.sh) and of the flow's figures (tests/test_flow_figures.py) |
 | `make smoke` | the sequencer in d_cosim and its short Icarus bench |
 | `make cases` | bench cases that the benches must catch: zero input and no differential clock at the first divider (division errors), and a bias without the out line's discharge device (power-down current) |
 | `make signoff` | `signoff run signoff/ecl_div2.toml`, then `signoff run signoff/misard.toml` |
 | `make layout` | draws ecl_div2 (layout/ecl_div2.py) into build/gds and runs the PDK's KLayout DRC deck on it on one thread |
 | `make pex` | extracts and matches ecl_div2 (`signoff extract`), merges its parallel MOS fingers (scripts/merge_fingers.py) and runs sim at typical on the extracted cell |
-| `make sens`, `make model flow datasheet` | not built yet; they stop with a message and stand in signoff/pending |
+| `make flow` | runs misard_seq through the stock OpenROAD flow in build/flow (scripts/flow.sh) and prints the router violations and the worst setup and hold slack |
+| `make sens`, `make model datasheet` | not built yet; they stop with a message and stand in signoff/pending |
 
 VCC defaults to 3.3, 3.0 or 3.6 V for CORNER tt, ss or ff.
 
@@ -142,6 +152,8 @@ Every bench is a plain ngspice deck under bench/ and prints `name = value` lines
 | startup | bias with its real gate-line loads, from en_bias, a 10 ns VCC step and a 1 us VCC ramp | settle_ns |
 | loop | bias alone, .ac of the return ratios with Tian probes at the core's mirror gate and at the source of each line driver's M1 | peak_gain_db, line_margin_deg |
 | toggle | the drawn ecl_div2 alone, 17 GHz at L1 from 50 ohm per side, loaded by a second stage (signoff/ecl_div2.toml) | errors, swing_mv, delay_ps |
+| logic | misard_seq in Icarus (scripts/logic_bench.sh): reset asserted with the clock and enable unknown, clocked under reset, released, and asserted again during a wake-up | reset_unknowns |
+| flow | misard_seq through the stock OpenROAD flow (scripts/flow.sh), read from the flow's metrics | route_violations, setup_slack_ns, hold_slack_ns |
 
 sim, ripple and soa power VCC up from zero with uic, because the enabled operating point never converges and the power-down one fails under some mismatch samples. sleep and wake start from the power-down operating point. Each brings the bias up first, with the divider and output groups steered to their dumps, so the solver takes long steps until the groups start. sim starts the output group 13 ns before the dividers, against the sequencer's order, so that the out gate line has rung out before the window opens.
 
