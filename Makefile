@@ -69,6 +69,7 @@ unit:
 	python3 tests/test_merge_fingers.py
 	tests/test_logic_bench.sh
 	python3 tests/test_flow_figures.py
+	tests/test_symbol.sh
 
 smoke: cosim
 	@mkdir -p $(BUILD)/cosim/icarus

@@ -51,7 +51,7 @@ Both dividers are simulated from the extracted ecl_div2, with its parallel MOS f
 | Division errors, 20 mismatch samples at each of 11, 14 and 17 GHz, typical | at most 0 | | worst 0 of 60 samples | | | | periods |
 | Highest npn13G2 Vce, 8 mismatch samples at slow_hot, 3.6 V (project row) | at most 1.6 | | worst 1.502 of 8 samples | | | | V |
 
-The sequencer has its own rows, which stand at one corner because no transistor corner bears on them. The reset test runs in Icarus, and the flow is the stock OpenROAD flow for IHP SG13G2 with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate in the SDC (`make flow`, run on the working tree after commit d76670d).
+The sequencer has its own rows, which stand at one corner because no transistor corner bears on them. The reset test runs in Icarus, and the flow is the stock OpenROAD flow for IHP SG13G2 with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate in the SDC (`make flow` on commit fc41f27).
 
 | Row | Limit | Result | Unit |
 |---|---|---|---|
@@ -114,7 +114,7 @@ CI runs `.ci/run`, which checks the tools, installs what is missing and calls `m
 | `make sim CORNER=ss VCC=3.0 TEMP=-20 FIN=17e9` | the whole macro at transistor level from its schematics, 24 output periods; prints errors, swing, supply current and delay |
 | `make wake CORNER=ff TEMP=85` | power-down, enable and ready at 11 GHz with misard_seq in d_cosim through Verilator |
 | `make cells` | the cell benches under bench/cells at typical |
-| `make unit` | known-answer tests of the edge measurements (tests/test_measure.py), of the finger merge (tests/test_merge_fingers.py), of the reset test (tests/test_logic_bench.sh) and of the flow's figures (tests/test_flow_figures.py) |
+| `make unit` | known-answer tests of the edge measurements (tests/test_measure.py), of the finger merge (tests/test_merge_fingers.py), of the reset test (tests/test_logic_bench.sh), of the flow's figures (tests/test_flow_figures.py) and of the symbol's port order (tests/test_symbol.sh) |
 | `make smoke` | the sequencer in d_cosim and its short Icarus bench |
 | `make cases` | bench cases that the benches must catch: zero input and no differential clock at the first divider (division errors), and a bias without the out line's discharge device (power-down current) |
 | `make signoff` | `signoff run signoff/ecl_div2.toml`, then `signoff run signoff/misard.toml` |
@@ -135,6 +135,8 @@ VCC defaults to 3.3, 3.0 or 3.6 V for CORNER tt, ss or ff.
 | vcc, vdig, vss | supply | | 3.3 V, 1.2 V, ground |
 | clk, rst_n, enable | in | VDIG | sequencer inputs, 200 MHz clock |
 | ready | out | VDIG | the output is valid |
+
+To place the macro in a schematic of the radar chip, you use the symbol xschem/misard.sym and include netlist/misard.spice with the cell netlists. The symbol writes its pins in the order of `.subckt misard` (inp, inn, outp, outn, en_bias, en_div, en_out, vcc, vdig, vss), which tests/test_symbol.sh checks by netlisting an instance.
 
 misard_seq raises en_bias on the first clock edge after enable, en_div on the third, en_out on the fifth and ready on the seventh. A falling enable clears all four on the next edge. rst_n asserts at once and is released through two flops.
 
