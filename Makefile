@@ -87,8 +87,12 @@ signoff: all
 	signoff run signoff/misard.toml
 
 # parts not built yet
-sens model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# input sensitivity of the extracted ecl_div2, 6 to 24 GHz, every locked corner
+sens: all
+	scripts/sens.py --jobs $(or $(JOBS),4)
 
 # sequencer through the stock OpenROAD flow
 flow:
