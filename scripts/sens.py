@@ -27,11 +27,21 @@ class RunFailed(Exception):
     pass
 
 
+def finished(folder):
+    """An earlier run of the point that ngspice completed; an aborted run still writes its files."""
+    log = os.path.join(folder, "run.log")
+    if not all(os.path.isfile(os.path.join(folder, name)) for name in ("toggle_wave.txt", "toggle_settings.txt", "run.log")):
+        return False
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    return "simulation(s) aborted" not in text and "Timestep too small" not in text
+
+
 def divides(corner, frequency, amplitude, work):
     """Run the toggle bench once, or measure an earlier run of the same point, and tell whether the cell divided by exactly 2."""
     process, vcc, temp = CORNERS[corner]
     folder = os.path.join(work, corner, f"{frequency / 1e9:g}GHz_{1e3 * amplitude:.2f}mV")
-    if os.path.isfile(os.path.join(folder, "toggle_wave.txt")) and os.path.isfile(os.path.join(folder, "toggle_settings.txt")):
+    if finished(folder):
         result = subprocess.run(["python3", os.path.join(ROOT, "scripts", "measure.py"), "toggle"], cwd=ROOT,
                                 capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=folder))
         output = "\n".join(f"toggle.{line}" for line in result.stdout.splitlines())
@@ -51,12 +61,17 @@ def sensitivity(corner, frequency, work):
     """Smallest amplitude that divides, by bisection on a log scale, with the largest that fails."""
     # Fall back to the bench's own level where the largest input overdrives the cell
     note = ""
+    high = HIGHEST
     try:
-        high = HIGHEST
-        if not divides(corner, frequency, HIGHEST, work):
+        top = divides(corner, frequency, HIGHEST, work)
+    except RunFailed as error:
+        top, note = False, f"ngspice stopped at {error}"
+    try:
+        if not top:
+            note = note or f"no division at {1e3 * HIGHEST:.0f} mV"
             if not divides(corner, frequency, BENCH_LEVEL, work):
-                return corner, frequency, None, None, f"no division at {1e3 * HIGHEST:.0f} or {1e3 * BENCH_LEVEL:.0f} mV"
-            high, note = BENCH_LEVEL, f"no division at {1e3 * HIGHEST:.0f} mV"
+                return corner, frequency, None, None, f"{note}, and no division at {1e3 * BENCH_LEVEL:.0f} mV"
+            high = BENCH_LEVEL
         if divides(corner, frequency, LOWEST, work):
             return corner, frequency, LOWEST, None, "divides at the lowest amplitude"
     except RunFailed as error:
