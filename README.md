@@ -121,7 +121,8 @@ CI runs `.ci/run`, which checks the tools, installs what is missing and calls `m
 | `make layout` | draws ecl_div2 (layout/ecl_div2.py) into build/gds and runs the PDK's KLayout DRC deck on it on one thread |
 | `make pex` | extracts and matches ecl_div2 (`signoff extract`), merges its parallel MOS fingers (scripts/merge_fingers.py) and runs sim at typical on the extracted cell |
 | `make flow` | runs misard_seq through the stock OpenROAD flow in build/flow (scripts/flow.sh) and prints the router violations and the worst setup and hold slack |
-| `make sens`, `make model datasheet` | not built yet; they stop with a message and stand in signoff/pending |
+| `make sens` | the input sensitivity of the extracted ecl_div2 alone, 6 to 24 GHz at every locked corner, by bisection (scripts/sens.py, build/sens/sens.csv, about 20 minutes on 8 cores); results in doc/sensitivity.rst |
+| `make model datasheet` | not built yet; they stop with a message and stand in signoff/pending |
 
 VCC defaults to 3.3, 3.0 or 3.6 V for CORNER tt, ss or ff.
 
@@ -166,3 +167,4 @@ sim.errors judges phase lock. Output edges must sit on a grid of four input peri
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/failures.rst: design failures met on the way.
 - doc/corners.rst: the blocks at crossed device corners, outside CI.
+- doc/sensitivity.rst: the input sensitivity of ecl_div2 against frequency at every corner, from `make sens`.
