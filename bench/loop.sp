@@ -1,9 +1,9 @@
 Bias loop return ratios with Tian probes
 
-* include
+* read the netlists
 .include build/netlist/bias.spice
 
-* sources
+* apply the sources
 vsup vcc 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
@@ -20,7 +20,7 @@ iprobe_div 0 div_in dc 0 ac {ia_div}
 vprobe_out vg_out out_in dc 0 ac {va_out}
 iprobe_out 0 out_in dc 0 ac {ia_out}
 
-* gate-line loads with their drain-side switches closed, and wire estimates
+* load the gate lines with their drain-side switches closed, and wire estimates
 * vg_div: inbuf 384u, two ecl_div2 960u, outbuf predriver 160u
 * vg_out: outbuf output tail 1380u
 vtail tail 0 1.5
@@ -31,7 +31,7 @@ xmout dout vg_out 0 0 sg13_hv_nmos w=1380u l=1u ng=99
 xsout tail vcc dout 0 sg13_hv_nmos w=1380u l=0.5u ng=99
 xwout vg_out 0 cparasitic c=50f
 
-* control
+* run and write the results
 .control
 set num_threads=1
 

@@ -1,6 +1,6 @@
 Misard output edges under supply ripple
 
-* include
+* read the netlists
 .include build/netlist/lvlshift.spice
 .include build/netlist/bias.spice
 .include build/netlist/inbuf.spice
@@ -8,7 +8,7 @@ Misard output edges under supply ripple
 .include build/netlist/outbuf.spice
 .include netlist/misard.spice
 
-* parameters
+* set the parameters
 .param fin=14e9 amp=0.25 ripple=0.03 bias_on=2n groups_on=25n settle=3n max_step=100p
 .param start={groups_on + settle}
 .param stop={start + 20n}
@@ -18,7 +18,7 @@ Misard output edges under supply ripple
 .csparam step={1 / (fin * 25)}
 .csparam max_step={max_step}
 
-* supplies and enables
+* power up and enable
 * Two copies of the macro share one transient: the quiet copy on a clean VCC,
 * the other with 30 mV of 50 MHz ripple in series with its VCC. Both see the
 * same time points, so their edges differ by the ripple alone and not by the
@@ -37,7 +37,7 @@ ren_bias_quiet bias_source quiet_en_bias 100
 ren_div_quiet groups_source quiet_en_div 100
 ren_out_quiet groups_source quiet_en_out 100
 
-* input from a 100 ohm differential source, one for each copy
+* drive each copy's input from a 100 ohm differential source
 vinp source_p 0 sin(0 {amp/2} {fin} {groups_on})
 vinn source_n 0 sin(0 {-amp/2} {fin} {groups_on})
 rinp source_p inp 50
@@ -45,11 +45,11 @@ rinn source_n inn 50
 rinp_quiet source_p quiet_inp 50
 rinn_quiet source_n quiet_inn 50
 
-* DUT and its quiet copy
+* place the device under test and its quiet copy
 xdut inp inn outp outn en_bias en_div en_out vcc vdig 0 misard
 xquiet quiet_inp quiet_inn quiet_outp quiet_outn quiet_en_bias quiet_en_div quiet_en_out quiet_vcc vdig 0 misard
 
-* load of the off-chip PLL input
+* load the output as the off-chip PLL input does
 rload outp outn 100
 cloadp outp 0 200f
 cloadn outn 0 200f
@@ -57,10 +57,10 @@ rload_quiet quiet_outp quiet_outn 100
 cloadp_quiet quiet_outp 0 200f
 cloadn_quiet quiet_outn 0 200f
 
-* saves
+* save the measured nodes
 .save v(outp) v(outn) v(quiet_outp) v(quiet_outn)
 
-* control
+* run and write the results
 .control
 set num_threads=1
 let finish = stop + 0.3e-9

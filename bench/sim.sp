@@ -1,6 +1,6 @@
 Misard whole macro, divide and output
 
-* include
+* read the netlists
 .include build/netlist/lvlshift.spice
 .include build/netlist/bias.spice
 .include build/netlist/inbuf.spice
@@ -8,7 +8,7 @@ Misard whole macro, divide and output
 .include build/netlist/outbuf.spice
 .include netlist/misard.spice
 
-* parameters
+* set the parameters
 .param fin=14e9 amp=0.25 bias_on=2n out_on=12n div_on=25n input_delay=1n settle=6n periods=24 steps=25 max_step=100p
 .param start={div_on + settle}
 .param stop={start + periods * 4 / fin}
@@ -19,7 +19,7 @@ Misard whole macro, divide and output
 .csparam step={1 / (fin * steps)}
 .csparam max_step={max_step}
 
-* supplies and enables
+* power up and enable
 * VCC powers up from zero with uic, because the power-down operating point
 * fails under some mismatch samples. The output group starts 10 ns after the
 * bias and 13 ns before the divider group, against the sequencer's order, so
@@ -35,24 +35,24 @@ ren_bias bias_source en_bias 100
 ren_div div_source en_div 100
 ren_out out_source en_out 100
 
-* input from a 100 ohm differential source
+* drive the input from a 100 ohm differential source
 vinp source_p 0 sin(0 {amp/2} {fin} {div_on + input_delay})
 vinn source_n 0 sin(0 {-amp/2} {fin} {div_on + input_delay})
 rinp source_p inp 50
 rinn source_n inn 50
 
-* DUT
+* place the device under test
 xdut inp inn outp outn en_bias en_div en_out vcc vdig 0 misard
 
-* load of the off-chip PLL input
+* load the output as the off-chip PLL input does
 rload outp outn 100
 cloadp outp 0 200f
 cloadn outn 0 200f
 
-* saves
+* save the measured nodes
 .save v(source_p) v(source_n) v(outp) v(outn) i(vcc)
 
-* control
+* run and write the results
 .control
 set num_threads=1
 let finish = stop + 0.2e-9

@@ -1,6 +1,6 @@
 Misard power-down current
 
-* include
+* read the netlists
 .include build/netlist/lvlshift.spice
 .include build/netlist/bias.spice
 .include build/netlist/inbuf.spice
@@ -8,14 +8,14 @@ Misard power-down current
 .include build/netlist/outbuf.spice
 .include netlist/misard.spice
 
-* parameters
+* set the parameters
 .param fin=17e9 amp=0.25 bias_on=0.5n groups_on=20n drop=25n settle=100n window=20n
 .csparam groups_on={groups_on}
 .csparam drop={drop}
 .csparam from={drop + 0.1n + settle}
 .csparam to={drop + 0.1n + settle + window}
 
-* supplies, a wake in two steps, then every enable dropped at once
+* wake in two steps, then drop every enable at once
 vcc vcc 0 {vdd}
 vdig vdig 0 {vdig}
 ven_bias bias_source 0 pwl(0 0 {bias_on} 0 {bias_on + 0.1n} {vdig} {drop} {vdig} {drop + 0.1n} 0)
@@ -24,24 +24,24 @@ ren_bias bias_source en_bias 100
 ren_div groups_source en_div 100
 ren_out groups_source en_out 100
 
-* input from a 100 ohm differential source
+* drive the input from a 100 ohm differential source
 vinp source_p 0 sin(0 {amp/2} {fin})
 vinn source_n 0 sin(0 {-amp/2} {fin})
 rinp source_p inp 50
 rinn source_n inn 50
 
-* DUT
+* place the device under test
 xdut inp inn outp outn en_bias en_div en_out vcc vdig 0 misard
 
-* load of the off-chip PLL input
+* load the output as the off-chip PLL input does
 rload outp outn 100
 cloadp outp 0 200f
 cloadn outn 0 200f
 
-* saves
+* save the measured nodes
 .save i(vcc) i(vdig)
 
-* control
+* run and write the results
 .control
 set num_threads=1
 tran 10p $&to 0 10p

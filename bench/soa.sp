@@ -1,6 +1,6 @@
 Misard npn13G2 stress through power-down, wake-up and operation
 
-* include
+* read the netlists
 .include build/netlist/lvlshift.spice
 .include build/netlist/bias.spice
 .include build/netlist/inbuf.spice
@@ -8,7 +8,7 @@ Misard npn13G2 stress through power-down, wake-up and operation
 .include build/netlist/outbuf.spice
 .include netlist/misard.spice
 
-* parameters
+* set the parameters
 .param fin=17e9 amp=0.25 bias_on=10n div_on=20n out_on=25n operate=29n all_off=35n finish=57n sweep_from=20n
 .csparam fin={fin}
 .csparam bias_on={bias_on}
@@ -17,7 +17,7 @@ Misard npn13G2 stress through power-down, wake-up and operation
 .csparam finish={finish}
 .csparam sweep_from={sweep_from}
 
-* supplies from a 1 ns power-up, then the sequencer's enable order
+* power up in 1 ns, then enable in the sequencer's order
 vcc vcc 0 pwl(0 0 1n {vdd})
 vdig vdig 0 {vdig}
 ven_bias en_bias_source 0 pwl(0 0 {bias_on} 0 {bias_on + 0.1n} {vdig} {all_off} {vdig} {all_off + 0.1n} 0)
@@ -27,7 +27,7 @@ ren_bias en_bias_source en_bias 100
 ren_div en_div_source en_div 100
 ren_out en_out_source en_out 100
 
-* input from a 100 ohm differential source
+* drive the input from a 100 ohm differential source
 * The input is present from power-up, because it adds to the input pair's Vcb
 * while the coupling capacitors charge. It fades out 5 ns after the enables
 * fall, so the solver can take long steps through the rest of the power-down
@@ -38,21 +38,21 @@ binn source_n 0 v = -v(input_gate) * {amp/2} * sin(2 * pi * {fin} * time)
 rinp source_p inp 50
 rinn source_n inn 50
 
-* DUT
+* place the device under test
 xdut inp inn outp outn en_bias en_div en_out vcc vdig 0 misard
 
-* load of the off-chip PLL input
+* load the output as the off-chip PLL input does
 rload outp outn 100
 cloadp outp 0 200f
 cloadn outn 0 200f
 
-* output stage alone, its tail gate swept slowly once its bias has settled, one input fully on
+* sweep a separate output stage's tail gate slowly once its bias has settled, one input fully on
 vsweep_supply sweep_vcc 0 pwl(0 0 1n {vdd})
 vsweep_gate sweep_gate 0 pwl(0 0 {sweep_from} 0 {finish} 1.8)
 vsweep_high sweep_p 0 pwl(0 0 1n {vdd - 0.9})
 vsweep_low sweep_n 0 pwl(0 0 1n {vdd - 1.25})
 
-* its predriver tail from a bias of its own, so that the common-mode drop follows the corner
+* feed its predriver tail from a bias of its own, so that the common-mode drop follows the corner
 vsweep_enable sweep_enable_source 0 pwl(0 0 1n {vdig})
 rsweep_enable sweep_enable_source sweep_enable 100
 xsweep_shift sweep_vcc vdig 0 sweep_enable sweep_bias_on sweep_bias_off lvlshift
@@ -62,7 +62,7 @@ xsweep_div_line 0 sweep_vg_div 0 0 sg13_hv_nmos w=1000u l=1u ng=50 m=1
 xsweep sweep_vcc 0 sweep_p sweep_n sweep_outp sweep_outn sweep_vg_div sweep_gate sweep_vcc 0 outbuf
 rsweep_load sweep_outp sweep_outn 100
 
-* saves: every npn13G2 terminal (names from listing e), the supply current and the outputs
+* save every npn13G2 terminal (names from listing e), the supply current and the outputs
 * A terminal missing here stops the measurement, so add the nodes of any new npn13G2.
 .save i(vcc) v(vcc) v(outp) v(outn)
 .save v(xdut.xbias.na) v(xdut.xbias.nc) v(xdut.xbias.ne) v(xdut.xbias.nq)
@@ -78,7 +78,7 @@ rsweep_load sweep_outp sweep_outn 100
 .save v(sweep_n) v(sweep_outn) v(sweep_outp) v(sweep_p) v(xsweep.outtail) v(xsweep.pdn) v(xsweep.pdp)
 + v(xsweep.pretail)
 
-* control
+* run and write the results
 .control
 set num_threads=1
 listing e > soa_listing.txt

@@ -1,12 +1,12 @@
 Bias start-up from enable, VCC step and VCC ramp
 
-* include
+* read the netlists
 .include build/netlist/bias.spice
 
-* parameters
+* set the parameters
 .param vstart=vdd tsup0=2n tsup1=2.01n cstart=0 ten=2n
 
-* sources
+* apply the sources
 vsup vsrc 0 pwl 0 {vstart} {tsup0} {vstart} {tsup1} {vdd}
 rsup vsrc vcc 1
 vctl ctl 0 pwl 0 {cstart} {ten} {cstart} {ten+100p} 1
@@ -15,10 +15,10 @@ benb enbr 0 v = v(vcc)*(1-v(ctl))
 ren enr en 100
 renb enbr enb 100
 
-* DUT
+* place the device under test
 xbias vcc 0 en enb vg_div vg_out mirror_gate mirror_gate vg_div vg_out bias
 
-* gate-line loads with their drain-side switches closed, and wire estimates
+* load the gate lines with their drain-side switches closed, and wire estimates
 * vg_div: inbuf 384u, two ecl_div2 960u, outbuf predriver 160u
 * vg_out: outbuf output tail 1380u
 vtail tail 0 1.5
@@ -29,10 +29,10 @@ xmout dout vg_out 0 0 sg13_hv_nmos w=1380u l=1u ng=99
 xsout tail vcc dout 0 sg13_hv_nmos w=1380u l=0.5u ng=99
 xwout vg_out 0 cparasitic c=50f
 
-* saves
+* save the measured nodes
 .save v(vcc) v(vg_div) v(vg_out) v(xbias.ne)
 
-* control
+* run and write the results
 .control
 set num_threads=1
 

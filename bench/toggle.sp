@@ -1,9 +1,9 @@
 Misard ecl_div2 toggle, the drawn cell alone
 
-* include
+* read the netlists
 .include build/netlist/ecl_div2.spice
 
-* parameters
+* set the parameters
 .param fin=17e9 amp=0.3 start=3n periods=24
 .param stop={start + periods * 2 / fin}
 .param step={1 / fin / 20}
@@ -13,7 +13,7 @@ Misard ecl_div2 toggle, the drawn cell alone
 .csparam periods={periods}
 .csparam step={step}
 
-* supply, enables and the gate line from a diode-connected mirror
+* apply the supply, the enables and the gate line from a diode-connected mirror
 vcc vcc 0 pwl(0 0 0.5n {vdd})
 ven en 0 pwl(0 0 0.5n {vdd})
 venb enb 0 0
@@ -32,10 +32,10 @@ rclkn source_n clkn 50
 xdut vcc 0 clkp clkn outp outn vg en enb ecl_div2
 xload vcc 0 outp outn loadp loadn vg en enb ecl_div2
 
-* saves
+* save the measured nodes
 .save v(clkp) v(clkn) v(outp) v(outn)
 
-* control
+* run and write the results
 .control
 set num_threads=1
 let finish = stop + 0.1e-9

@@ -1,6 +1,6 @@
 Misard wake-up with the sequencer in co-simulation
 
-* include
+* read the netlists
 .include build/netlist/lvlshift.spice
 .include build/netlist/bias.spice
 .include build/netlist/inbuf.spice
@@ -8,7 +8,7 @@ Misard wake-up with the sequencer in co-simulation
 .include build/netlist/outbuf.spice
 .include netlist/misard.spice
 
-* parameters
+* set the parameters
 .param fin=11e9 amp=0.25 enable_at=11.5n max_step=20p
 .param finish={enable_at + 43n}
 .csparam fin={fin}
@@ -17,18 +17,18 @@ Misard wake-up with the sequencer in co-simulation
 .csparam step={1 / (fin * 25)}
 .csparam max_step={max_step}
 
-* supplies
+* apply the supplies
 vcc vcc 0 {vdd}
 vdig vdig 0 {vdig}
 
-* sequencer inputs: 200 MHz clock, reset released early, enable just after a clock edge
+* drive the sequencer with a 200 MHz clock, reset released early and enable just after a clock edge
 * Reset leaves its synchroniser on the 11 ns edge, so an enable at 11.5 ns waits
 * almost a whole clock for its first counted edge, the latest phase.
 vclk clk 0 pulse(0 {vdig} 1n 100p 100p 2.4n 5n)
 vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdig})
 venable enable 0 pwl(0 0 {enable_at} 0 {enable_at + 0.1n} {vdig})
 
-* sequencer in co-simulation
+* run the sequencer in co-simulation
 .model to_digital adc_bridge in_low={vdig/2} in_high={vdig/2} rise_delay=10p fall_delay=10p
 abridge_in [enable rst_n clk] [enable_d rst_n_d clk_d] to_digital
 .model sequencer d_cosim simulation="$ROOT/build/cosim/misard_seq_cosim.so" delay=10p
@@ -36,29 +36,29 @@ asequencer [enable_d rst_n_d clk_d] [ready_d en_out_d en_div_d en_bias_d] sequen
 .model to_analog dac_bridge out_low=0 out_high={vdig} out_undef={vdig/2} input_load=1f t_rise=50p t_fall=50p
 abridge_out [ready_d en_out_d en_div_d en_bias_d] [ready seq_out seq_div seq_bias] to_analog
 
-* sequencer outputs drive the macro through their wiring
+* wire the sequencer outputs to the macro
 rseq_bias seq_bias en_bias 100
 rseq_div seq_div en_div 100
 rseq_out seq_out en_out 100
 
-* input from a 100 ohm differential source
+* drive the input from a 100 ohm differential source
 vinp source_p 0 sin(0 {amp/2} {fin})
 vinn source_n 0 sin(0 {-amp/2} {fin})
 rinp source_p inp 50
 rinn source_n inn 50
 
-* DUT
+* place the device under test
 xdut inp inn outp outn en_bias en_div en_out vcc vdig 0 misard
 
-* load of the off-chip PLL input
+* load the output as the off-chip PLL input does
 rload outp outn 100
 cloadp outp 0 200f
 cloadn outn 0 200f
 
-* saves
+* save the measured nodes
 .save v(enable) v(ready) v(outp) v(outn)
 
-* control
+* run and write the results
 .control
 set num_threads=1
 tran $&step $&finish 0 $&max_step

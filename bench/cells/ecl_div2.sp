@@ -1,14 +1,14 @@
 ecl_div2 toggle bench
 
-* include
+* read the netlists
 .include build/corner/tt_3.3_27_1.2.spice
 .include build/netlist/ecl_div2.spice
 
-* parameters
+* set the parameters
 .param fin=17e9 amp=0.3
 .csparam fin={fin}
 
-* sources
+* apply the sources
 vcc vcc 0 pwl(0 0 0.5n {vdd})
 ven en 0 pwl(0 0 0.5n {vdd})
 ibias vcc vg pwl(0 0 0.5n 1m)
@@ -25,10 +25,10 @@ rclkn sn clkn 50
 xdut vcc 0 clkp clkn outp outn vg en 0 ecl_div2
 xload vcc 0 outp outn loadp loadn vg en 0 ecl_div2
 
-* saves
+* save the measured nodes
 .save v(outp) v(outn) v(loadp) v(loadn) i(vcc)
 
-* control
+* run and write the results
 .control
 tran 1p 12n uic
 let out = v(outp) - v(outn)

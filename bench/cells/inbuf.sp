@@ -1,12 +1,12 @@
 Misard inbuf cell bench
 
-* include
+* read the netlists
 .include build/corner/tt_3.3_27_1.2.spice
 .include build/netlist/lvlshift.spice
 .include build/netlist/bias.spice
 .include build/netlist/inbuf.spice
 
-* parameters
+* set the parameters
 * The bias needs up to 36 ns from en_bias to come within 0.1% (ss, 3.0 V,
 * 85 C), so en_div and the input wait until 36 ns at every corner. Steps are
 * held to 10 ps because at ff and 85 C the self-heating HBTs stopped at
@@ -18,7 +18,7 @@ Misard inbuf cell bench
 .csparam periods={periods}
 .csparam max_step={max_step}
 
-* supplies
+* apply the supplies
 Vcc vcc 0 {vdd}
 Vload vccload 0 {vdd}
 Vdig vdig 0 {vdig}
@@ -32,7 +32,7 @@ Ren_div div_source div_in 100
 Xshift_bias vcc vdig 0 bias_in bias_on bias_off lvlshift
 Xshift_div vcc vdig 0 div_in en enb lvlshift
 
-* bias with its own gate lines, the rest of the div group as gate load
+* bias with its own gate lines, loaded by the rest of the div group
 Xbias vcc 0 bias_on bias_off vg vgout mirror_gate mirror_gate vg vgout bias
 XMdivload 0 vg 0 0 sg13_hv_nmos w=800u l=1u ng=40 m=1
 XMoutload 0 vgout 0 0 sg13_hv_nmos w=1380u l=1u ng=99 m=1
@@ -42,16 +42,16 @@ XMoutload 0 vgout 0 0 sg13_hv_nmos w=1380u l=1u ng=99 m=1
 .nodeset v(xbias.ncas)=1.89 v(xbias.nq)=0.77 v(vg)=1.1 v(vgout)=1.1
 .nodeset v(xbias.x_div)=1.48 v(xbias.x_out)=1.48 v(xbias.vb_div)=2.16 v(xbias.vb_out)=2.16
 
-* input, 50 ohm per side, amp is the open-circuit differential peak
+* drive the input from 50 ohm per side, amp being the open-circuit differential peak
 Vsp sp 0 sin(0 {amp/2} {fin} {div_on})
 Vsn sn 0 sin(0 {amp/2} {fin} {div_on} 0 180)
 Rsp sp inp 50
 Rsn sn inn 50
 
-* DUT
+* place the device under test
 Xdut vcc 0 inp inn outp outn vg en enb inbuf
 
-* replica of the first divider clock pairs
+* replicate the first divider clock pairs
 XQa1 ca1 outp ta 0 npn13G2 Nx=2
 XQa2 ca2 outn ta 0 npn13G2 Nx=2
 XRa1 vccload ca1 0 rppd w=2e-6 l=0.9e-6 m=1 b=0
@@ -63,12 +63,12 @@ XRb1 vccload cb1 0 rppd w=2e-6 l=0.9e-6 m=1 b=0
 XRb2 vccload cb2 0 rppd w=2e-6 l=0.9e-6 m=1 b=0
 XMb tb vg 0 0 sg13_hv_nmos w=160u l=1u ng=8 m=1
 
-* saves
+* save the measured nodes
 .save @n.xdut.xm4.nsg13_hv_nmos[ids] @n.xdut.xm6.nsg13_hv_nmos[ids]
 .save @q.xdut.xq1.qnpn13g2[ic] @q.xdut.xq3.qnpn13g2[ic]
 .save v(outp) v(outn) v(vcc) i(vcc) v(vg) v(xdut.coln) v(xdut.colp) v(xdut.tail) v(xdut.basep) v(xdut.basen) v(xdut.vref) v(xdut.tailsw)
 
-* control
+* run and write the results
 .control
 set num_threads=1
 
@@ -134,7 +134,7 @@ foreach freq 11e9 14e9 17e9
   echo "inbuf.mirror_drain_min_v_$&ghz = $&swv"
 end
 
-* power-down, bias off, input left on
+* power down with the bias off and the input left on
 echo "inbuf bench: power-down"
 alterparam on=0
 alterparam fin=17e9

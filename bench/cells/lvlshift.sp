@@ -1,27 +1,27 @@
 Level shifter edges, delay and static current
 
-* include
+* read the netlists
 .include build/corner/tt_3.3_27_1.2.spice
 .include build/netlist/lvlshift.spice
 
-* sources
+* apply the sources
 vsup vcc 0 {vdd}
 vdsup vdig 0 {vdig}
 vin inr 0 pulse 0 {vdig} 5n 100p 100p 20n 60n
 rin inr in 200
 
-* DUT
+* place the device under test
 xshift vcc vdig 0 in out outb lvlshift
 
-* switch gate loads of one group, about 3 pF each
+* load each output with one group's switch gates, about 3 pF
 vtail tail 0 1.5
 xloadout tail out tail 0 sg13_hv_nmos w=1400u l=0.5u ng=70
 xloadoutb tail outb tail 0 sg13_hv_nmos w=1400u l=0.5u ng=70
 
-* saves
+* save the measured nodes
 .save v(vcc) v(vdig) v(in) v(out) v(outb) i(vsup) i(vdsup)
 
-* control
+* run and write the results
 .control
 set num_threads=1
 echo lvlshift: edges with 3 pF loads

@@ -1,12 +1,12 @@
 Misard outbuf cell bench
 
-* include
+* read the netlists
 .include build/corner/tt_3.3_27_1.2.spice
 .include build/netlist/lvlshift.spice
 .include build/netlist/bias.spice
 .include build/netlist/outbuf.spice
 
-* parameters
+* set the parameters
 * The bias needs up to 36 ns from en_bias to settle (ss, 3.0 V, 85 C), so the
 * replica input waits until then at every corner.
 .param fout=4.25e9 on=1 bias_on=0.5n signal_on=36n out_on=42n out_off=50n finish=52n
@@ -14,7 +14,7 @@ Misard outbuf cell bench
 .csparam out_off={out_off}
 .csparam finish={finish}
 
-* supplies
+* apply the supplies
 Vcc vcc 0 {vdd}
 Vdig vdig 0 {vdig}
 Vdiv vccdiv 0 {vdd}
@@ -28,11 +28,11 @@ Ren_in en_source en_in 100
 Xshift_bias vcc vdig 0 bias_in bias_on bias_off lvlshift
 Xshift_out vcc vdig 0 en_in en enb lvlshift
 
-* bias with its own gate lines, the rest of the div group as gate load
+* bias with its own gate lines, loaded by the rest of the div group
 Xbias vcc 0 bias_on bias_off vgdiv vg mirror_gate mirror_gate vgdiv vg bias
 XMdivload 0 vgdiv 0 0 sg13_hv_nmos w=800u l=1u ng=40 m=1
 
-* replica of the second divider output, PTAT L0 swing, 150 ohm collectors
+* replicate the second divider output, PTAT L0 swing, 150 ohm collectors
 Vsquare square 0 pulse(0 1 {signal_on} 30p 30p {0.5/fout-30p} {1/fout})
 Bl0p l0p 0 V=v(vccdiv) - 0.3*(temper+273.15)/300.15*(1-v(square))
 Bl0n l0n 0 V=v(vccdiv) - 0.3*(temper+273.15)/300.15*v(square)
@@ -45,23 +45,23 @@ XMfn inn vgdiv 0 0 sg13_hv_nmos w=80u l=1u ng=4 m=1
 Cwp inp 0 10f
 Cwn inn 0 10f
 
-* DUT
+* place the device under test
 Xdut vcc 0 inp inn outp outn vgdiv vg en enb outbuf
 
-* off-chip load
+* load the output as off chip
 Rload outp outn 100
 Clp outp 0 200f
 Cln outn 0 200f
 
-* saves
+* save the measured nodes
 .save @n.xdut.xm4.nsg13_hv_nmos[ids] @n.xdut.xm2.nsg13_hv_nmos[ids] v(outp) v(outn) v(inp) v(inn) v(vcc) i(vcc) v(en) v(enb)
 .save v(xdut.pdp) v(xdut.pdn) v(xdut.pretail) v(xdut.outtail) v(xdut.outsw) v(xdut.cm) v(vg) v(vgdiv)
 
-* control
+* run and write the results
 .control
 set num_threads=1
 
-* wake-up, steady operation and en_out falling at each output frequency
+* run wake-up, steady operation and en_out falling at each output frequency
 foreach freq 2.75e9 4.25e9
   echo "outbuf bench: running $freq Hz"
   alterparam fout=$freq
@@ -125,7 +125,7 @@ foreach freq 2.75e9 4.25e9
   echo "outbuf.mirror_drain_min_v_$&ghz = $&outsw"
 end
 
-* power-down, bias off
+* power down with the bias off
 echo "outbuf bench: power-down"
 alterparam on=0
 reset
