@@ -98,14 +98,14 @@ The largest remaining costs are sim's 60 mismatch runs, soa's 12 runs with a sec
 
 ## Set-up
 
-The project needs the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk), ngspice 45 with OSDI, xschem, KLayout, Verilator, Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on the pending list, signoff/pending.
+You need the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk), ngspice 45 with OSDI, xschem, KLayout, Verilator, Icarus Verilog, OpenROAD with Yosys, OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on the pending list, signoff/pending.
 
 ```
 make            # netlists from xschem, the sequencer library for d_cosim, and the drawn, extracted ecl_div2
 make test       # measurement tests, co-simulation and bench cases, then signoff run
 ```
 
-CI runs `.ci/run`, which checks the tools, installs what is missing and calls `make test`. One whole CI run of commit d76670d took 1959 s (33 minutes) on 8 cores in a fresh clone with an empty HOME, and ended SIGNOFF PASS for ecl_div2 and SIGNOFF OPEN for the macro, with the figures of the table above. That run had no logic or flow bench yet. It prints signoff/pending before it starts.
+CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. One whole CI run of commit d76670d took 1959 s (33 minutes) on 8 cores in a fresh clone with an empty HOME, and ended SIGNOFF PASS for ecl_div2 and SIGNOFF OPEN for the macro, with the figures of the table above. That run had no logic or flow bench yet.
 
 ## Make targets
 
@@ -143,7 +143,7 @@ misard_seq raises en_bias on the first clock edge after enable, en_div on the th
 
 ## Benches
 
-Every bench is a plain ngspice deck under bench/ and prints `name = value` lines. Measurements that need more than a `.meas` are in scripts/measure.py, which signoff runs after the deck.
+Every bench is a plain ngspice deck under bench/ and prints `name = value` lines. Measurements that need more than a `.meas` are in scripts/measure.py, which signoff runs after the deck. To run one bench at one corner yourself, use `signoff sim signoff/misard.toml BENCH --corner typ --samples 0`, or `scripts/run_bench.py BENCH --extracted` with `--process`, `--vcc`, `--temp` and deck parameters as name=value.
 
 | bench | what it runs | figures |
 |---|---|---|
