@@ -77,7 +77,7 @@ Its area is 7178.8 um2, and Magic extracts 291 fF of wiring, 14 to 19 fF of it o
 
 ## Run time
 
-The sign-off of commit 484a1a0 (`signoff run signoff/misard.toml` on 8 cores, eight runs side by side, nothing else running) took 25 minutes of wall time, and its runs add up to 181 CPU-minutes, read from the time stamps of the run folders. The two circuit faults took another 57 s of wall time. In the CI run of commit d76670d the same runs added up to 203 CPU-minutes (sim 99.6), with the sequencer's flow running at low priority beside them, and ecl_div2's four toggle runs to 0.8. The sequencer's flow itself takes about 2 CPU-minutes and its reset test a second.
+The sign-off of commit 484a1a0 (`signoff run signoff/misard.toml` on 8 cores, eight runs side by side, nothing else running) took 25 minutes of wall time, and its runs add up to 181 CPU-minutes, read from the time stamps of the run folders. The two circuit faults took another 57 s of wall time. In the CI runs of commits d76670d and 9fd8d2a the same benches added up to 203 and 205 CPU-minutes, and ecl_div2's four toggle runs to 0.8. The sequencer's flow adds about 2 minutes and its reset test a second.
 
 | Bench | Runs | CPU-minutes | Seconds a run |
 |---|---|---|---|
@@ -105,7 +105,7 @@ make            # netlists from xschem, the sequencer library for d_cosim, and t
 make test       # measurement tests, co-simulation and bench cases, then signoff run
 ```
 
-CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. One whole CI run of commit d76670d took 1959 s (33 minutes) on 8 cores in a fresh clone with an empty HOME, and ended SIGNOFF PASS for ecl_div2 and SIGNOFF OPEN for the macro, with the figures of the table above. That run had no logic or flow bench yet.
+CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. One whole CI run of commit 9fd8d2a took 2103 s (35 minutes) on 8 cores in a fresh clone with an empty HOME, and ended SIGNOFF PASS for ecl_div2 and SIGNOFF OPEN for the macro, with the figures of the tables above. Its sign-off runs add up to 207 CPU-minutes (sim 90.7, soa 50.9, wake 23.1, sleep 20.3, ripple 18.6, flow 2.2, the rest 1.4).
 
 ## Make targets
 
