@@ -29,6 +29,14 @@ module reset_tb;
     $display("reset_tb: %s at %0.1f ns, {ready,en_out,en_div,en_bias} is %b", label, $realtime, outputs);
   endtask
 
+  // Give the clock a number of full periods
+  task automatic run_clock(input int periods);
+    repeat (periods) begin
+      #2.5 clk = 1'b1;
+      #2.5 clk = 1'b0;
+    end
+  endtask
+
   initial begin
     // Assert reset with the clock and enable still unknown
     #1 rst_n = 1'b0;
@@ -38,27 +46,18 @@ module reset_tb;
     // Clock under reset with enable high
     clk = 1'b0;
     enable = 1'b1;
-    repeat (4) begin
-      #2.5 clk = 1'b1;
-      #2.5 clk = 1'b0;
-    end
+    run_clock(4);
     sample("reset, clocked with enable high");
 
     // Release reset with enable low
     enable = 1'b0;
     rst_n = 1'b1;
-    repeat (4) begin
-      #2.5 clk = 1'b1;
-      #2.5 clk = 1'b0;
-    end
+    run_clock(4);
     sample("released, enable low");
 
     // Assert reset again in the middle of a wake-up
     enable = 1'b1;
-    repeat (5) begin
-      #2.5 clk = 1'b1;
-      #2.5 clk = 1'b0;
-    end
+    run_clock(5);
     rst_n = 1'b0;
     #1;
     sample("reset asserted during a wake-up");
