@@ -9,14 +9,10 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CORNERS = {
-    "typ": ("tt", "3.3", "27"),
-    "slow_cold": ("ss", "3.0", "-20"),
-    "slow_hot": ("ss", "3.0", "85"),
-    "fast_hot": ("ff", "3.6", "85"),
-}
+LIMITS = os.path.join(ROOT, "signoff", "misard.limits.toml")
 LOWEST = 0.002
 HIGHEST = 0.6
 BENCH_LEVEL = 0.3
@@ -25,6 +21,26 @@ STEPS = 6
 
 class RunFailed(Exception):
     pass
+
+
+def locked_corners():
+    """The locked corners by name, in the order of the limits file."""
+    with open(LIMITS, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+CORNERS = locked_corners()
+
+
+def corner_options(corner):
+    """run_bench.py options that set one locked corner."""
+    settings = CORNERS[corner]
+    options = ["--process", settings["process"], "--vcc", str(settings["vdd"]), "--temp", str(settings["temp"]),
+               "--vdig", str(settings["params"]["vdig"])]
+    for device in ("hbt", "res", "cap"):
+        if device in settings:
+            options += [f"--{device}", settings[device]]
+    return options
 
 
 def finished(folder):
@@ -39,7 +55,6 @@ def finished(folder):
 
 def divides(corner, frequency, amplitude, work):
     """Run the toggle bench once, or measure an earlier run of the same point, and tell whether the cell divided by exactly 2."""
-    process, vcc, temp = CORNERS[corner]
     folder = os.path.join(work, corner, f"{frequency / 1e9:g}GHz_{1e3 * amplitude:.2f}mV")
     if finished(folder):
         result = subprocess.run(["python3", os.path.join(ROOT, "scripts", "measure.py"), "toggle"], cwd=ROOT,
@@ -47,7 +62,7 @@ def divides(corner, frequency, amplitude, work):
         output = "\n".join(f"toggle.{line}" for line in result.stdout.splitlines())
     else:
         command = [os.path.join(ROOT, "scripts", "run_bench.py"), "toggle", "--config", "signoff/ecl_div2.toml",
-                   "--extracted", "--process", process, "--vcc", vcc, "--temp", temp, "--folder", folder,
+                   "--extracted", *corner_options(corner), "--folder", folder,
                    f"fin={frequency:g}", f"amp={amplitude:.6g}"]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         output = result.stdout
