@@ -67,9 +67,13 @@ test: all unit smoke cases signoff
 unit:
 	python3 tests/test_measure.py
 	python3 tests/test_merge_fingers.py
+	python3 tests/test_noise.py
+	python3 tests/test_model.py
+	python3 tests/test_model_bench.py
 	tests/test_logic_bench.sh
 	python3 tests/test_flow_figures.py
 	tests/test_symbol.sh
+	python3 tests/test_datasheet.py
 
 smoke: cosim
 	@mkdir -p $(BUILD)/cosim/icarus
@@ -86,9 +90,21 @@ signoff: all
 	signoff run signoff/ecl_div2.toml
 	signoff run signoff/misard.toml
 
-# parts not built yet
-model datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# model parameters at every locked corner, from the model bench's block runs
+model: all
+	rm -rf $(BUILD)/model
+	signoff sim signoff/misard.toml model --samples 0 --out $(BUILD)/model
+	@mkdir -p rtl/params
+	@for run in $(BUILD)/model/spec/model/*/; do \
+	  corner=$$(basename $$run); \
+	  cp $$run/misard_model.params rtl/params/misard_model_$$corner.params || exit 1; \
+	  echo "model: wrote rtl/params/misard_model_$$corner.params"; \
+	done
+
+# datasheet from the sign-off output and make sens, with its plots
+datasheet:
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 scripts/datasheet.py
 
 # input sensitivity of the extracted ecl_div2, 6 to 24 GHz, every locked corner
 sens: all

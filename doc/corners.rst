@@ -146,7 +146,7 @@ The soa bench ran at 3.6 V at each crossing, on the extracted divider, and divid
      - outbuf predriver (Q2)
      - 3.252
 
-The sim bench ran the whole macro at 3.0 V with the extracted divider. In the first round, fast process at 85 C and 3.0 V stopped at 11 GHz with "timestep too small" in outbuf's output pair. It now divides at 11, 14 and 17 GHz (doc/failures.rst tells what changed).
+The sim bench ran the whole macro at 3.0 V with the extracted divider. In the first round, fast process at 85 C and 3.0 V stopped at 11 GHz with "timestep too small" in outbuf's output pair. It now divides at 11, 14 and 17 GHz (Design failures tells what changed).
 
 .. list-table::
    :header-rows: 1

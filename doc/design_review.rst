@@ -50,7 +50,7 @@ The architecture (Misard architecture, all sections) was reviewed before design 
    * - R8
      - At the estimated 40 s for one sim run the CI tally was undercounted, so CI would run well past 30 minutes.
      - Erodes the CI time aim
-     - sim uses 24 output periods and starts its window at 20 ns. One sim run at slow_cold and 17 GHz takes 81 s on one core (make sim on commit 47b23ff). The fine sensitivity sweep belongs to make sens, outside CI, which is not built yet.
+     - sim uses 24 output periods and starts its window at 20 ns. One sim run at slow_cold and 17 GHz takes 81 s on one core (make sim on commit 47b23ff). The fine sensitivity sweep belongs to make sens, outside CI.
      - The CI wall time recorded in the README
    * - S1
      - ready comes from a counter that does not watch the output. At slow_cold the output was first valid at 30.4 ns while ready rose at 29.5 ns, and the row still passed on the later of the two times.
@@ -66,7 +66,7 @@ The architecture (Misard architecture, all sections) was reviewed before design 
      - outbuf's output pair reached 1.576 V collector to emitter at slow_hot, 2 ns after en_out, and 1.676 V with slow HBTs against fast MOS and resistors at 3.6 V and 85 C.
      - Blocks npn_vce_biased at an allowed crossing
      - The output tail is cut to 15 mA at typical and 21 mA at fast_hot, a 0.2 mA keep-alive holds the output emitters while en_out is low, and 2.6 kohm in front of each tail switch gate slows the en_out edge. The peak was a transient rather than the PTAT drop. While the tail built up, the off collector sat near VCC because the dump switch returned the tail there, so the tail is now dumped through two half-width switches, one into each output load. The highest Vce is 1.468 V at slow_hot and 1.510 V at slow_cold (sign-off run below). The slow_cold figure is outbuf's predriver near 70 uA while the bias starts, where no resistor drop helps, and one of the 8 slow_hot mismatch samples reaches 1.502 V. Both stand in signoff/pending against the 1.5 V target. A third try, four emitters in the predriver and two Nx=8 units a side in the output pair, raised both figures (1.520 V at slow_cold, 1.482 V at slow_hot) and was dropped.
-     - soa at every corner at 3.6 V and npn_vce_mismatch (sign-off run of commit 484a1a0, see the README), and soa at the five crossings in doc/corners.rst
+     - soa at every corner at 3.6 V and npn_vce_mismatch (sign-off run of commit 484a1a0, see the README), and soa at the five crossings of Crossed corners
    * - R10
      - One Q1 against eight Q2 set every tail current and PTAT drop with about 5% spread, 20 to 40 mV of Vce, and no row drew samples on soa.
      - Erodes the Vce margin
@@ -85,7 +85,7 @@ The architecture (Misard architecture, all sections) was reviewed before design 
    * - R13
      - At mos_sf, -20 C, VDIG 1.08 V and VCC 3.6 V the level shifter's pull-down meets the cross-coupled PMOS near 1:1.
      - Would block every wake row
-     - None needed. The lvlshift cell bench flips at mos_sf and mos_fs at -20 and 85 C with VDIG 1.08 V and VCC 3.6 V, within 1.0 to 1.6 ns, faster than at mos_ss (doc/corners.rst).
+     - None needed. The lvlshift cell bench flips at mos_sf and mos_fs at -20 and 85 C with VDIG 1.08 V and VCC 3.6 V, within 1.0 to 1.6 ns, faster than at mos_ss (Crossed corners, Level shifter at skewed MOS corners).
      - lvlshift cell bench at sf and fs
    * - R14
      - Nx=1 pairs carried 2.2 to 2.8 mA, above the model's knee of about 2.25 mA, and the output pair 3 mA per emitter at fast_hot, the model's limit.
@@ -105,5 +105,5 @@ The architecture (Misard architecture, all sections) was reviewed before design 
    * - R17
      - With no input and the macro enabled, the chain free-runs and drives a clock to the PLL.
      - Behaviour the PLL sees, not a row
-     - Recorded. With no input and the macro enabled at typical, the input buffer stays quiet (5 mV), the first divider's output self-oscillates at 17.7 GHz, and the second divider and the output run at 8.86 GHz, with 457 mV peak differential at the output (sim bench with amp=0 on the extracted ecl_div2). The PLL therefore sees a clock near 8.9 GHz whenever the macro is enabled without an LO. The datasheet is not written yet.
+     - Recorded. With no input and the macro enabled at typical, the input buffer stays quiet (5 mV), the first divider's output self-oscillates at 17.7 GHz, and the second divider and the output run at 8.86 GHz, with 457 mV peak differential at the output (sim bench with amp=0 on the extracted ecl_div2). The PLL therefore sees a clock near 8.9 GHz whenever the macro is enabled without an LO. The datasheet gives the figure of commit 484a1a0 under Behaviour with no LO.
      - The zero-input case in tests/cases, which must score errors

@@ -115,4 +115,24 @@ Each entry is a failure met while the circuits and benches were built, with its 
    * - Four emitters in outbuf's predriver and two Nx=8 units a side in its output pair raised the highest Vce to 1.520 V at slow_cold and 1.482 V at slow_hot, and fast_hot stopped at "timestep too small" in the output pair again.
      - The larger area was meant to lower Vbe under both, but the peaks are transients whose size the larger capacitances raised. The cause of the solver failure is the one above.
      - Dropped. The earlier sizes stand, and the margin stays open in signoff/pending after three tries.
-
+   * - The model bench's divider and buffer runs stopped at "timestep too small" in the operating point.
+     - The operating point with the bias enabled does not converge, as in sim.
+     - The staged run powers VCC up from zero with ``uic`` and enables the groups one after another.
+   * - The model read an 11 GHz input as outside its table and free-ran.
+     - The period between two interpolated crossings came out a few femtoseconds long, so the frequency fell just below the table's first point.
+     - A frequency within 0.1% of either end of the table counts as that end.
+   * - The model took "4OO" (letter O) as 4 mV, and a file that named one figure twice and left out another passed with the missing figure at zero.
+     - ``$sscanf`` stops at the first character that is not a digit, and the reader counted figures instead of naming them.
+     - Every token must be a number, and each figure is marked once. Test cases in tests/cases/model must stop the model.
+   * - Icarus rejected the model's string parameter and its case on the parameter name.
+     - Icarus 13 takes neither a typed ``parameter string`` in a parameter port list nor a case on strings.
+     - The parameters are untyped and the names are compared in an if chain.
+   * - The model woke 30% late at slow_cold and 42% late at slow_hot against the transistors (model.wake_error_pct).
+     - The bias counted as settled when its core current stayed within 2%, as in the startup bench, but the output is valid well before the last few percent of the core current arrive.
+     - The bias counts as settled once both gate lines are within 10% of their final value. The model then agrees within 1.5 to 4.1%.
+   * - The logic bench failed at slow_cold: ready rose while the model's output was not valid.
+     - The bias settled 35 ps after en_div, and the divider group's wake-up landed a fraction of a femtosecond before its due time, because the delay is rounded to the 1 fs precision. The group never settled.
+     - The model compares its due times with 10 fs to spare.
+   * - Under the slow start-up fault the model bench stopped with "too few edges to take the final swing", and its model testbench printed its window.
+     - The staged run enabled the dividers at a fixed 30 ns, before the slow bias was up, and the model testbench ran a fixed 30 ns.
+     - The staged run's enables follow the bias run's own settle time, and the model testbench runs 20 ns past the settle times.

@@ -40,7 +40,7 @@ def read_wrdata(path, columns):
     return data[:, 0], [data[:, index] for index in range(1, columns + 1)]
 
 
-# zero crossings with hysteresis
+# find zero crossings with hysteresis
 def crossings(time, signal, hysteresis=0.02):
     """Rising and falling zero crossings, each counted once the signal has passed +-hysteresis."""
     rising, falling = [], []
@@ -62,7 +62,7 @@ def crossings(time, signal, hysteresis=0.02):
     return np.array(rising), np.array(falling)
 
 
-# mean phase of times on a periodic grid
+# average phases on a periodic grid
 def circular_mean(times, period):
     """Mean of the times modulo the period, in [0, period), taken on the circle so that wrap-around does not bias it."""
     angles = 2 * math.pi * (np.asarray(times) % period) / period
@@ -83,7 +83,7 @@ def span_peaks(time, signal, bounds):
     return peaks
 
 
-# grid errors of one edge set
+# count grid errors of one edge set
 def grid_errors(edges, start, stop, period, tolerance):
     """Count the slots of the ideal grid in [start, stop) that have no edge, plus the edges on no slot.
 
@@ -168,7 +168,7 @@ def edge_modulation(time_quiet, quiet, time_ripple, ripple, start, stop, input_f
     return float(np.abs(deviations - deviations.mean()).max())
 
 
-# first edge of a lasting valid output
+# find the first edge of a lasting valid output
 def valid_from(time, differential, input_frequency, after, minimum_swing=0.3, reference_edges=8):
     """Time of the first output crossing after which every edge is on the divide-by-4 grid,
     no slot is missed, and every half period peaks above minimum_swing; None if there is none."""
@@ -217,7 +217,7 @@ def wake_times(time, enable, ready, differential, input_frequency, logic_high):
     return ready_rising[0] - start, valid_ns
 
 
-# ngspice raw files and the expanded listing
+# read ngspice raw files and the expanded listing
 def read_raw(path):
     """Vectors of the one real plot in an ngspice binary raw file, by lower-case name."""
     if not os.path.isfile(path):
@@ -286,7 +286,7 @@ def node_voltage(vectors, node, path):
 
 
 def stress(vectors, devices, mask, path):
-    """Largest Vce and Vcb over the masked points, with the devices where they occur."""
+    """Largest Vce over the masked points and largest Vcb over the whole run, with the devices where they occur."""
     worst_vce, worst_vcb = (-math.inf, None), (-math.inf, None)
     for device, (collector, base, emitter) in devices.items():
         vc = node_voltage(vectors, collector, path)
@@ -314,7 +314,7 @@ def stress_window(time, supply, bias_on, all_off):
     return (time >= bias_on) & (time <= end), end, idle
 
 
-# bench figures
+# print the bench figures
 def parameters(path):
     """Read the name = value lines that a deck printed into a file."""
     values = {}

@@ -74,7 +74,7 @@ def divides(corner, frequency, amplitude, work):
 
 def sensitivity(corner, frequency, work):
     """Smallest amplitude that divides, by bisection on a log scale, with the largest that fails."""
-    # Fall back to the bench's own level where the largest input overdrives the cell
+    # Fall back to the bench's own level where the largest input fails to divide or stops ngspice
     note = ""
     high = HIGHEST
     try:

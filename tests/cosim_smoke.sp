@@ -1,10 +1,10 @@
 Misard sequencer co-simulation smoke test
 
-* Parameters
+* Set the parameters
 .param vdig=1.2
 .param vmid={vdig/2}
 
-* Sources
+* Drive the clock, reset and enable
 * Edges of the 200 MHz clock cross mid-rail at 1.05 ns + k*5 ns. enable
 * rises 0.45 ns after the edge at 21.05 ns, so the first edge that samples
 * it is at 26.05 ns.
@@ -12,13 +12,13 @@ vclk clk 0 pulse(0 {vdig} 1n 100p 100p 2.4n 5n)
 vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdig})
 venable enable 0 pwl(0 0 21.5n 0 21.6n {vdig})
 
-* Bridges into the digital domain
+* Bridge into the digital domain
 * in_low equals in_high, so a slow input never reaches d_cosim as unknown.
 .model to_digital adc_bridge in_low={vmid} in_high={vmid}
 + rise_delay=10p fall_delay=10p
 abridge_in [enable rst_n clk] [enable_d rst_n_d clk_d] to_digital
 
-* Sequencer
+* Run the sequencer in co-simulation
 * d_cosim maps the first node of each list to the most significant bit of
 * the wrapper vectors in[2:0] and out[3:0].
 .model sequencer d_cosim simulation="./build/cosim/misard_seq_cosim.so"
@@ -26,7 +26,7 @@ abridge_in [enable rst_n clk] [enable_d rst_n_d clk_d] to_digital
 asequencer [enable_d rst_n_d clk_d] [ready_d en_out_d en_div_d en_bias_d]
 + sequencer
 
-* Bridges back to VDIG levels
+* Bridge back to VDIG levels
 .model to_analog dac_bridge out_low=0 out_high={vdig} out_undef={vmid}
 + input_load=1f t_rise=50p t_fall=50p
 abridge_out [ready_d en_out_d en_div_d en_bias_d] [ready en_out en_div en_bias]

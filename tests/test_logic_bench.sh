@@ -1,30 +1,51 @@
 #!/usr/bin/env bash
-# Known answers of the reset test
+# Known answers of the logic benches
 set -uo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/test_logic_bench
+parameters=${MODEL_PARAMETERS:-$root/rtl/params}
 rm -rf "$work"
 mkdir -p "$work"
 passed=0
 failed=0
+misses=()
 
-# Run the reset test on one copy of the sequencer and compare its count
-expect() {
-  local name=$1 rtl=$2 wanted=$3 value
+# Run the logic benches on one copy of the sequencer and parameter directory
+run() {
+  local name=$1 rtl=$2 model_parameters=$3
+  echo "test_logic_bench.sh: running $name"
   mkdir -p "$work/$name"
-  if SIGNOFF_DIR=$work/$name SEQUENCER_RTL=$rtl "$root/scripts/logic_bench.sh" > "$work/$name.log" 2>&1; then
-    value=$(sed -n 's/^reset_unknowns = \([0-9]*\)$/\1/p' "$work/$name.log")
+  if SIGNOFF_DIR=$work/$name SEQUENCER_RTL=$rtl MODEL_PARAMETERS=$model_parameters \
+       "$root/scripts/logic_bench.sh" > "$work/$name.log" 2>&1; then
+    echo "completed" > "$work/$name.status"
   else
-    value=failed
+    echo "failed" > "$work/$name.status"
   fi
-  if [[ "$value" == "$wanted" ]]; then
-    echo "test_logic_bench.sh: $name gives $value, as it must"
+}
+
+# Compare one figure of a run, or its failure, with the known answer
+# A wanted value of "some" stands for any count above zero. A run that must
+# fail also names the message that its log must hold, so that it cannot
+# pass by failing for another reason.
+expect() {
+  local name=$1 figure=$2 wanted=$3 message=${4:-} value
+  if [[ $(cat "$work/$name.status") == failed ]]; then
+    value=failed
+  else
+    value=$(sed -n "s/^$figure = \([0-9]*\)\$/\1/p" "$work/$name.log")
+  fi
+  if [[ $wanted == failed && $value == failed ]] && grep -qF -- "$message" "$work/$name.log"; then
+    echo "test_logic_bench.sh: $name fails with \"$message\", as it must"
+    passed=$((passed + 1))
+  elif [[ $wanted != failed ]] && { [[ "$value" == "$wanted" ]] || [[ $wanted == some && $value =~ ^[0-9]+$ && $value -gt 0 ]]; }; then
+    echo "test_logic_bench.sh: $name gives $figure $value, as it must"
     passed=$((passed + 1))
   else
-    echo "test_logic_bench.sh: $name gives ${value:-nothing}, expected $wanted"
+    echo "test_logic_bench.sh: $name gives $figure ${value:-nothing}, expected $wanted ${message:+with \"$message\"}"
     cat "$work/$name.log"
     failed=$((failed + 1))
+    misses+=("$name $figure")
   fi
 }
 
@@ -34,9 +55,44 @@ sed -e '/en_bias <= 1.b0;/d; /en_div  <= 1.b0;/d; /en_out  <= 1.b0;/d; /ready   
 [[ $(wc -l < "$work/ready_not_reset.sv") -eq $(( $(wc -l < "$root/rtl/misard_seq.sv") - 1 )) ]] || { echo "test_logic_bench.sh: could not remove ready's reset"; exit 1; }
 [[ $(wc -l < "$work/none_reset.sv") -eq $(( $(wc -l < "$root/rtl/misard_seq.sv") - 4 )) ]] || { echo "test_logic_bench.sh: could not remove the output resets"; exit 1; }
 
-expect sequencer "$root/rtl/misard_seq.sv" 0
-expect ready_not_reset "$work/ready_not_reset.sv" 1
-expect none_reset "$work/none_reset.sv" 4
-expect missing_rtl "$work/no_such_file.sv" failed
+# Apply the planted ready fault to a copy
+mkdir -p "$work/ready_early_tree/rtl"
+cp "$root/rtl/misard_seq.sv" "$work/ready_early_tree/rtl/"
+patch -s -p1 -d "$work/ready_early_tree" < "$root/tests/faults/ready_early.patch" || { echo "test_logic_bench.sh: the ready_early patch does not apply"; exit 1; }
+
+# Write a copy whose en_out never rises
+sed -e 's/en_out  <= step_next >= OUT_STEP;/en_out  <= 1'"'"'b0;/' "$root/rtl/misard_seq.sv" > "$work/out_never.sv"
+grep -q 'en_out  <= step_next' "$work/out_never.sv" && { echo "test_logic_bench.sh: could not hold en_out low"; exit 1; }
+
+# Write an empty parameter directory and one with a garbled line
+mkdir -p "$work/no_parameters" "$work/garbled_parameters"
+cp "$parameters"/*.params "$work/garbled_parameters/" || { echo "test_logic_bench.sh: no parameter file in $parameters"; exit 1; }
+garbled=$(ls "$work/garbled_parameters"/*.params | head -n 1)
+sed -i -e 's/^settle_div_ns .*/settle_div_ns fast/' "$garbled"
+grep -q '^settle_div_ns fast$' "$garbled" || { echo "test_logic_bench.sh: could not garble $garbled"; exit 1; }
+
+run sequencer "$root/rtl/misard_seq.sv" "$parameters"
+expect sequencer reset_unknowns 0
+expect sequencer failures 0
+run ready_not_reset "$work/ready_not_reset.sv" "$parameters"
+expect ready_not_reset reset_unknowns 1
+run none_reset "$work/none_reset.sv" "$parameters"
+expect none_reset reset_unknowns 4
+run ready_early "$work/ready_early_tree/rtl/misard_seq.sv" "$parameters"
+expect ready_early failures some
+run out_never "$work/out_never.sv" "$parameters"
+expect out_never failures some
+run missing_rtl "$work/no_such_file.sv" "$parameters"
+expect missing_rtl failures failed "No such file or directory"
+run missing_parameters "$root/rtl/misard_seq.sv" "$work/no_such_directory"
+expect missing_parameters failures failed "no parameter file"
+run no_parameters "$root/rtl/misard_seq.sv" "$work/no_parameters"
+expect no_parameters failures failed "no parameter file"
+run garbled_parameters "$root/rtl/misard_seq.sv" "$work/garbled_parameters"
+expect garbled_parameters failures failed "unreadable line"
+
 echo "$passed passed, $failed failed"
+for miss in "${misses[@]}"; do
+  echo "test_logic_bench.sh: missed $miss"
+done
 [[ $failed -eq 0 ]]

@@ -1,0 +1,244 @@
+// Sequencer testbench with the model
+`timescale 1ns / 1fs
+
+module sequencer_tb #(
+  parameter PARAMETERS = "misard_model.params"
+);
+
+  // Keep the intended steps as plain numbers rather than the sequencer's
+  // parameters, so that a wrong parameter in the RTL fails here.
+  localparam int BIAS_STEP = 1;
+  localparam int DIV_STEP = 3;
+  localparam int OUT_STEP = 5;
+  localparam int READY_STEP = 7;
+  localparam int RELEASE_EDGES = 2;
+  localparam real AMPLITUDE_V = 0.25;
+  localparam real SAMPLE_NS = 0.004;
+  localparam real TWO_PI = 2.0 * 3.14159265358979;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'bx;
+  logic enable = 1'b0;
+  logic en_bias, en_div, en_out, ready;
+  real  inp = 0.0;
+  real  inn = 0.0;
+  real  outp, outn, icc;
+  real  frequency_ghz = 11.0;
+  real  phase = 0.0;
+
+  int    failures = 0;
+  int    checks = 0;
+  int    released = 0;
+  int    step = 0;
+  string scenario = "start";
+
+  misard_seq sequencer (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .enable  (enable),
+    .en_bias (en_bias),
+    .en_div  (en_div),
+    .en_out  (en_out),
+    .ready   (ready)
+  );
+
+  misard_model #(.PARAMETERS(PARAMETERS)) model (
+    .inp(inp), .inn(inn), .en_bias(en_bias), .en_div(en_div), .en_out(en_out),
+    .outp(outp), .outn(outn), .icc(icc)
+  );
+
+  always #2.5 clk = !clk;
+
+  // Sample the input sine
+  // The phase is carried from sample to sample, so that a change of
+  // frequency between wake-ups leaves no step in the input.
+  always begin
+    #(SAMPLE_NS);
+    phase = phase + TWO_PI * frequency_ghz * SAMPLE_NS;
+    if (phase >= TWO_PI)
+      phase = phase - TWO_PI;
+    inp = AMPLITUDE_V / 2.0 * $sin(phase);
+    inn = -inp;
+  end
+
+  // Name and count one failed check
+  task automatic fail(input string what);
+    failures++;
+    $display("sequencer_tb: FAIL at %0.3f ns, %s: %s", $realtime, scenario, what);
+  endtask
+
+  // Compare one output with its intended value
+  task automatic compare_output(input string name, input logic actual, input logic expected,
+                                input string moment);
+    checks++;
+    if (actual !== expected)
+      fail($sformatf("%s, step %0d, %s is %b, expected %b", moment, step, name, actual, expected));
+  endtask
+
+  // Compare all four outputs with the step reached
+  task automatic compare(input string moment);
+    compare_output("en_bias", en_bias, step >= BIAS_STEP, moment);
+    compare_output("en_div", en_div, step >= DIV_STEP, moment);
+    compare_output("en_out", en_out, step >= OUT_STEP, moment);
+    compare_output("ready", ready, step >= READY_STEP, moment);
+  endtask
+
+  // Follow the intended step on every edge
+  // After rst_n rises, two edges pass through the reset synchroniser and the
+  // third is the first to count enable.
+  always @(posedge clk)
+    if (rst_n === 1'b1) begin
+      if (released >= RELEASE_EDGES)
+        step = enable === 1'b1 ? (step < READY_STEP ? step + 1 : READY_STEP) : 0;
+      else
+        released++;
+    end
+
+  always @(negedge rst_n) begin
+    released = 0;
+    step = 0;
+  end
+
+  // Check the outputs after every edge and at once on reset
+  always @(posedge clk) begin
+    #1;
+    if (rst_n !== 1'bx)
+      compare("after the edge");
+  end
+
+  always @(negedge rst_n) begin
+    #0.1;
+    compare("as reset is asserted");
+  end
+
+  // Check ready against the model's output
+  // Ready and the enables fall on the same edge as the output goes invalid,
+  // so ready is read 1 ps after the output goes invalid.
+  always @(posedge ready) begin
+    checks++;
+    if (model.output_valid !== 1'b1)
+      fail($sformatf("ready rose at step %0d while the model's output was not valid", step));
+  end
+
+  always @(negedge model.output_valid) begin
+    #0.001;
+    checks++;
+    if (ready === 1'b1)
+      fail($sformatf("the model's output went invalid at step %0d with ready high", step));
+  end
+
+  // Wait for a number of clock edges
+  task automatic edges(input int count);
+    repeat (count) @(posedge clk);
+  endtask
+
+  // Raise enable just after or just before an edge
+  task automatic raise_enable(input bit before_edge);
+    @(posedge clk);
+    #(before_edge ? 4.9 : 0.1);
+    enable = 1'b1;
+  endtask
+
+  // Drop enable and let the sequencer idle
+  task automatic drop_enable(input int idle_edges);
+    enable = 1'b0;
+    edges(idle_edges);
+  endtask
+
+  // Wake up fully and hold ready for a few edges
+  task automatic wake(input real frequency, input bit before_edge);
+    frequency_ghz = frequency;
+    if (before_edge)
+      scenario = $sformatf("wake-up at %0.0f GHz, enable just before an edge", frequency);
+    else
+      scenario = $sformatf("wake-up at %0.0f GHz, enable just after an edge", frequency);
+    $display("sequencer_tb: %s", scenario);
+    edges(2);
+    raise_enable(before_edge);
+    edges(READY_STEP + 4);
+    #2.5;
+    drop_enable(3);
+  endtask
+
+  initial begin
+    $display("sequencer_tb: parameters from %s", PARAMETERS);
+
+    // Reset with enable low
+    #0.5 rst_n = 1'b0;
+    edges(2);
+    #2.5 rst_n = 1'b1;
+    edges(4);
+
+    // Wake up at each frequency
+    wake(11.0, 1'b0);
+    wake(11.0, 1'b1);
+    wake(14.0, 1'b0);
+    wake(14.0, 1'b1);
+    wake(17.0, 1'b0);
+    wake(17.0, 1'b1);
+
+    // Drop enable at each step
+    frequency_ghz = 14.0;
+    for (int stop = 1; stop <= READY_STEP; stop++) begin
+      scenario = $sformatf("enable dropped at step %0d", stop);
+      $display("sequencer_tb: %s", scenario);
+      raise_enable(1'b0);
+      edges(stop);
+      #2.5;
+      drop_enable(3);
+    end
+
+    // Glitch enable high for one clock
+    scenario = "enable high for one clock";
+    $display("sequencer_tb: %s", scenario);
+    raise_enable(1'b0);
+    @(posedge clk);
+    #0.1;
+    drop_enable(READY_STEP + 3);
+    scenario = "wake-up after the one-clock glitch";
+    $display("sequencer_tb: %s", scenario);
+    raise_enable(1'b0);
+    edges(READY_STEP + 2);
+    #2.5;
+    drop_enable(3);
+
+    // Glitch enable high between two edges
+    scenario = "enable high between two edges";
+    $display("sequencer_tb: %s", scenario);
+    @(posedge clk);
+    #1 enable = 1'b1;
+    #2 enable = 1'b0;
+    edges(READY_STEP + 3);
+
+    // Glitch enable low for one clock during a wake-up
+    scenario = "enable low for one clock at step 4";
+    $display("sequencer_tb: %s", scenario);
+    raise_enable(1'b0);
+    edges(4);
+    #0.1 enable = 1'b0;
+    @(posedge clk);
+    #0.1 enable = 1'b1;
+    edges(READY_STEP + 2);
+    #2.5;
+    drop_enable(3);
+
+    // Assert reset at each step
+    for (int stop = 0; stop <= READY_STEP; stop++) begin
+      scenario = $sformatf("reset at step %0d", stop);
+      $display("sequencer_tb: %s", scenario);
+      raise_enable(1'b0);
+      edges(stop);
+      #2.5 rst_n = 1'b0;
+      edges(2);
+      #2.5 rst_n = 1'b1;
+      edges(RELEASE_EDGES + READY_STEP + 2);
+      #2.5;
+      drop_enable(3);
+    end
+
+    $display("sequencer_tb: %0d checks, %0d failed", checks, failures);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,166 @@
+Real-number model
+=================
+
+rtl/misard_model.sv is a timed, real-number SystemVerilog model of the whole macro for the radar chip's simulations. Its input and output are real voltages, and it divides by 4 after the macro's delay, with the macro's swing, once the three enable groups have settled and the input is above the macro's sensitivity. Its supply current is a real too. You compile it with Icarus Verilog (``iverilog -g2012``) or any simulator that takes real ports, and you give it the parameter file of the corner you want from rtl/params.
+
+.. list-table:: Model ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Type
+     - Description
+   * - inp, inn
+     - real input
+     - LO input, volts on each side
+   * - en_bias, en_div, en_out
+     - logic input
+     - group enables, as the macro's pins
+   * - outp, outn
+     - real output
+     - quarter-rate output, volts on each side
+   * - icc
+     - real output
+     - VCC supply current in amperes
+
+The parameter PARAMETERS names the file. The model stops at time zero if the file is missing, names a figure twice, lacks one, holds a line it cannot read or gives the sensitivity points out of frequency order, because a model with a default in place of a measured figure would pass for the macro.
+
+How it works
+------------
+
+The model follows the differential input v = inp - inn. Each rising zero crossing is placed by linear interpolation between two samples, the period is the time between two crossings, and the amplitude is the largest \|v\| over that period. The model divides while the divider group has settled and the amplitude is at least the sensitivity at that frequency. The sensitivity is interpolated linearly between the points of the table, and outside the table the model never divides. While it divides, the output changes sign on every second rising crossing, one delay after that crossing, so the output period is exactly four input periods. The output is the common-mode level plus or minus half the swing on each side, so outp - outn steps between plus and minus the swing.
+
+The three groups settle as follows, where t is the time an enable rises:
+
+* the bias settles at t(en_bias) + settle_bias_ns,
+* the divider group settles settle_div_ns after the later of t(en_div) and the bias settling,
+* the buffer settles settle_out_ns after the later of t(en_out) and the bias settling.
+
+A falling enable clears its group at once, and a falling bias clears the other two. The output is valid while the buffer and the divider group have settled and the model divides. Before the buffer settles, outp and outn both sit at the common-mode level. With the dividers settled and no input above the sensitivity, the chain free-runs, and the output toggles at free_run_ghz, because the extracted divider does so and the PLL will see it.
+
+The supply current is icc_off_ua plus the current of each group whose enable is high. Note that the tails are never switched off but steered between the signal path and a dump, so almost the whole current comes with en_bias, and en_div and en_out move it by less than 1 mA either way.
+
+Parameters
+----------
+
+The model bench (bench model, scripts/model_bench.py) makes the parameters at each corner from block runs of the netlists that the sign-off simulates, with the extracted ecl_div2 in both dividers. ``make model`` runs it at every locked corner and writes rtl/params/misard_model_CORNER.params, which the logic bench reads.
+
+.. list-table:: Where each parameter comes from
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Parameter
+     - Run
+     - Definition
+   * - sensitivity
+     - ecl_div2 alone (the toggle bench) at 11, 14 and 17 GHz, and inbuf_gain
+     - the smallest clock that the cell divides by exactly 2, by a six-step bisection on a log scale between 10 and 400 mV (about 6% resolution), divided by the input buffer's small-signal gain into the first divider at that frequency
+   * - settle_bias_ns
+     - bias with its gate-line loads, enabled at steady VCC
+     - until both gate lines stay within 10% of their final value
+   * - settle_div_ns
+     - staged run: bias settled, divider group enabled
+     - until every edge of the second divider's output lies on the divide-by-4 grid and every half period reaches 90% of its final swing
+   * - settle_out_ns
+     - staged run: dividers running, buffer enabled
+     - until the output is valid as the wake bench defines it (every edge on the grid, every half period above 300 mV)
+   * - delay_ps
+     - staged run, 11 GHz
+     - the sum of each stage's lag behind the last crossing of its driver (input, inbuf, two dividers, outbuf)
+   * - swing_mv, common_mode_v
+     - staged run, 11 GHz
+     - smallest half-period peak of outp - outn, and the mean of (outp + outn) / 2
+   * - free_run_ghz
+     - staged run, after the input fades out
+     - the output frequency with no input, zero if the chain does not oscillate
+   * - icc_bias_ma, icc_div_ma, icc_out_ma
+     - staged run
+     - the VCC current before en_div, and the change at en_div and at en_out
+   * - icc_off_ua
+     - transistor wake-up, before the enables rise
+     - the VCC current at the power-down operating point
+
+Note that the bias counts as settled once its gate lines are up, not when the core current is within 2% as in the startup bench. The groups work well before the last few percent of the core current arrive, and with the 2% time the model read 30% and 42% slow at slow_cold and slow_hot.
+
+Agreement with the transistors
+------------------------------
+
+The figure model.wake_error_pct compares the model's wake-up with a transistor run of the whole macro in which all three enables rise together (bench/model/wake_all.sp, 11 GHz, 250 mV). The time to a valid output is read from both waveforms with the same definition as the wake bench. The settle times come from the block runs above and never from this wake-up run, so the comparison can fail. The model bench also runs the sequencer's testbench (bench/logic/sequencer_tb.sv) on the parameters it has just made and prints model.sequencer_failures.
+
+The figures below come from ``make model`` on the commit that added the model (schematic leaf cells with the extracted ecl_div2).
+
+.. list-table:: Model parameters and wake-up by corner
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - sensitivity at 11 / 14 / 17 GHz (mV)
+     - 15.5 / 14.9 / 13.6
+     - 12.3 / 11.9 / 10.9
+     - 31.6 / 28.9 / 26.7
+     - 23.1 / 20.9 / 20.1
+   * - settle_bias_ns
+     - 9.43
+     - 10.04
+     - 14.93
+     - 9.41
+   * - settle_div_ns
+     - 2.03
+     - 2.31
+     - 2.84
+     - 1.93
+   * - settle_out_ns
+     - 2.23
+     - 2.88
+     - 3.05
+     - 2.13
+   * - delay_ps
+     - 52.8
+     - 61.8
+     - 63.0
+     - 44.8
+   * - swing_mv
+     - 419
+     - 328
+     - 449
+     - 540
+   * - free_run_ghz
+     - 8.96
+     - 7.55
+     - 7.22
+     - 10.49
+   * - icc_bias_ma
+     - 34.9
+     - 25.9
+     - 35.1
+     - 47.1
+   * - transistor wake-up (ns)
+     - 11.51
+     - 12.78
+     - 17.70
+     - 11.14
+   * - model wake-up (ns)
+     - 11.78
+     - 12.97
+     - 18.06
+     - 11.59
+   * - model.wake_error_pct
+     - 2.40
+     - 1.46
+     - 2.06
+     - 4.09
+
+The planted fault slow_bias_start draws the start-up device ten times too long. At typical the model bench then finds the gate lines up only after 62.2 ns, and the model's wake-up moves from 11.8 ns with the transistors' (64.6 ns), so model.wake_error_pct stays small. The sequencer still raises ready 30 ns after en_bias, so the sequencer's testbench on the new parameters fails, and the fault slow_bias_start_model is caught by the row model_sequencer.
+
+Limits of the model
+-------------------
+
+* The delay and the swing are taken at 11 GHz only. The sign-off's sim bench shows the swing falling with frequency (430 mV at 17 GHz at typical).
+* The sensitivity refers the cell's own threshold to the input through the input buffer's small-signal gain, so it leaves out any limiting in the buffer near the threshold. The toggle bench feeds the cell's tails from a fixed 1 mA mirror, not the PTAT line.
+* The output steps between its two levels with no edge rate, and the model adds no noise or jitter.
+* The free-running swing is taken as the dividing swing.
+* The input is read as inp - inn whenever either changes, so drive both from one process to avoid false crossings.
+* The enables must be synchronous to the sequencer's clock, as misard_seq drives them.

@@ -1,0 +1,404 @@
+#!/usr/bin/env python3
+"""Misard model bench."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+DECKS = os.path.join(ROOT, "bench", "model")
+FREQUENCIES = (11e9, 14e9, 17e9)
+LOWEST = 0.010
+HIGHEST = 0.400
+STEPS = 6
+WAKE_FREQUENCY = 11e9
+SETTLE_BAND = 0.02
+LINE_BAND = 0.1
+DIVIDER_SHARE = 0.9
+
+
+class RunFailed(Exception):
+    pass
+
+
+def progress(text):
+    print(f"model_bench.py: {text}", flush=True)
+
+
+# Run one deck
+def simulate(deck, folder, header, netlist, **parameters):
+    """Write a run deck from a bench deck, with the corner's header and cells in place of its own, and run ngspice."""
+    os.makedirs(folder, exist_ok=True)
+    with open(deck) as handle:
+        lines = handle.readlines()
+    values = "".join(f".param {name}={value}\n" for name, value in parameters.items())
+    body = []
+    for line in lines[1:]:
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if include and include.group(1).startswith("build/netlist/"):
+            continue
+        if include:
+            line = f".include {os.path.join(ROOT, include.group(1))}\n"
+        if line.strip().lower() == ".end":
+            continue
+        body.append(line)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(lines[0])
+        handle.write(f".include {header}\n.include {netlist}\n")
+        handle.write(values)
+        handle.writelines(body)
+        handle.write(values + ".end\n")
+    shutil.copy(os.path.join(ROOT, ".spiceinit"), folder)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, "run.log"), errors="replace") as log:
+        text = log.read()
+    stopped = [marker for marker in ("simulation(s) aborted", "Timestep too small", "Error") if marker in text]
+    if result.returncode != 0 or stopped:
+        raise RunFailed(f"ngspice stopped in {os.path.relpath(folder)} ({', '.join(stopped) or result.returncode})")
+    return folder
+
+
+def settings(folder, name, keys):
+    path = os.path.join(folder, f"{name}_settings.txt")
+    values = measure.parameters(path)
+    measure.require(values, keys, path)
+    return values
+
+
+# Settle and average
+def settle_time(time, signal, origin, band=SETTLE_BAND):
+    """Time from origin until the signal stays within band of its final value.
+
+    The signal must then stay in the band for the last quarter of the run at
+    least, so that a signal still drifting at the end is not taken as settled.
+    """
+    final = signal[-1]
+    outside = np.abs(signal - final) > band * abs(final)
+    if not outside.any():
+        return 0.0
+    settled = time[np.nonzero(outside)[0][-1] + 1] if outside[-1] == 0 else time[-1]
+    if time[-1] - settled < (time[-1] - origin) / 4:
+        raise MeasureError("the signal has not settled by the last quarter of the run")
+    return max(0.0, settled - origin)
+
+
+def average(time, signal, start, stop):
+    """Time average of a signal between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"no samples between {start:.3e} and {stop:.3e} s")
+    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def rising_edge(time, signal, logic_high):
+    edges, _ = measure.crossings(time, signal - logic_high / 2, hysteresis=0.1 * logic_high)
+    if len(edges) == 0:
+        raise MeasureError("the enable never rises")
+    return edges[0]
+
+
+def final_swing(time, differential, edges=8):
+    """Median half-period peak over the last edges of a run."""
+    rising, falling = measure.crossings(time, differential)
+    crossings = np.sort(np.concatenate([rising, falling]))
+    if len(crossings) < edges + 1:
+        raise MeasureError("too few edges to take the final swing")
+    return float(np.median(measure.span_peaks(time, differential, crossings[-edges - 1:])))
+
+
+def chain_delay(time, stages, start, stop):
+    """Input to output delay as the sum of each stage's lag behind the last crossing of its driver."""
+    total = 0.0
+    for driver, driven in zip(stages, stages[1:]):
+        driver_edges = np.sort(np.concatenate(measure.crossings(time, driver, hysteresis=0.01)))
+        driven_edges = np.sort(np.concatenate(measure.crossings(time, driven)))
+        driven_edges = driven_edges[(driven_edges >= start) & (driven_edges <= stop)]
+        lags = []
+        for edge in driven_edges:
+            earlier = driver_edges[driver_edges < edge]
+            if len(earlier):
+                lags.append(edge - earlier[-1])
+        if not lags:
+            raise MeasureError("a stage has no edge after its driver's")
+        total += float(np.median(lags))
+    return total
+
+
+def free_run_frequency(time, differential, start):
+    """Output frequency of the chain with no input, zero if it does not oscillate."""
+    rising, _ = measure.crossings(time, differential)
+    rising = rising[rising >= start]
+    if len(rising) < 4:
+        return 0.0
+    return float(1 / np.median(np.diff(rising)))
+
+
+# Bisect the divider's sensitivity
+def toggle_divides(header, netlist, work, frequency, amplitude):
+    """Run the ecl_div2 toggle bench once and tell whether the cell divided by exactly 2."""
+    folder = os.path.join(work, "toggle", f"{frequency / 1e9:g}GHz_{1e3 * amplitude:.2f}mV")
+    simulate(os.path.join(ROOT, "bench", "toggle.sp"), folder, header, netlist, fin=f"{frequency:g}", amp=f"{amplitude:.6g}")
+    values = settings(folder, "toggle", ["fin", "start", "periods"])
+    time, (_, output) = measure.read_wrdata(os.path.join(folder, "toggle_wave.txt"), 2)
+    return measure.division_errors(time, output, values["start"], values["fin"], int(values["periods"]), 2) == 0
+
+
+def bisect(divides, lowest=LOWEST, highest=HIGHEST, steps=STEPS):
+    """Smallest amplitude found to divide, on a log scale between lowest and highest."""
+    low, high = lowest, highest
+    found = False
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if divides(middle):
+            high, found = middle, True
+        else:
+            low = middle
+    if not found:
+        raise MeasureError(f"no division at any amplitude tried, up to {1e3 * low:.1f} mV")
+    return high
+
+
+def inbuf_gain(folder, frequencies):
+    """Differential gain of the input buffer at each frequency, from its .ac run."""
+    frequency, (gain,) = measure.read_wrdata(os.path.join(folder, "inbuf_gain.txt"), 1)
+    if min(frequencies) < frequency[0] or max(frequencies) > frequency[-1]:
+        raise MeasureError("the input buffer's .ac run does not span the table")
+    return [float(np.interp(point, frequency, gain)) for point in frequencies]
+
+
+# Settle the groups and measure the running macro
+def bias_settle(folder):
+    """Time for both gate lines to come within 10 percent of their final value, and for the core current to settle.
+
+    The groups work once their gate lines are up, well before the last few
+    percent of the core current arrive, so the model takes the lines. The core's
+    2 percent time, as in the startup bench, only places the staged run's enables.
+    """
+    values = settings(folder, "bias", ["enable_at"])
+    time, (_, core, vg_div, vg_out) = measure.read_wrdata(os.path.join(folder, "bias_wave.txt"), 4)
+    if abs(core[-1]) < 10e-3:
+        raise MeasureError("the bias core never starts")
+    origin = values["enable_at"] + 50e-12
+    lines = max(settle_time(time, line, origin, LINE_BAND) for line in (vg_div, vg_out))
+    return lines, settle_time(time, core, origin)
+
+
+def staged_figures(folder):
+    """Divider and buffer settle times, delay, swing, currents and free-running frequency of the staged run."""
+    values = settings(folder, "staged", ["fin", "vdig", "measure_from", "fade_at"])
+    time, signals = measure.read_wrdata(os.path.join(folder, "staged_wave.txt"), 9)
+    div_source, out_source, source, clock0, clock1, clock2, output, common_mode, supply = signals
+    supply = -supply
+    fin, fade_at, measure_from = values["fin"], values["fade_at"], values["measure_from"]
+    div_on = rising_edge(time, div_source, values["vdig"])
+    out_on = rising_edge(time, out_source, values["vdig"])
+    figures = {}
+
+    # Settle the divider to 90 percent of its own swing before the buffer starts
+    before = time <= out_on
+    reference = final_swing(time[before], clock2[before])
+    divider_valid = measure.valid_from(time[before], clock2[before], fin, div_on, minimum_swing=DIVIDER_SHARE * reference)
+    if divider_valid is None:
+        raise MeasureError("the dividers never settle before the buffer is enabled")
+    figures["settle_div_ns"] = 1e9 * (divider_valid - div_on)
+
+    # Settle the buffer to a valid output
+    running = time <= fade_at
+    buffer_valid = measure.valid_from(time[running], output[running], fin, out_on)
+    if buffer_valid is None or buffer_valid > measure_from:
+        raise MeasureError("the output is not valid by the start of the measurement window")
+    figures["settle_out_ns"] = 1e9 * (buffer_valid - out_on)
+
+    # Measure the running macro
+    figures["delay_ps"] = 1e12 * chain_delay(time, [source, clock0, clock1, clock2, output], measure_from, fade_at)
+    figures["swing_mv"] = 1e3 * measure.smallest_swing(time, output, measure_from, fade_at)
+    figures["common_mode_v"] = average(time, common_mode, measure_from, fade_at)
+    bias_current = average(time, supply, div_on - 3e-9, div_on - 0.1e-9)
+    divider_current = average(time, supply, out_on - 3e-9, out_on - 0.1e-9)
+    total_current = average(time, supply, measure_from, fade_at)
+    figures["icc_bias_ma"] = 1e3 * bias_current
+    figures["icc_div_ma"] = 1e3 * (divider_current - bias_current)
+    figures["icc_out_ma"] = 1e3 * (total_current - divider_current)
+
+    # Let the chain run free once the input has faded
+    figures["free_run_ghz"] = 1e-9 * free_run_frequency(time, output, fade_at + 2e-9)
+    free = figures["free_run_ghz"] > 0
+    figures["free_run_swing_mv"] = 1e3 * measure.smallest_swing(time, output, fade_at + 2e-9, time[-1]) if free else 0.0
+    return figures
+
+
+def staged_timing(core_settle_ns):
+    """Enable times of the staged run, late enough that each group starts from a settled one.
+
+    The divider group starts at least 10 ns after the core current has settled,
+    and every later event moves with it.
+    """
+    shift = max(0.0, 2.0 + core_settle_ns + 10.0 - 30.0)
+    events = {"div_on": 30.0, "out_on": 38.0, "measure_from": 44.0, "fade_at": 47.0, "window": 54.0}
+    return {name: f"{time + shift:.2f}n" for name, time in events.items()}
+
+
+def transistor_wake(folder):
+    values = settings(folder, "wake_all", ["fin", "vdig", "icc_off"])
+    time, (enable, output) = measure.read_wrdata(os.path.join(folder, "wake_all_wave.txt"), 2)
+    start = rising_edge(time, enable, values["vdig"])
+    valid = measure.valid_from(time, output, values["fin"], start)
+    window = time[-1] - start
+    return (window if valid is None else valid - start), abs(values["icc_off"])
+
+
+# Write the parameters and wake the model
+NAMES = ("delay_ps", "swing_mv", "common_mode_v", "free_run_ghz", "icc_off_ua", "icc_bias_ma", "icc_div_ma",
+         "icc_out_ma", "settle_bias_ns", "settle_div_ns", "settle_out_ns")
+
+
+def write_parameters(path, corner, figures, table):
+    with open(path, "w") as handle:
+        handle.write(f"# Misard model parameters, corner {corner}, written by scripts/model_bench.py from its block runs\n")
+        for frequency, amplitude in table:
+            handle.write(f"sensitivity {frequency / 1e9:g} {1e3 * amplitude:.3f}\n")
+        for name in NAMES:
+            handle.write(f"{name} {figures[name]:.6g}\n")
+
+
+def read_model_wave(path):
+    """Time, enable and differential output that the model testbench wrote."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            try:
+                if len(fields) != 4:
+                    raise ValueError
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unreadable line: {line.strip()}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def model_wake(parameters, work, window_ns, frequency=WAKE_FREQUENCY):
+    """Enable to a lasting valid output of the model in Icarus, all three enables together."""
+    wave = os.path.join(work, "model_wave.txt")
+    program = os.path.join(work, "model_wake_tb.vvp")
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", program,
+                               f'-Pmodel_wake_tb.PARAMETERS="{parameters}"', f'-Pmodel_wake_tb.WAVE="{wave}"',
+                               f"-Pmodel_wake_tb.FREQUENCY_GHZ={frequency / 1e9:g}", f"-Pmodel_wake_tb.WINDOW_NS={window_ns:g}",
+                               os.path.join(ROOT, "rtl", "misard_model.sv"), os.path.join(DECKS, "model_wake_tb.sv")],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise RunFailed(f"iverilog failed: {compiled.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", program], cwd=work, capture_output=True, text=True)
+    with open(os.path.join(work, "model_wake_tb.log"), "w") as log:
+        log.write(run.stdout + run.stderr)
+    if run.returncode != 0 or "model_wake_tb: done" not in run.stdout:
+        raise RunFailed(f"the model testbench failed, see {work}/model_wake_tb.log")
+    time, enable, output = read_model_wave(wave)
+    start = time[np.nonzero(enable > 0.5)[0][0]]
+    valid = measure.valid_from(time, output, frequency, start)
+    return (time[-1] - start) if valid is None else valid - start
+
+
+def sequencer_failures(parameters, work):
+    """Failed checks of the sequencer's testbench around the model with these parameters."""
+    program = os.path.join(work, "sequencer_tb.vvp")
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", program, f'-Psequencer_tb.PARAMETERS="{parameters}"',
+                               os.path.join(ROOT, "rtl", "misard_seq.sv"), os.path.join(ROOT, "rtl", "misard_model.sv"),
+                               os.path.join(ROOT, "bench", "logic", "sequencer_tb.sv")], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise RunFailed(f"iverilog failed: {compiled.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", program], cwd=work, capture_output=True, text=True)
+    with open(os.path.join(work, "sequencer_tb.log"), "w") as log:
+        log.write(run.stdout + run.stderr)
+    count = re.findall(r"^failures = (\d+)$", run.stdout, re.MULTILINE)
+    if run.returncode != 0 or len(count) != 1:
+        raise RunFailed(f"the sequencer testbench failed, see {work}/sequencer_tb.log")
+    for line in run.stdout.splitlines():
+        if "FAIL" in line:
+            progress(line)
+    return int(count[0])
+
+
+def main():
+    argparse.ArgumentParser(description=__doc__).parse_args()
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER") if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"model_bench.py: {', '.join(missing)} not set; run it through signoff or make model")
+    work = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ["SIGNOFF_CORNER"]
+
+    try:
+        # Bisect the divider's sensitivity and refer it to the input
+        progress(f"{corner}: sensitivity of ecl_div2 alone at {', '.join(f'{f / 1e9:g}' for f in FREQUENCIES)} GHz")
+        simulate(os.path.join(DECKS, "inbuf_gain.sp"), os.path.join(work, "inbuf_gain"), header, netlist)
+        gains = inbuf_gain(os.path.join(work, "inbuf_gain"), FREQUENCIES)
+        table = []
+        for frequency, gain in zip(FREQUENCIES, gains):
+            divider = bisect(lambda amplitude: toggle_divides(header, netlist, work, frequency, amplitude))
+            table.append((frequency, divider / gain))
+            progress(f"{corner}: {frequency / 1e9:g} GHz: ecl_div2 divides from {1e3 * divider:.1f} mV, "
+                     f"input buffer gain {gain:.2f}, {1e3 * divider / gain:.2f} mV at the input")
+
+        # Settle each group and measure the running macro
+        progress(f"{corner}: bias alone from its enable")
+        simulate(os.path.join(DECKS, "bias.sp"), os.path.join(work, "bias"), header, netlist)
+        lines, core = bias_settle(os.path.join(work, "bias"))
+        figures = {"settle_bias_ns": 1e9 * lines}
+        progress(f"{corner}: gate lines within {100 * LINE_BAND:.0f} percent after {1e9 * lines:.2f} ns, "
+                 f"core current within {100 * SETTLE_BAND:.0f} percent after {1e9 * core:.2f} ns")
+        progress(f"{corner}: groups enabled one after another")
+        simulate(os.path.join(DECKS, "staged.sp"), os.path.join(work, "staged"), header, netlist,
+                 **staged_timing(1e9 * core))
+        figures.update(staged_figures(os.path.join(work, "staged")))
+
+        # Wake the transistors with the three enables together
+        progress(f"{corner}: transistor wake-up, three enables together")
+        simulate(os.path.join(DECKS, "wake_all.sp"), os.path.join(work, "wake_all"), header, netlist,
+                 window=f"{max(30.0, 1e9 * core + 20.0):.1f}n")
+        transistor_ns, off_current = transistor_wake(os.path.join(work, "wake_all"))
+        figures["icc_off_ua"] = 1e6 * off_current
+
+        # Write the parameters and wake the model
+        parameters = os.path.join(work, "misard_model.params")
+        write_parameters(parameters, corner, figures, table)
+        progress(f"{corner}: model wake-up in Icarus")
+        window = max(30.0, figures["settle_bias_ns"] + max(figures["settle_div_ns"], figures["settle_out_ns"]) + 20.0)
+        model_ns = model_wake(parameters, work, window)
+
+        # Run the sequencer's testbench on these parameters
+        progress(f"{corner}: sequencer testbench around the model")
+        sequencer = sequencer_failures(parameters, work)
+    except (RunFailed, MeasureError) as error:
+        sys.exit(f"model_bench.py: {corner}: {error}")
+
+    # Print the figures
+    for name in NAMES:
+        print(f"{name} = {figures[name]:.6g}")
+    print(f"free_run_swing_mv = {figures['free_run_swing_mv']:.2f}")
+    for frequency, amplitude in table:
+        print(f"sensitivity_{frequency / 1e9:g}ghz_mv = {1e3 * amplitude:.3f}")
+    print(f"transistor_wake_ns = {1e9 * transistor_ns:.3f}")
+    print(f"wake_ns = {1e9 * model_ns:.3f}")
+    print(f"wake_error_pct = {100 * abs(model_ns - transistor_ns) / transistor_ns:.2f}")
+    print(f"sequencer_failures = {sequencer}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Known answers of the model bench's measurements."""
+
+import os
+import sys
+import tempfile
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import model_bench  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+failures = 0
+
+
+def check(name, passed, detail):
+    global failures
+    print(f"test_model_bench.py: {name}: {'ok' if passed else 'FAILED'} ({detail})", flush=True)
+    if not passed:
+        failures += 1
+
+
+def raises(function, *arguments):
+    try:
+        function(*arguments)
+    except (MeasureError, model_bench.RunFailed):
+        return True
+    return False
+
+
+def main():
+    time = np.arange(0, 20e-9, 1e-12)
+
+    # Settle an exponential: 2 percent of 1 V from 1 ns with tau 1 ns is ln(50) ns
+    rising = np.where(time < 1e-9, 0.0, 1 - np.exp(-(time - 1e-9) / 1e-9))
+    settle = model_bench.settle_time(time, rising, 1e-9)
+    check("settle time", abs(settle - np.log(50) * 1e-9) < 5e-12, f"{1e9 * settle:.4f} ns, 3.912 expected")
+    falling = np.where(time < 1e-9, 3.0, 1 + 2 * np.exp(-(time - 1e-9) / 1e-9))
+    settle = model_bench.settle_time(time, falling, 1e-9)
+    check("settle time from above", abs(settle - np.log(100) * 1e-9) < 5e-12, f"{1e9 * settle:.4f} ns, 4.605 expected")
+    ramp = time / time[-1]
+    check("unsettled signal refused", raises(model_bench.settle_time, time, ramp, 0.0), "a ramp never settles")
+
+    # Add the lags of a chain, each stage behind its driver
+    frequency = 11e9
+    lags = (10e-12, 15e-12, 25e-12, 40e-12)
+    stages = [np.sin(2 * np.pi * frequency * time)]
+    total = 0.0
+    for ratio, lag in zip((1, 2, 4, 4), lags):
+        total += lag
+        stages.append(np.sign(np.sin(2 * np.pi * frequency / ratio * (time - total))))
+    delay = model_bench.chain_delay(time, stages, 5e-9, 15e-9)
+    check("chain delay", abs(delay - sum(lags)) < 2e-12, f"{1e12 * delay:.2f} ps, 90.00 expected")
+    reversed_delay = model_bench.chain_delay(time, [stages[0], stages[1]], 5e-9, 15e-9)
+    check("single stage delay", abs(reversed_delay - lags[0]) < 2e-12, f"{1e12 * reversed_delay:.2f} ps, 10.00 expected")
+    check("chain without edges refused", raises(model_bench.chain_delay, time, [stages[0], np.ones_like(time)], 5e-9, 15e-9),
+          "a flat output has no edge")
+
+    # Read a free-running frequency, and zero for a quiet output
+    free = np.sin(2 * np.pi * 9e9 * time)
+    measured = model_bench.free_run_frequency(time, free, 2e-9)
+    check("free-running frequency", abs(measured - 9e9) < 1e6, f"{measured / 1e9:.4f} GHz, 9 expected")
+    quiet = 1e-3 * np.sin(2 * np.pi * 9e9 * time)
+    check("quiet output", model_bench.free_run_frequency(time, quiet, 2e-9) == 0.0, "0 expected")
+
+    # Take the final swing as the median of the last half-period peaks
+    growing = np.minimum(time / 10e-9, 1.0) * 0.4 * np.sin(2 * np.pi * 2.75e9 * time)
+    swing = model_bench.final_swing(time, growing)
+    check("final swing", abs(swing - 0.4) < 2e-3, f"{swing:.4f} V, 0.4 expected")
+
+    # Bisect a threshold of 50 mV between 10 and 400 mV
+    found = model_bench.bisect(lambda amplitude: amplitude >= 0.05)
+    check("bisection", 0.05 <= found <= 0.05 * 1.06, f"{1e3 * found:.2f} mV, 50 to 53 expected")
+    found = model_bench.bisect(lambda amplitude: amplitude >= 0.2)
+    check("bisection, high threshold", 0.2 <= found <= 0.2 * 1.06, f"{1e3 * found:.2f} mV, 200 to 212 expected")
+    check("no division refused", raises(model_bench.bisect, lambda amplitude: False), "nothing divides")
+
+    # Place the staged run's enables 10 ns after a slow core current, never before the deck's own times
+    timing = model_bench.staged_timing(21.8)
+    check("staged timing after a slow bias", timing["div_on"] == "33.80n" and timing["window"] == "57.80n", f"{timing}")
+    timing = model_bench.staged_timing(9.5)
+    check("staged timing after a fast bias", timing["div_on"] == "30.00n" and timing["out_on"] == "38.00n", f"{timing}")
+
+    # Read the average and the input buffer's gain
+    value = model_bench.average(time, np.where(time < 10e-9, 1.0, 3.0), 5e-9, 15e-9)
+    check("average", abs(value - 2.0) < 1e-3, f"{value:.4f}, 2 expected")
+    with tempfile.TemporaryDirectory() as work:
+        with open(os.path.join(work, "inbuf_gain.txt"), "w") as handle:
+            for point, gain in ((11e9, 3.0), (14e9, 2.0), (17e9, 1.0)):
+                handle.write(f" {point:.8e}  {gain:.8e}\n")
+        gains = model_bench.inbuf_gain(work, (11e9, 12.5e9, 17e9))
+        check("input buffer gain", np.allclose(gains, (3.0, 2.5, 1.0)), f"{gains}, 3, 2.5, 1 expected")
+        check("gain outside the run refused", raises(model_bench.inbuf_gain, work, (10e9, 14e9)), "10 GHz is not in the run")
+        with open(os.path.join(work, "inbuf_gain.txt"), "w") as handle:
+            handle.write(" 1.1e10 3.0\n 1.4e10 two\n")
+        check("garbled gain refused", raises(model_bench.inbuf_gain, work, (11e9,)), "a word in place of a number")
+        check("missing gain refused", raises(model_bench.inbuf_gain, os.path.join(work, "none"), (11e9,)), "no file")
+
+        # Read the model's wave and refuse a garbled one
+        path = os.path.join(work, "model_wave.txt")
+        with open(path, "w") as handle:
+            handle.write("1e-12 0 0 0\n2e-12 1 0.4 0.03\n")
+        model_time, enable, output = model_bench.read_model_wave(path)
+        check("model wave", enable[1] == 1 and output[1] == 0.4, "second row read")
+        with open(path, "w") as handle:
+            handle.write("1e-12 0 0 0\n2e-12 1 x 0.03\n")
+        check("garbled model wave refused", raises(model_bench.read_model_wave, path), "x in place of a number")
+
+    print(f"test_model_bench.py: {failures} failed")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,6 +2,8 @@
 
 Misard is a divide-by-4 prescaler hard macro on IHP SG13G2. It takes the 11 to 17 GHz LO of a 240 GHz FMCW radar transceiver and hands a quarter-rate CML clock to an off-chip PLL. It runs from one 3.0 to 3.6 V supply (VCC) between -20 and 85 C with no trim. A wake-up sequencer in SystemVerilog switches it on in steps between radar frames, so the macro sleeps at about 1 uA and is ready with a correct output within 40 ns.
 
+The [datasheet](doc/datasheet.rst) gives its ports, operating conditions, results by corner, wake-up timing and main curves. You write it with `make datasheet` from the sign-off output.
+
 ```
             en_bias   en_div            en_out        (VDIG logic, from misard_seq)
                |        |                  |
@@ -51,16 +53,25 @@ Both dividers are simulated from the extracted ecl_div2, with its parallel MOS f
 | Division errors, 20 mismatch samples at each of 11, 14 and 17 GHz, typical | at most 0 | | worst 0 of 60 samples | | | | periods |
 | Highest npn13G2 Vce, 8 mismatch samples at slow_hot, 3.6 V (project row) | at most 1.6 | | worst 1.502 of 8 samples | | | | V |
 
-The sequencer has its own rows, which stand at one corner because no transistor corner bears on them. The reset test runs in Icarus, and the flow is the stock OpenROAD flow for IHP SG13G2 with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate in the SDC (`make flow` on commit fc41f27).
+The real-number model (rtl/misard_model.sv, described in the document Real-number model) takes its parameters from block runs at each corner and is compared with a transistor wake-up of the whole macro in which the three enables rise together. The figures below come from `make model` (schematic leaf cells with the extracted ecl_div2).
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Unit |
+|---|---|---|---|---|---|---|
+| Model wake-up against the transistors | at most 15 | 2.40 | 1.46 | 2.06 | 4.09 | % |
+| Transistor wake-up, three enables together (not a row) | | 11.51 | 12.78 | 17.70 | 11.14 | ns |
+
+The sequencer has its own rows, which stand at one corner because no transistor corner bears on them. The reset test and the sequencer's testbench around the model run in Icarus, and the flow is the stock OpenROAD flow for IHP SG13G2 with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate in the SDC (`make flow` on commit fc41f27).
 
 | Row | Limit | Result | Unit |
 |---|---|---|---|
+| Failed checks of the sequencer's testbench around the model, parameters of all four corners | at most 0 | 0 | checks |
+| Failed checks of the same testbench on the parameters that the model bench has just made (project row, typical) | at most 0 | 0 | checks |
 | Sequencer outputs that are unknown after reset | at most 0 | 0 | outputs |
 | Router violations after the stock flow | at most 0 | 0 | markers |
 | Worst setup slack, slow and fast corners | at least 0 | 3.35 (slow) | ns |
 | Worst hold slack, slow and fast corners | at least 0 | 0.125 (fast) | ns |
 
-The four corner columns come from `signoff run signoff/misard.toml` on commit 484a1a0 (extracted ecl_div2). The column "typical, schematic" comes from `signoff sim signoff/misard.toml sim ripple soa sleep wake startup loop --corner typ --samples 0 --schematic` on the same commit, where ecl_div2 is its schematic, which has no wire loads since the cell was drawn. The model, logic bench, flow and noise rows are not built yet and stand in signoff/pending, as does the open margin of design review R9. Every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.510 V at slow_cold while the bias starts, and one slow_hot mismatch sample puts the output pair at 1.502 V, short of the 1.5 V design target.
+The four corner columns come from `signoff run signoff/misard.toml` on commit 484a1a0 (extracted ecl_div2). The column "typical, schematic" comes from `signoff sim signoff/misard.toml sim ripple soa sleep wake startup loop --corner typ --samples 0 --schematic` on the same commit, where ecl_div2 is its schematic, which has no wire loads since the cell was drawn. The additive noise floor at 1 MHz offset is estimated at -154.0 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. Every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.510 V at slow_cold while the bias starts, and one slow_hot mismatch sample puts the output pair at 1.502 V, short of the 1.5 V design target.
 
 Note that with no LO and the macro enabled, the chain free-runs. At typical the output then carries about 9.0 GHz at 456 mV peak differential (sim with amp=0 on the extracted divider, commit 484a1a0), which the PLL will see. The schematic divider of the zero_input case stays balanced instead, because nothing breaks its symmetry in simulation.
 
@@ -114,17 +125,18 @@ CI runs `.ci/run`, which checks the tools, installs what is missing, prints sign
 | `make sim CORNER=ss VCC=3.0 TEMP=-20 FIN=17e9` | the whole macro at transistor level from its schematics, 24 output periods; prints errors, swing, supply current and delay |
 | `make wake CORNER=ff TEMP=85` | power-down, enable and ready at 11 GHz with misard_seq in d_cosim through Verilator |
 | `make cells` | the cell benches under bench/cells at typical |
-| `make unit` | known-answer tests of the edge measurements (tests/test_measure.py), of the finger merge (tests/test_merge_fingers.py), of the reset test (tests/test_logic_bench.sh), of the flow's figures (tests/test_flow_figures.py) and of the symbol's port order (tests/test_symbol.sh) |
+| `make unit` | known-answer tests of the edge measurements (tests/test_measure.py), of the finger merge (tests/test_merge_fingers.py), of the noise estimate (tests/test_noise.py), of the model (tests/test_model.py) and the model bench's measurements (tests/test_model_bench.py), of the logic benches with copies of the sequencer that must fail (tests/test_logic_bench.sh), of the flow's figures (tests/test_flow_figures.py), of the symbol's port order (tests/test_symbol.sh) and of the datasheet's figures (tests/test_datasheet.py) |
 | `make smoke` | the sequencer in d_cosim and its short Icarus bench |
 | `make cases` | bench cases that the benches must catch: zero input and no differential clock at the first divider (division errors), and a bias without the out line's discharge device (power-down current) |
 | `make signoff` | `signoff run signoff/ecl_div2.toml`, then `signoff run signoff/misard.toml` |
 | `make layout` | draws ecl_div2 (layout/ecl_div2.py) into build/gds and runs the PDK's KLayout DRC deck on it on one thread |
 | `make pex` | extracts and matches ecl_div2 (`signoff extract`), merges its parallel MOS fingers (scripts/merge_fingers.py) and runs sim at typical on the extracted cell |
 | `make flow` | runs misard_seq through the stock OpenROAD flow in build/flow (scripts/flow.sh) and prints the router violations and the worst setup and hold slack |
-| `make sens` | the input sensitivity of the extracted ecl_div2 alone, 6 to 24 GHz at every locked corner, by bisection (scripts/sens.py, build/sens/sens.csv, about 20 minutes on 8 cores); results in doc/sensitivity.rst |
-| `make model datasheet` | not built yet; they stop with a message and stand in signoff/pending |
+| `make sens` | the input sensitivity of the extracted ecl_div2 alone, 6 to 24 GHz at every locked corner, by bisection (scripts/sens.py, build/sens/sens.csv, about 20 minutes on 8 cores); results in the document Input sensitivity of ecl_div2 |
+| `make datasheet` | writes doc/datasheet.rst and its plots (scripts/datasheet.py) from the sign-off output in build/signoff/misard and from build/sens/sens.csv, so you run `make signoff` and `make sens` first. It installs matplotlib with pip where it is missing, and stops with a message if an input is missing or garbled |
+| `make model` | runs the model bench at every locked corner (`signoff sim signoff/misard.toml model --samples 0`, about 5 CPU-minutes a corner) and writes the parameter files rtl/params/misard_model_CORNER.params that the model and the logic bench read |
 
-VCC defaults to 3.3, 3.0 or 3.6 V for CORNER tt, ss or ff.
+If you leave out VCC, it defaults to 3.3, 3.0 or 3.6 V for CORNER tt, ss or ff.
 
 ## Ports
 
@@ -155,16 +167,21 @@ Every bench is a plain ngspice deck under bench/ and prints `name = value` lines
 | startup | bias with its real gate-line loads, from en_bias, a 10 ns VCC step and a 1 us VCC ramp | settle_ns |
 | loop | bias alone, .ac of the return ratios with Tian probes at the core's mirror gate and at the source of each line driver's M1 | peak_gain_db, line_margin_deg |
 | toggle | the drawn ecl_div2 alone, 17 GHz at L1 from 50 ohm per side, loaded by a second stage (signoff/ecl_div2.toml) | errors, swing_mv, delay_ps |
-| logic | misard_seq in Icarus (scripts/logic_bench.sh): reset asserted with the clock and enable unknown, clocked under reset, released, and asserted again during a wake-up | reset_unknowns |
+| model | command (scripts/model_bench.py): ecl_div2 alone bisected at 11, 14 and 17 GHz, the input buffer's .ac gain, the bias alone from its enable, the groups enabled one after another, then the model in Icarus against a whole-macro wake-up with the three enables together, and the sequencer's testbench on the new parameters | wake_error_pct, sequencer_failures, and every model parameter |
+| noise | command (scripts/noise.py): device noise checks, a power-up transient, .noise at the balanced point of each stage and a short transient for the slews, at typical | floor_dbc_hz, jitter_fs |
+| logic | misard_seq in Icarus (scripts/logic_bench.sh): the reset test (reset asserted with the clock and enable unknown, clocked under reset, released, and asserted again during a wake-up), then the sequencer's testbench around the model with the parameters of each corner (enable after and just before an edge, dropped at each step, one-clock glitches, reset at each step, ready against the model's valid output at 11, 14 and 17 GHz) | reset_unknowns, failures |
 | flow | misard_seq through the stock OpenROAD flow (scripts/flow.sh), read from the flow's metrics | route_violations, setup_slack_ns, hold_slack_ns |
 
 sim, ripple and soa power VCC up from zero with uic, because the enabled operating point never converges and the power-down one fails under some mismatch samples. sleep and wake start from the power-down operating point. Each brings the bias up first, with the divider and output groups steered to their dumps, so the solver takes long steps until the groups start. sim starts the output group 13 ns before the dividers, against the sequencer's order, so that the out gate line has rung out before the window opens.
 
-sim.errors judges phase lock. Output edges must sit on a grid of four input periods, within a quarter input period of their mean phase, and every missing, extra or displaced edge counts, as does each period that the window lacks. sim.delay_ps is the time from the last rising input crossing to each rising output crossing, so it is the delay modulo one input period. wake.ready_ns prints the window length unless the output is already valid when ready rises. soa reads every npn13G2 instance from ngspice's expanded listing.
+sim.errors judges phase lock. Output edges must sit on a grid of four input periods, within a quarter input period of their mean phase, and every missing, extra or displaced edge counts, as does each period that the window lacks. sim.delay_ps is the mean time from each rising output crossing back to the last rising input crossing, so it is the delay modulo one input period. wake.ready_ns prints the window length unless the output is already valid when ready rises. soa reads every npn13G2 instance from ngspice's expanded listing.
 
 ## Documents
 
-- doc/design_review.rst: the review findings, their fixes and the runs that cover them.
-- doc/failures.rst: design failures met on the way.
-- doc/corners.rst: the blocks at crossed device corners, outside CI.
-- doc/sensitivity.rst: the input sensitivity of ecl_div2 against frequency at every corner, from `make sens`.
+- [Misard datasheet](doc/datasheet.rst): ports, operating conditions and results by corner, written by `make datasheet`.
+- [Design review](doc/design_review.rst): the review findings, their fixes and the runs that cover them.
+- [Design failures](doc/failures.rst): design failures met on the way.
+- [Real-number model](doc/model.rst): the model's equations, its parameters and how the model bench makes them.
+- [Additive noise floor](doc/noise.rst): how the noise estimate is made.
+- [Crossed corners](doc/corners.rst): the blocks at crossed device corners, outside CI.
+- [Input sensitivity of ecl_div2](doc/sensitivity.rst): the sensitivity of the cell against frequency at every corner, from `make sens`.
