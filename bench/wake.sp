@@ -61,6 +61,11 @@ cloadn outn 0 200f
 * run and write the results
 .control
 set num_threads=1
+
+* keep the default time-step tolerance
+* Any XSPICE device makes ngspice drop trtol from 7 to 1 for the whole circuit,
+* which doubles the analog time points. The benches without bridges run at 7.
+set xtrtol=7
 tran $&step $&finish 0 $&max_step
 echo "fin = $&fin" > wake_settings.txt
 echo "vdig = $&vdig" >> wake_settings.txt
