@@ -138,4 +138,4 @@ Each entry is a failure met while the circuits and benches were built, with its 
      - The staged run's enables follow the bias run's own settle time, and the model testbench runs 20 ns past the settle times.
    * - wake took about 9.5 s of CPU a nanosecond once the dividers ran, against about 5 s in sim and in the model bench's wake-up without the sequencer.
      - Any XSPICE device (the bridges and d_cosim) makes ngspice lower trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), which doubled the analog time points. A replay of the enables from PWL sources ran at the speed of sim.
-     - wake sets ``xtrtol=7``, the default that every other bench runs at. ready_ns and valid_ns stay within 2 fs at all four corners (runs of bench/wake.sp with and without it), and a wake run takes about 40% less CPU.
+     - wake sets ``xtrtol=7``, the default that every other bench runs at. ready_ns and valid_ns stay within 2 ps at all four corners (scripts/run_bench.py wake --extracted at each corner against the CI run of 78de139), and a wake run takes about 40% less CPU.
