@@ -139,3 +139,6 @@ Each entry is a failure met while the circuits and benches were built, with its 
    * - wake took about 9.5 s of CPU a nanosecond once the dividers ran, against about 5 s in sim and in the model bench's wake-up without the sequencer.
      - Any XSPICE device (the bridges and d_cosim) makes ngspice lower trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), which doubled the analog time points. A replay of the enables from PWL sources ran at the speed of sim.
      - wake sets ``xtrtol=7``, the default that every other bench runs at. ready_ns and valid_ns stay within 2 ps at all four corners (scripts/run_bench.py wake --extracted at each corner against the CI run of 78de139), and a wake run takes about 40% less CPU.
+   * - At reltol 3e-4 the sign-off's CI (b9b5b51) lost 34 runs to "timestep too small", among them sim at typical, slow_hot and fast_hot and ripple at slow_hot and fast_hot.
+     - The self-heating temperature limit of an npn13G2 received NaN, the same solver failure as above. A sim run at typical was 1.6 times faster at 3e-4, with its swing within 0.7 mV of 1e-4, and at 1e-3 it stopped too.
+     - Reverted. The sign-off stays at reltol 1e-4, and the run time stays open in signoff/pending.

@@ -87,7 +87,7 @@ Agreement with the transistors
 
 The figure model.wake_error_pct compares the model's wake-up with a transistor run of the whole macro in which all three enables rise together (bench/model/wake_all.sp, 11 GHz, 250 mV). The time to a valid output is read from both waveforms with the same definition as the wake bench. The settle times come from the block runs above and never from this wake-up run, so the comparison can fail. The model bench also runs the sequencer's testbench (bench/logic/sequencer_tb.sv) on the parameters it has just made and prints model.sequencer_failures.
 
-The figures below come from ``make model`` on the commit that added the model (schematic leaf cells with the extracted ecl_div2).
+The figures below come from the model bench in the CI run of commit f5d396e (schematic leaf cells with the extracted ecl_div2), and ``make model`` gives the same.
 
 .. list-table:: Model parameters and wake-up by corner
    :header-rows: 1
@@ -153,7 +153,7 @@ The figures below come from ``make model`` on the commit that added the model (s
      - 2.06
      - 4.09
 
-The planted fault slow_bias_start draws the start-up device ten times too long. At typical the model bench then finds the gate lines up only after 62.2 ns, and the model's wake-up moves from 11.8 ns with the transistors' (64.6 ns), so model.wake_error_pct stays small. The sequencer still raises ready 30 ns after en_bias, so the sequencer's testbench on the new parameters fails, and the fault slow_bias_start_model is caught by the row model_sequencer.
+The planted fault slow_bias_start draws the start-up device ten times too long. With it applied to a copy of the tree, ``signoff sim signoff/misard.toml model --corner typ --samples 0`` finds the gate lines up only after 62.2 ns, and the model's wake-up moves from 11.8 ns to 64.6 ns, with the transistors' (64.6 ns), so model.wake_error_pct stays at 0.01%. The sequencer still raises ready 30 ns after en_bias, so its testbench on the new parameters fails 18 checks, and the fault slow_bias_start_model is caught by the row model_sequencer (faults check of the same CI run).
 
 Limits of the model
 -------------------

@@ -49,7 +49,7 @@ SEQUENCER_PORTS = {
     "ready": "the output is valid",
 }
 
-SOURCES = {"logic": "RTL in Icarus", "flow": "stock OpenROAD flow", "model": "model"}
+SOURCES = {"logic": "RTL in Icarus", "flow": "stock OpenROAD flow"}
 
 
 class DatasheetError(Exception):
@@ -654,9 +654,9 @@ def render(data):
     out.append("Results by corner\n-----------------\n")
     benches = {}
     for bench in sorted({r["bench"] for r in transistor if r["bench"] in data["runs"]}):
-        benches.setdefault(data["sources"][bench], []).append(f"{bench} ({data['runs'][bench]} runs)")
+        benches.setdefault(data["sources"][bench], []).append(f"{bench} ({data['runs'][bench]} run{'' if data['runs'][bench] == 1 else 's'})")
     simulated = ", and ".join(f"the {series(listed)} benches simulate {source}" for source, listed in benches.items())
-    sentences = [f"The figures come from the sign-off output in build/signoff/misard (signoff {data['version']}, verdict {data['verdict']}).",
+    sentences = [f"The figures come from {data['run_name']} (signoff {data['version']}, verdict {data['verdict']}).",
                  f"In it {simulated}, as each run's cell file shows.",
                  "The sign-off's own table calls these rows met on the schematic, because the macro's configuration is of kind models.",
                  "Each cell gives the worst figure at that corner, over the input frequencies and samples that the row names."]
@@ -807,9 +807,12 @@ def main():
     parser.add_argument("--sens", default=os.path.join(ROOT, "build", "sens", "sens.csv"), help="make sens results")
     parser.add_argument("--config", default=os.path.join(ROOT, "signoff", "misard.toml"), help="sign-off configuration")
     parser.add_argument("--output", default=os.path.join(ROOT, "doc", "datasheet.rst"))
+    parser.add_argument("--run-name", default="the sign-off output in build/signoff/misard",
+                        help="how the datasheet names the sign-off run, for example the CI run of a commit")
     arguments = parser.parse_args()
     try:
         data = collect(arguments.signoff, arguments.sens, arguments.config)
+        data["run_name"] = arguments.run_name
         text = render(data)
         plot_all(data, os.path.dirname(arguments.output))
     except DatasheetError as error:

@@ -53,7 +53,7 @@ Both dividers are simulated from the extracted ecl_div2, with its parallel MOS f
 | Division errors, 20 mismatch samples at each of 11, 14 and 17 GHz, typical | at most 0 | | worst 0 of 60 samples | | | | periods |
 | Highest npn13G2 Vce, 8 mismatch samples at slow_hot, 3.6 V (project row) | at most 1.6 | | worst 1.502 of 8 samples | | | | V |
 
-The real-number model (rtl/misard_model.sv, described in the document Real-number model) takes its parameters from block runs at each corner and is compared with a transistor wake-up of the whole macro in which the three enables rise together. The figures below come from `make model` (schematic leaf cells with the extracted ecl_div2).
+The real-number model (rtl/misard_model.sv, described in the document Real-number model) takes its parameters from block runs at each corner and is compared with a transistor wake-up of the whole macro in which the three enables rise together. The figures below come from the model bench in the CI run of commit f5d396e (schematic leaf cells with the extracted ecl_div2), and `make model` gives the same.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The sequencer has its own rows, which stand at one corner because no transistor 
 | Worst setup slack, slow and fast corners | at least 0 | 3.35 (slow) | ns |
 | Worst hold slack, slow and fast corners | at least 0 | 0.125 (fast) | ns |
 
-The four corner columns come from `signoff run signoff/misard.toml` on commit 484a1a0 (extracted ecl_div2). The column "typical, schematic" comes from `signoff sim signoff/misard.toml sim ripple soa sleep wake startup loop --corner typ --samples 0 --schematic` on the same commit, where ecl_div2 is its schematic, which has no wire loads since the cell was drawn. The additive noise floor at 1 MHz offset is estimated at -154.0 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. Every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.510 V at slow_cold while the bias starts, and one slow_hot mismatch sample puts the output pair at 1.502 V, short of the 1.5 V design target.
+The four corner columns come from `signoff run signoff/misard.toml` in the CI run of commit f5d396e (extracted ecl_div2), which gives the figures of commit 484a1a0 to within 1 ps. The column "typical, schematic" comes from `signoff sim signoff/misard.toml sim ripple soa sleep wake startup loop --corner typ --samples 0 --schematic` on the same commit, where ecl_div2 is its schematic, which has no wire loads since the cell was drawn. The additive noise floor at 1 MHz offset is estimated at -154.0 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. Every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.510 V at slow_cold while the bias starts, and one slow_hot mismatch sample puts the output pair at 1.502 V, short of the 1.5 V design target.
 
 Note that with no LO and the macro enabled, the chain free-runs. At typical the output then carries about 9.0 GHz at 456 mV peak differential (sim with amp=0 on the extracted divider, commit 484a1a0), which the PLL will see. The schematic divider of the zero_input case stays balanced instead, because nothing breaks its symmetry in simulation.
 
@@ -88,24 +88,26 @@ Its area is 7178.8 um2, and Magic extracts 291 fF of wiring, 14 to 19 fF of it o
 
 ## Run time
 
-The sign-off of commit 484a1a0 (`signoff run signoff/misard.toml` on 8 cores, eight runs side by side, nothing else running) took 25 minutes of wall time, and its runs add up to 181 CPU-minutes, read from the time stamps of the run folders. The two circuit faults took another 57 s of wall time. In the CI runs of commits d76670d and 9fd8d2a the same benches added up to 203 and 205 CPU-minutes, and ecl_div2's four toggle runs to 0.8. The sequencer's flow adds about 2 minutes and its reset test a second.
+The CI run of commit f5d396e, pinned to two cores of this machine with `taskset -c 0,1` in a fresh clone with an empty HOME, took 7521 s (125 minutes). That is over the 120 minutes that a 2-core machine allows. Its sign-off ran two runs side by side, and the runs add up to 221 CPU-minutes, read from the time stamps of the run folders. The spec check took 6639 s of wall time, the four faults 547 s, and the build, unit tests, bench cases and ecl_div2's sign-off together about 335 s.
 
 | Bench | Runs | CPU-minutes | Seconds a run |
 |---|---|---|---|
-| sim | 73 | 79.5 | 65 |
-| soa | 12 | 41.6 | 208 |
-| wake | 4 | 20.9 | 313 |
-| sleep | 4 | 19.7 | 295 |
-| ripple | 4 | 17.9 | 268 |
-| startup, loop | 8 | 1.3 | 5 to 29 |
+| sim | 73 | 84.3 | 69 |
+| soa | 12 | 49.6 | 248 |
+| model | 4 | 24.9 | 374 |
+| ripple | 4 | 23.6 | 354 |
+| sleep | 4 | 20.2 | 304 |
+| wake | 4 | 13.3 | 199 |
+| flow | 1 | 2.2 | 134 |
+| startup, loop, noise, logic | 10 | 2.4 | 5 to 45 |
 
-The same benches as they stood in commit 6e1dd60 add up to about 413 CPU-minutes on this machine, and those of commit 90f24b2 to 228. The present decks are 2.3 times cheaper than the first, short of the factor of 3 that was aimed at, and near the budget of 150 CPU-minutes that keeps CI within 120 minutes on a 2-core machine. This was not measured on a 2-core machine, where a run took about three quarters of its time here in an earlier test. The item stands in signoff/pending. The savings came from three changes:
+The budget of 150 CPU-minutes is not met, and the item stands in signoff/pending. The same benches as they stood in commit 6e1dd60 add up to about 413 CPU-minutes on this machine. Three rounds of changes brought them down:
 
-- sim starts the output group 13 ns before the dividers, so its gate line rings out while the solver still takes long steps, and the window opens 6 ns after en_div instead of 8 ns. The swing is within 0.4 mV of a 30 ns settle at typical.
-- ripple simulates both copies of the macro in one transient instead of two runs at a fixed 2 ps step.
-- soa lets its input fade 5 ns after the enables fall, and its step grow to 100 ps.
+- sim starts the output group 13 ns before the dividers, so its gate line rings out while the solver still takes long steps, and the window opens 6 ns after en_div instead of 8 ns. ripple simulates both copies of the macro in one transient, and soa lets its input fade 5 ns after the enables fall.
+- wake sets `xtrtol=7`. Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, which doubled the time points once the dividers ran.
+- A looser reltol (3e-4) would make a sim run 1.6 times faster, but 34 runs stopped at timestep too small, so the sign-off stays at 1e-4.
 
-The largest remaining costs are sim's 60 mismatch runs, soa's 12 runs with a second bias cell for the swept stage, and wake, where ngspice takes 1.35 ps steps once the dividers run while d_cosim is in the circuit, against about 3 ps in sim.
+The largest remaining costs are sim's 60 mismatch runs, soa's 12 runs, and the model bench, whose transistor wake-up and staged run each simulate the whole macro at every corner.
 
 ## Set-up
 
@@ -116,7 +118,7 @@ make            # netlists from xschem, the sequencer library for d_cosim, and t
 make test       # measurement tests, co-simulation and bench cases, then signoff run
 ```
 
-CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. One whole CI run of commit 9fd8d2a took 2103 s (35 minutes) on 8 cores in a fresh clone with an empty HOME, and ended SIGNOFF PASS for ecl_div2 and SIGNOFF OPEN for the macro, with the figures of the tables above. Its sign-off runs add up to 207 CPU-minutes (sim 90.7, soa 50.9, wake 23.1, sleep 20.3, ripple 18.6, flow 2.2, the rest 1.4).
+CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI run of commit f5d396e on two cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF PASS for the macro, with every row met and the four faults of the macro caught.
 
 ## Make targets
 
