@@ -118,7 +118,7 @@ make            # netlists from xschem, the sequencer library for d_cosim, and t
 make test       # measurement tests, co-simulation and bench cases, then signoff run
 ```
 
-CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI run of commit f5d396e on two cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF PASS for the macro, with every row met and the four faults of the macro caught.
+CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI run of commit f5d396e on two cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF PASS for the macro, with every row met and the four faults of the macro caught. The CI run of commit 8c05aa3, unpinned on 8 cores, took 2693 s (45 minutes) and gave the same verdicts and the same figures.
 
 ## Make targets
 
