@@ -292,22 +292,30 @@ def read_model_wave(path):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
-def model_wake(parameters, work, window_ns, frequency=WAKE_FREQUENCY):
-    """Enable to a lasting valid output of the model in Icarus, all three enables together."""
-    wave = os.path.join(work, "model_wave.txt")
-    program = os.path.join(work, "model_wake_tb.vvp")
+def run_icarus(top, sources, overrides, work):
+    """Compile a testbench with Icarus, run it in work, keep its log as TOP.log, and return what it printed."""
+    program = os.path.join(work, f"{top}.vvp")
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", program,
-                               f'-Pmodel_wake_tb.PARAMETERS="{parameters}"', f'-Pmodel_wake_tb.WAVE="{wave}"',
-                               f"-Pmodel_wake_tb.FREQUENCY_GHZ={frequency / 1e9:g}", f"-Pmodel_wake_tb.WINDOW_NS={window_ns:g}",
-                               os.path.join(ROOT, "rtl", "misard_model.sv"), os.path.join(DECKS, "model_wake_tb.sv")],
+                               *(f"-P{top}.{name}={value}" for name, value in overrides.items()), *sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise RunFailed(f"iverilog failed: {compiled.stderr.strip()}")
     run = subprocess.run(["vvp", "-n", program], cwd=work, capture_output=True, text=True)
-    with open(os.path.join(work, "model_wake_tb.log"), "w") as log:
+    with open(os.path.join(work, f"{top}.log"), "w") as log:
         log.write(run.stdout + run.stderr)
-    if run.returncode != 0 or "model_wake_tb: done" not in run.stdout:
-        raise RunFailed(f"the model testbench failed, see {work}/model_wake_tb.log")
+    if run.returncode != 0:
+        raise RunFailed(f"{top} failed, see {work}/{top}.log")
+    return run.stdout
+
+
+def model_wake(parameters, work, window_ns, frequency=WAKE_FREQUENCY):
+    """Enable to a lasting valid output of the model in Icarus, all three enables together."""
+    wave = os.path.join(work, "model_wave.txt")
+    printed = run_icarus("model_wake_tb", [os.path.join(ROOT, "rtl", "misard_model.sv"), os.path.join(DECKS, "model_wake_tb.sv")],
+                         {"PARAMETERS": f'"{parameters}"', "WAVE": f'"{wave}"', "FREQUENCY_GHZ": f"{frequency / 1e9:g}",
+                          "WINDOW_NS": f"{window_ns:g}"}, work)
+    if "model_wake_tb: done" not in printed:
+        raise RunFailed(f"the model testbench did not finish, see {work}/model_wake_tb.log")
     time, enable, output = read_model_wave(wave)
     start = time[np.nonzero(enable > 0.5)[0][0]]
     valid = measure.valid_from(time, output, frequency, start)
@@ -316,19 +324,13 @@ def model_wake(parameters, work, window_ns, frequency=WAKE_FREQUENCY):
 
 def sequencer_failures(parameters, work):
     """Failed checks of the sequencer's testbench around the model with these parameters."""
-    program = os.path.join(work, "sequencer_tb.vvp")
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", program, f'-Psequencer_tb.PARAMETERS="{parameters}"',
-                               os.path.join(ROOT, "rtl", "misard_seq.sv"), os.path.join(ROOT, "rtl", "misard_model.sv"),
-                               os.path.join(ROOT, "bench", "logic", "sequencer_tb.sv")], capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise RunFailed(f"iverilog failed: {compiled.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", program], cwd=work, capture_output=True, text=True)
-    with open(os.path.join(work, "sequencer_tb.log"), "w") as log:
-        log.write(run.stdout + run.stderr)
-    count = re.findall(r"^failures = (\d+)$", run.stdout, re.MULTILINE)
-    if run.returncode != 0 or len(count) != 1:
-        raise RunFailed(f"the sequencer testbench failed, see {work}/sequencer_tb.log")
-    for line in run.stdout.splitlines():
+    printed = run_icarus("sequencer_tb", [os.path.join(ROOT, "rtl", "misard_seq.sv"), os.path.join(ROOT, "rtl", "misard_model.sv"),
+                                          os.path.join(ROOT, "bench", "logic", "sequencer_tb.sv")],
+                         {"PARAMETERS": f'"{parameters}"'}, work)
+    count = re.findall(r"^failures = (\d+)$", printed, re.MULTILINE)
+    if len(count) != 1:
+        raise RunFailed(f"the sequencer testbench printed no failure count, see {work}/sequencer_tb.log")
+    for line in printed.splitlines():
         if "FAIL" in line:
             progress(line)
     return int(count[0])
