@@ -74,6 +74,7 @@ unit:
 	python3 tests/test_flow_figures.py
 	tests/test_symbol.sh
 	python3 tests/test_datasheet.py
+	python3 tests/test_no_vdig.py
 
 smoke: cosim
 	@mkdir -p $(BUILD)/cosim/icarus
@@ -85,6 +86,7 @@ smoke: cosim
 
 cases: netlists
 	tests/cases/run_cases.sh
+	tests/cases/flow_gate_open.sh
 
 signoff: all
 	signoff run signoff/ecl_div2.toml
@@ -110,9 +112,15 @@ datasheet:
 sens: all
 	scripts/sens.py --jobs $(or $(JOBS),4)
 
-# sequencer through the stock OpenROAD flow
+# sequencer through the stock OpenROAD flow, and its idle current for the model
 flow:
-	scripts/flow.sh
+	@mkdir -p $(BUILD)/flow
+	set -o pipefail; scripts/flow.sh | tee $(BUILD)/flow/figures.txt
+	@current=$$(sed -n 's/^sleep_current_ua = \([-+0-9.eE]*\)$$/\1/p' $(BUILD)/flow/figures.txt); \
+	  [[ -n "$$current" ]] || { echo "flow: the flow printed no sleep_current_ua"; exit 1; }; \
+	  printf '# Idle VDIG current of the routed sequencer in uA, written by make flow from scripts/flow.sh\nicc_sequencer_ua %s\n' \
+	    "$$current" > rtl/params/misard_seq_sleep.params; \
+	  echo "flow: wrote rtl/params/misard_seq_sleep.params"
 
 # first ecl_div2, drawn, with the PDK's DRC deck on one thread
 KLAYOUT_TECH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout

@@ -9,20 +9,21 @@ Misard power-down current
 .include netlist/misard.spice
 
 * set the parameters
-.param fin=17e9 amp=0.25 bias_on=0.5n groups_on=20n drop=25n settle=100n window=20n
+.param fin=17e9 amp=0.25 bias_on=0.5n groups_on=20n out_delay=2n drop=25n settle=100n window=20n
 .csparam groups_on={groups_on}
 .csparam drop={drop}
 .csparam from={drop + 0.1n + settle}
 .csparam to={drop + 0.1n + settle + window}
 
-* wake in two steps, then drop every enable at once
+* wake in the sequencer's order, then drop every enable at once
 vcc vcc 0 {vdd}
 vdig vdig 0 {vdig}
 ven_bias bias_source 0 pwl(0 0 {bias_on} 0 {bias_on + 0.1n} {vdig} {drop} {vdig} {drop + 0.1n} 0)
-ven_groups groups_source 0 pwl(0 0 {groups_on} 0 {groups_on + 0.1n} {vdig} {drop} {vdig} {drop + 0.1n} 0)
+ven_div div_source 0 pwl(0 0 {groups_on} 0 {groups_on + 0.1n} {vdig} {drop} {vdig} {drop + 0.1n} 0)
+ven_out out_source 0 pwl(0 0 {groups_on + out_delay} 0 {groups_on + out_delay + 0.1n} {vdig} {drop} {vdig} {drop + 0.1n} 0)
 ren_bias bias_source en_bias 100
-ren_div groups_source en_div 100
-ren_out groups_source en_out 100
+ren_div div_source en_div 100
+ren_out out_source en_out 100
 
 * drive the input from a 100 ohm differential source
 vinp source_p 0 sin(0 {amp/2} {fin})

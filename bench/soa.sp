@@ -12,6 +12,7 @@ Misard npn13G2 stress through power-down, wake-up and operation
 .param fin=17e9 amp=0.25 bias_on=10n div_on=20n out_on=25n operate=29n all_off=35n finish=57n sweep_from=20n
 .csparam fin={fin}
 .csparam bias_on={bias_on}
+.csparam out_on={out_on}
 .csparam all_off={all_off}
 .csparam operate={operate}
 .csparam finish={finish}
@@ -59,7 +60,7 @@ xsweep_shift sweep_vcc vdig 0 sweep_enable sweep_bias_on sweep_bias_off lvlshift
 xsweep_bias sweep_vcc 0 sweep_bias_on sweep_bias_off sweep_vg_div sweep_vg_out sweep_mirror sweep_mirror sweep_vg_div sweep_vg_out bias
 xsweep_out_line 0 sweep_vg_out 0 0 sg13_hv_nmos w=1200u l=1u ng=86 m=1
 xsweep_div_line 0 sweep_vg_div 0 0 sg13_hv_nmos w=1000u l=1u ng=50 m=1
-xsweep sweep_vcc 0 sweep_p sweep_n sweep_outp sweep_outn sweep_vg_div sweep_gate sweep_vcc 0 outbuf
+xsweep sweep_vcc 0 sweep_p sweep_n sweep_outp sweep_outn sweep_vg_div sweep_gate sweep_vcc 0 sweep_bias_on outbuf
 rsweep_load sweep_outp sweep_outn 100
 
 * save every npn13G2 terminal (names from listing e), the supply current and the outputs
@@ -89,6 +90,7 @@ tran 20p $&finish 0 100p uic
 write soa_tran.raw
 echo "fin = $&fin" > soa_settings.txt
 echo "bias_on = $&bias_on" >> soa_settings.txt
+echo "out_on = $&out_on" >> soa_settings.txt
 echo "all_off = $&all_off" >> soa_settings.txt
 echo "operate = $&operate" >> soa_settings.txt
 echo "sweep_from = $&sweep_from" >> soa_settings.txt

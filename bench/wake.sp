@@ -9,10 +9,11 @@ Misard wake-up with the sequencer in co-simulation
 .include netlist/misard.spice
 
 * set the parameters
-.param fin=11e9 amp=0.25 enable_at=11.5n max_step=20p
+.param fin=11e9 amp=0.25 clock_period=5n enable_at=11.5n max_step=20p
 .param finish={enable_at + 43n}
 .csparam fin={fin}
 .csparam vdig={vdig}
+.csparam clock_period={clock_period}
 .csparam finish={finish}
 .csparam step={1 / (fin * 25)}
 .csparam max_step={max_step}
@@ -24,7 +25,7 @@ vdig vdig 0 {vdig}
 * drive the sequencer with a 200 MHz clock, reset released early and enable just after a clock edge
 * Reset leaves its synchroniser on the 11 ns edge, so an enable at 11.5 ns waits
 * almost a whole clock for its first counted edge, the latest phase.
-vclk clk 0 pulse(0 {vdig} 1n 100p 100p 2.4n 5n)
+vclk clk 0 pulse(0 {vdig} 1n 100p 100p {clock_period/2 - 100p} {clock_period})
 vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdig})
 venable enable 0 pwl(0 0 {enable_at} 0 {enable_at + 0.1n} {vdig})
 
@@ -56,7 +57,7 @@ cloadp outp 0 200f
 cloadn outn 0 200f
 
 * save the measured nodes
-.save v(enable) v(ready) v(outp) v(outn)
+.save v(enable) v(ready) v(en_bias) v(en_out) v(outp) v(outn)
 
 * run and write the results
 .control
@@ -69,7 +70,8 @@ set xtrtol=7
 tran $&step $&finish 0 $&max_step
 echo "fin = $&fin" > wake_settings.txt
 echo "vdig = $&vdig" >> wake_settings.txt
-wrdata wake_wave.txt v(enable) v(ready) v(outp)-v(outn)
+echo "clock_period = $&clock_period" >> wake_settings.txt
+wrdata wake_wave.txt v(enable) v(ready) v(en_bias) v(en_out) v(outp)-v(outn) (v(outp)+v(outn))/2
 .endc
 
 .end

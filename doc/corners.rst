@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The locked corners pair every device corner with its process: slow MOS with slow HBTs, resistors and capacitors, and so on. The PDK ships the HBT, resistor and capacitor corners apart from the MOS corner, so an allowed die can also mix them. Each block's shortest bench was therefore run once at the crossings below, outside CI. The locked corners are unchanged. No crossing became a row of the sign-off, because no row was missed at one. The stress, whole-macro and buffer runs below were repeated on commit 484a1a0, once inbuf and outbuf had changed (design review R9 and R14). The bias, divider and level-shifter runs are from the first round, because those cells did not change.
+The locked corners pair every device corner with its process: slow MOS with slow HBTs, resistors and capacitors, and so on. The PDK ships the HBT, resistor and capacitor corners apart from the MOS corner, so an allowed die can also mix them. Each block's shortest bench was therefore run once at the crossings below, outside CI. The locked corners are unchanged. No crossing became a row of the sign-off, because no row was missed at one. The stress, whole-macro and buffer runs below were repeated on commit 484a1a0, once inbuf and outbuf had changed (design review R9 and R14). The bias and divider runs are from the first round, because those cells did not change. The level-shifter runs were repeated once the shifter had gained its two weak pulls (design review V2), and the crossings with the other blocks were not rerun on that shifter or on the unequal output dumps (design review V3).
 
 You can repeat every run with ``scripts/run_bench.py``, whose ``--mos``, ``--hbt``, ``--res`` and ``--cap`` options cross a device corner against ``--process``. Add ``--extracted`` to simulate the drawn ecl_div2 from ``build/extracted`` (run ``make pex`` first). A device corner that is not named follows the process.
 
@@ -225,7 +225,7 @@ At slow process, -20 C and fast resistors, outbuf's predriver sits at 1.516 V in
 Level shifter at skewed MOS corners
 -----------------------------------
 
-The level shifter's pull-down must overcome the cross-coupled hv PMOS with only VDIG on its gate. The tightest case is slow NMOS against fast PMOS (mos_sf) with VDIG at 1.08 V and VCC at 3.6 V. You can repeat these runs with the lvlshift cell bench and a corner header from ``MOS=sf scripts/corner_header.sh tt 3.6 -20 1.08``. The HBT, resistor and capacitor corners were typical. Delays are from the input's half level to the output's half level, with 3 pF of switch gates on each output.
+The level shifter's pull-down must overcome the cross-coupled hv PMOS and the weak pull MPPULL with only VDIG on its gate, and its two weak pulls must let go of an enabled output once VDIG is lost. The tightest case for the flip is slow NMOS against fast PMOS (mos_sf) with VDIG at 1.08 V and VCC at 3.6 V, and the release is slowest where leakage helps least, at -20 C. You can repeat these runs with the lvlshift cell bench and a corner header from ``MOS=sf scripts/corner_header.sh tt 3.6 -20 1.08``. The HBT, resistor and capacitor corners were typical. Delays are from the input's half level to the output's half level, with 3 pF of switch gates on each output. The release time runs from VDIG's half level on its fall until out is off, and the cell bench prints its 1105 ns window where the output never lets go.
 
 .. list-table::
    :header-rows: 1
@@ -236,48 +236,71 @@ The level shifter's pull-down must overcome the cross-coupled hv PMOS with only 
      - out falls (ps)
      - outb falls (ps)
      - outb rises (ps)
-     - Static current (uA)
+     - Current while on (uA)
+     - Release after VDIG falls (ns)
+   * - tt
+     - -20
+     - 1454
+     - 987
+     - 2149
+     - 1532
+     - 39.2
+     - 5.42
+   * - ss
+     - -20
+     - 1676
+     - 1239
+     - 2476
+     - 1860
+     - 35.4
+     - 5.29
+   * - ff
+     - -20
+     - 1312
+     - 801
+     - 1926
+     - 1300
+     - 43.6
+     - 5.6
    * - sf
      - -20
-     - 1271
-     - 1120
-     - 1961
-     - 1656
-     - 6.1e-5
+     - 1462
+     - 1034
+     - 2152
+     - 1569
+     - 37.9
+     - 5.14
+   * - fs
+     - -20
+     - 1474
+     - 963
+     - 2179
+     - 1524
+     - 40.7
+     - 5.69
    * - sf
      - 85
-     - 1601
-     - 1261
-     - 2446
-     - 1910
-     - 2.5e-3
-   * - fs
-     - -20
-     - 1251
-     - 1008
-     - 1955
-     - 1570
-     - 8.4e-6
+     - 1820
+     - 1196
+     - not read
+     - not read
+     - 25.7
+     - 8.85
    * - fs
      - 85
-     - 1593
-     - 1168
-     - 2458
-     - 1847
-     - 1.1e-3
-   * - ss (reference)
-     - -20
-     - 1438
-     - 1358
-     - 2238
-     - 1980
-     - 2.8e-6
-   * - ss (reference)
+     - 1844
+     - 1128
+     - not read
+     - not read
+     - 27.4
+     - 9.33
+   * - ss
      - 85
-     - 1790
-     - 1497
-     - 2754
-     - 2247
-     - 2.3e-4
+     - 2056
+     - 1410
+     - not read
+     - not read
+     - 24.1
+     - 9.13
 
-The shifter flips in every case, and both skews are faster than the slow corner, so the sizes stay as they are. These figures come from the schematic netlist of the working tree at the start of the corners work.
+The shifter flips in every case, and the skewed corners are no slower than mos_ss. In the off state neither pull carries current, and the current stays at leakage level at every point. The shifter of the earlier design, without the two pulls, flipped up to about 0.25 ns sooner but never let go of its output within the window. These figures come from the schematic netlist of the working tree with MNPULL and MPPULL in place, in runs outside CI.

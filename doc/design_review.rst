@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Misard architecture, all sections) was reviewed before design work started, and a second set of cases was raised later against the architecture and the specification. R9 to R17 come from a review of the first whole build, which read the landed netlists, benches, measurements and sign-off files. Each finding below has a failing case, the fix taken into the design, and the test or run that covers it. Where the covering run does not pass yet, the row says so and the figure stands in signoff/pending.
+The architecture (Misard architecture, all sections) was reviewed before design work started, and a second set of cases was raised later against the architecture and the specification. R9 to R17 come from a review of the first whole build, which read the landed netlists, benches, measurements and sign-off files. V1 to V7 come from a review of the whole built macro as the radar chip will use it, and P1 to P5 from a review of the plan for its power states and supply order. V4, the corner of the Vce mismatch samples, belongs to the run-time work and is not taken up here yet. Each finding below has a failing case, the fix taken into the design, and the test or run that covers it. Where the covering run does not pass yet, the row says so and the figure stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,58 @@ The architecture (Misard architecture, all sections) was reviewed before design 
      - Behaviour the PLL sees, not a row
      - Recorded. With no input and the macro enabled at typical, the input buffer stays quiet (5 mV), the first divider's output self-oscillates at 17.7 GHz, and the second divider and the output run at 8.86 GHz, with 457 mV peak differential at the output (sim bench with amp=0 on the extracted ecl_div2). The PLL therefore sees a clock near 8.9 GHz whenever the macro is enabled without an LO. The datasheet gives the figure of commit 484a1a0 under Behaviour with no LO.
      - The zero-input case in tests/cases, which must score errors
+   * - V1
+     - misard_seq ran on the 200 MHz clock through sleep with no clock gate. Its nine flops and clock tree took 97 to 124 uA from VDIG (OpenROAD's power report of the routed design with idle inputs, slow and fast Liberty corners), against the power-down limit of 20 uA, while sleep.icc_ua counts the transistors alone.
+     - Blocks powerdown_current for the macro as the radar chip uses it
+     - The sequencer's clock is gated at its root by a latch and an AND gate while it is idle, and the flow builds its clock tree behind the gate only. The routed sequencer then takes 10.48 uA idle at the fast Liberty corner (1.32 V, -40 C), about 8 uA of it in the gate's latch, and 137.75 uA with the gate forced open. The row sequencer_sleep_current holds the figure to 19 uA, the power-down limit less the largest transistor figure, rounded down. The datasheet adds it to the transistor figure at each corner, and the model adds it to its power-down current.
+     - sequencer_sleep_current (flow bench), the gate-open case tests/cases/flow_gate_open.sh, the logic bench's idle check with the gate_open copy in tests/test_logic_bench.sh
+   * - V2
+     - With VDIG at 0, lvlshift's pull-downs are off, and its cross-coupled hv PMOS pair settled with out at VCC from 10 ns and 1 us VCC ramps at tt, ss and ff. The whole macro then ran, 34.8 mA at typical with vdig = 0, and sent a clock to the PLL that no sequencer asserted.
+     - Blocks powerdown_current in a supply state that the datasheet does not exclude
+     - Each shifter has two weak VCC-side pulls, MNPULL (hv NMOS 0.3/5 um) on reset and MPPULL (hv PMOS 0.3/5 um) on set, so it comes up off from any VCC ramp without VDIG and lets go of an enabled group 5 to 11 ns after VDIG falls. In the off state neither pull carries current. While on, each shifter draws 25 to 45 uA against its pulls.
+     - powerdown_no_vdig and vdig_release on the no_vdig bench at every corner at 3.6 V, the no_vdig_old_shifter case at every corner and the no_vdig_weak_pull case in tests/cases, npn_vcb_no_vdig on the same runs
+   * - V3
+     - In sleep both outputs sat at VCC with no differential, and between en_bias and en_out the equal dumps left about 5 mV, so a PLL input resolved its own noise into edges during every wake-up. The model held both outputs at one common mode in every state.
+     - Integration hazard for the PLL, and the model and the datasheet misled
+     - While en_out is low the output tail is dumped unequally, DM3 into VCC and DM4 into outn, with an always-off DMY giving outp the same load while running. Because the tail starts as late as 16 ns after en_bias at slow_hot, a resistor park (RPK, about 6 mA from outn) behind two switches, closed by bias_on and opened with the dumps, also parks the output from the bias shifter's edge on. outp sits above outn while parked. The model drives each state's levels from the transistors at the same corner, and the datasheet tabulates them and tells the user to count edges only after ready.
+     - output_parked (wake.parked_mv, over the clock period before en_out) at every corner, soa at every corner, whose window covers the parked state, and the level cases of tests/test_model.py
+   * - V6
+     - valid_from held every span between output crossings to 300 mV, the last one too, which the window's end cuts short. A wake run at slow_cold whose window ended 29 ps after a crossing printed the window length, although ready rose at 34.6 ns and the output had been valid from 27.4 ns.
+     - The wake row could fail or pass with the window's phase
+     - Only complete half periods are judged. The last crossing must lie on the grid, and the window may end at most half an output period plus a quarter input period after it, so a missing last edge still fails.
+     - The wake cases of tests/test_measure.py: a window that ends just after a crossing, a missing last edge and a short last complete half period
+   * - V5
+     - The model's sensitivity table held 11, 14 and 17 GHz and the model never divided outside it, while the macro divides 20 GHz at typical and the drawn cell alone divides from 8 to 24 GHz at every corner (make sens).
+     - The model misleads the radar chip's simulations
+     - The model bench's table runs from 8 to 24 GHz at every corner. 11 GHz is bisected as before, and every other point in four steps within a factor of 2 of its neighbour's figure, so the table costs 26 toggle runs a corner against 18. A point outside 11 to 17 GHz at which the cell does not divide ends the table there. The model warns each time its input leaves the table.
+     - The model bench's table at every corner, and the wide-band and out-of-table cases of tests/test_model.py
+   * - V7
+     - The model bench took the delay from the last input crossing of either polarity, which for the slave latches is the falling one, and the model applied it after a rising crossing, so its edges lay half an input period late (52.8 ps against 7.5 ps at 11 GHz, typical).
+     - The model misleads on delay
+     - The model switches on the falling input crossing. The model bench measures the model's delay and the transistors' as sim.delay_ps does, from each rising output crossing back to the last rising input crossing, and the row model_delay holds the difference to 5 ps. A swapped edge would miss it by half an input period.
+     - model_delay at every corner, and the delay cases of tests/test_model.py
+   * - P1
+     - A weak pull-down on the shifter's reset node (0.3/5 um) came up off from both ramps but held an enabled group on for more than 1 ms after VDIG fell at -20 C, and a pull-up on set alone never released.
+     - Blocks powerdown_current when VDIG is lost
+     - Both pulls together (V2). The flip at VDIG 1.08 V with VCC 3.6 V was run at tt, ss, ff, sf and fs at -20 C and at ss, sf and fs at 85 C with the lvlshift cell bench (own runs outside CI, 1.3 to 2.1 ns to out rising), and the release at the same points took 5.1 to 9.3 ns.
+     - vdig_release at every corner, and the no_vdig_weak_pull case, which prints the window length
+   * - P2
+     - sleep starts from the DC operating point, which resolved the former shifter as off at three corners and as a mid-rail state at slow_cold, never as the 35 mA of a real ramp.
+     - The bench could not measure its row
+     - The no_vdig bench powers VCC up from zero with uic on a 10 ns and a 1 us ramp, with VDIG at 0 and no LO.
+     - powerdown_no_vdig, which the former shifter fails at every corner (26 to 47 mA)
+   * - P3
+     - A clock gate that watches enable and the outputs alone shuts before the reset synchroniser is clocked, so the first wake after reset takes two edges more, and it keeps a stale step count through sleep, so ready rises on the first edge.
+     - Blocks wake_ready, and ready before a valid output
+     - Idle means enable low with every flop at its reset value.
+     - The logic bench's first-wake and stale-state checks, which the outputs_gate copy in tests/test_logic_bench.sh fails
+   * - P4
+     - powerdown_no_vdig on the sleep bench would have added four sleep-length runs, and a 1 us ramp with the 17 GHz input about 35 minutes a corner.
+     - Erodes the 2-core CI margin
+     - The new rows run a short deck of their own with no LO, about 27 s a run, and the README's run-time table gives each bench's seconds a run.
+     - The README's run-time table
+   * - P5
+     - Activity read from an RTL run reaches only the ports, and an unannotated clock pin is counted as running, so a gated netlist read 46 to 61 uA unannotated against 2.8 uA annotated.
+     - The bench could not measure its row
+     - The activity comes from a gate-level Icarus run of the routed netlist with the kit's cell models, and the flow bench fails when any pin is left unannotated. With only the ports annotated, the gated sequencer reads 112 uA.
+     - sequencer_sleep_current, the unannotated report case of tests/test_flow_figures.py, and tests/cases/flow_gate_open.sh

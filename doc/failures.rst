@@ -142,3 +142,33 @@ Each entry is a failure met while the circuits and benches were built, with its 
    * - At reltol 3e-4 the sign-off's CI (b9b5b51) lost 34 runs to "timestep too small", among them sim at typical, slow_hot and fast_hot and ripple at slow_hot and fast_hot.
      - The self-heating temperature limit of an npn13G2 received NaN, the same solver failure as above. A sim run at typical was 1.6 times faster at 3e-4, with its swing within 0.7 mV of 1e-4, and at 1e-3 it stopped too.
      - Reverted. The sign-off stays at reltol 1e-4, and the run time stays open in signoff/pending.
+   * - A VCC ramp with VDIG at 0 left every group on, and the macro drew 26 to 47 mA with no sequencer asserting anything (no_vdig bench with the former lvlshift, every corner at 3.6 V).
+     - With VDIG absent both pull-downs of the level shifter are off, and the cross-coupled hv PMOS pair settled with its output at VCC.
+     - MNPULL, an hv NMOS of 0.3/5 um with its gate at VCC, holds reset low without VDIG.
+   * - A level shifter with MNPULL alone came up off from both ramps but held an enabled group on for the whole 1.1 us window after VDIG fell, at every corner.
+     - With MN1 off, set floats low, so MP2 stays on and holds reset against the weak pull.
+     - MPPULL, an hv PMOS of 0.3/5 um with its gate at ground, raises set once MN1 loses VDIG, so MP2 lets go and the latch falls off within 5 to 11 ns.
+   * - No size of a single pull on reset met both bounds. At 0.3/1.5 um it released in 8 ns but left reset 0.6 to 1 V below VCC while on, with 100 to 170 uA through the predriver, and at 0.3/2.5 um it never released at ss and sf at -20 C.
+     - The release rests on the ratio between MP2 and the pull, and the release time depends on it exponentially.
+     - Two weak pulls, one on each side of the latch (above), whose release does not rest on a ratio.
+   * - With the clock gate in the RTL, the routed sequencer still read 69 uA idle at the fast Liberty corner.
+     - The flow built its clock tree on clk ahead of the gate, with two balancing delay buffers, so seven sg13g2_buf_4 kept toggling through sleep.
+     - The flow's clock tree is built on gated_clock alone (CTS_ARGS with -clk_nets), so clk drives only the gate's latch and AND gate. The idle figure fell to 10.5 uA.
+   * - The co-simulation build of the gated sequencer produced no library.
+     - Verilator stops on a non-blocking assignment inside always_latch (COMBDLY), and vlnggen exits with status 0 on its errors.
+     - The gate's latch uses a blocking assignment.
+   * - wake.parked_mv read 0 at every corner, the differential riding 15 to 20 mV either side of zero while en_out was low.
+     - The two dump switches were equal, so the dumped output tail loaded both outputs alike.
+     - DM3 dumps into VCC and DM4 into outn, and an always-off DMY gives outp the same switch load as outn while running.
+   * - soa at fast_hot stopped at the en_out edge ("timestep too small" on the output pair) with an unequal split of the tail dumped into both loads.
+     - The low output was parked level with the predriver's high level, so the output pair switched on with no Vbc margin.
+     - DM3's share goes to VCC instead of outp (above).
+   * - wake.parked_mv read 0.03 mV at slow_hot.
+     - At slow_hot the output tail starts 16 ns after en_bias, later than the clock period before en_out, so a park drawn from the tail came too late.
+     - A resistor park, RPK behind two switches closed by bias_on and opened with the dumps, pulls about 6 mA from outn from the bias shifter's edge on, whether the tail runs or not.
+   * - sim at fast_hot and 17 GHz and soa at fast_hot stopped at "timestep too small" in the output pair (Q4B), with "The temperature limiting function received NaN", after the level shifter and the output dumps changed, and the same run passed or failed with changes that leave the running circuit alike.
+     - The self-heating VBIC instance of the output pair, with about 0.2 V forward Vbc at fast_hot or near zero current while parked, drives ngspice's Newton iteration into a NaN. Circuits that differed only in devices away from the output pair passed or failed, so the failure follows the solver's path more than the circuit.
+     - Every run of the macro's sign-off and of make sim takes gmin=1e-10 (1e-12 by default), with which each of the stopped runs tried here finished. A looser abstol and vntol let the sim run finish but not soa. The output pair itself is unchanged.
+   * - With gmin=1e-10, sleep at fast_hot stopped at "timestep too small" in the bias core (Q1_1) 2.6 ns after the divider and output groups rose together.
+     - The same solver failure as above, met here on a path where both groups switch at one instant.
+     - The sleep bench wakes the groups in the sequencer's order, the buffer 2 ns after the dividers, and the run finishes at every corner. The power-down figure at fast_hot moved from 0.787 uA (no gmin, groups together) to 0.801 uA.

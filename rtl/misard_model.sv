@@ -29,6 +29,10 @@ module misard_model #(
   real icc_bias_a;
   real icc_div_a;
   real icc_out_a;
+  real icc_sequencer_a;
+  real sleep_level_v;
+  real parked_v;
+  real parked_common_mode_v;
   real settle_bias_ns;
   real settle_div_ns;
   real settle_out_ns;
@@ -49,7 +53,7 @@ module misard_model #(
     int file;
     int fields;
     int index;
-    bit [10:0] seen;
+    bit [14:0] seen;
     string line;
     string name;
     string first_text;
@@ -113,6 +117,18 @@ module misard_model #(
         end else if (name == "settle_out_ns") begin
           settle_out_ns = value;
           index = 10;
+        end else if (name == "icc_sequencer_ua") begin
+          icc_sequencer_a = value * 1.0e-6;
+          index = 11;
+        end else if (name == "sleep_level_v") begin
+          sleep_level_v = value;
+          index = 12;
+        end else if (name == "parked_mv") begin
+          parked_v = value / 1000.0;
+          index = 13;
+        end else if (name == "parked_common_mode_v") begin
+          parked_common_mode_v = value;
+          index = 14;
         end else
           $fatal(1, "misard_model: unknown parameter in %s: %s", PARAMETERS, line);
         if (seen[index])
@@ -123,7 +139,7 @@ module misard_model #(
     end
     $fclose(file);
     if (!(&seen) || sensitivity_points < 2)
-      $fatal(1, "misard_model: %s needs 11 figures and two sensitivity points, has %b and %0d",
+      $fatal(1, "misard_model: %s needs 15 figures and two sensitivity points, has %b and %0d",
              PARAMETERS, seen, sensitivity_points);
     for (int point = 1; point < sensitivity_points; point++)
       if (sensitivity_ghz[point] <= sensitivity_ghz[point - 1])
@@ -131,9 +147,10 @@ module misard_model #(
   end
 
   // Interpolate the sensitivity table
-  // Outside the table the model never divides. A frequency within 0.1 percent
-  // of either end counts as the end, because a period measured between two
-  // interpolated crossings carries rounding error.
+  // The table spans the band over which the transistors were found to divide,
+  // and outside it the model never divides and warns. A frequency within 0.1
+  // percent of either end counts as the end, because a period measured between
+  // two interpolated crossings carries rounding error.
   function automatic real sensitivity_at(input real measured_ghz);
     real frequency_ghz;
     frequency_ghz = measured_ghz;
@@ -208,18 +225,20 @@ module misard_model #(
       out_settled = 1'b1;
 
   // Track the input's period and amplitude
-  // Each rising zero crossing is placed by linear interpolation between two
-  // samples, and the amplitude is the largest |inp - inn| over the period
-  // before it.
+  // Each zero crossing is placed by linear interpolation between two samples.
+  // The period and the amplitude, the largest |inp - inn| over the period, are
+  // taken at each rising crossing.
   real   input_v = 0.0;
   real   previous_v = 0.0;
   real   previous_ns = 0.0;
   real   peak_v = 0.0;
   real   crossing_ns = -1.0;
+  real   falling_ns = -1.0;
   real   period_ns = 0.0;
   real   amplitude_v = 0.0;
   logic  dividing = 1'b0;
-  event  input_edge;
+  logic  outside_table = 1'b0;
+  event  falling_edge;
 
   always @(inp or inn) begin
     input_v = inp - inn;
@@ -231,15 +250,30 @@ module misard_model #(
       if (crossing_ns >= 0.0) begin
         period_ns = crossing - crossing_ns;
         amplitude_v = peak_v;
+        check_table(1.0 / period_ns);
         dividing = div_settled && amplitude_v >= sensitivity_at(1.0 / period_ns);
       end
       crossing_ns = crossing;
       peak_v = 0.0;
-      -> input_edge;
+    end
+    if (previous_v >= 0.0 && input_v < 0.0 && $realtime > previous_ns) begin
+      falling_ns = previous_ns + ($realtime - previous_ns) * previous_v / (previous_v - input_v);
+      -> falling_edge;
     end
     previous_v = input_v;
     previous_ns = $realtime;
   end
+
+  // Warn once each time the input leaves the table
+  task automatic check_table(input real frequency_ghz);
+    if (sensitivity_at(frequency_ghz) == NEVER && amplitude_v > 0.0) begin
+      if (!outside_table)
+        $warning("misard_model: %.3f GHz at %.1f ns lies outside the sensitivity table, %.1f to %.1f GHz, so the model does not divide",
+                 frequency_ghz, $realtime, sensitivity_ghz[0], sensitivity_ghz[sensitivity_points - 1]);
+      outside_table = 1'b1;
+    end else
+      outside_table = 1'b0;
+  endtask
 
   // Stop dividing when the input goes away or the dividers lose their bias
   always @(div_settled)
@@ -253,18 +287,19 @@ module misard_model #(
   end
 
   // Divide by 4
-  // The output changes sign on every second rising input crossing, one delay
-  // after that crossing.
+  // The output changes sign on every second falling input crossing, one delay
+  // after that crossing, because the slave latches of the transistor dividers
+  // switch on the falling crossing of inp - inn.
   logic second_edge = 1'b0;
   logic divided = 1'b0;
   logic output_state = 1'b0;
 
-  always @(input_edge)
+  always @(falling_edge)
     if (dividing) begin
       second_edge = !second_edge;
       if (second_edge) begin
         divided = !divided;
-        output_state <= #(crossing_ns + delay_ns - $realtime) divided;
+        output_state <= #(falling_ns + delay_ns - $realtime) divided;
       end
     end
 
@@ -282,18 +317,25 @@ module misard_model #(
   logic output_valid;
   assign output_valid = out_settled && div_settled && dividing;
 
+  // Both outputs sit at VCC until the bias has settled, hold the parked
+  // differential until the dividers and the buffer have, and then switch.
   always @* begin
-    if (out_settled && div_settled) begin
+    if (!bias_settled) begin
+      outp = sleep_level_v;
+      outn = sleep_level_v;
+    end else if (out_settled && div_settled) begin
       outp = common_mode_v + (output_state ? swing_v : -swing_v) / 2.0;
       outn = common_mode_v - (output_state ? swing_v : -swing_v) / 2.0;
     end else begin
-      outp = common_mode_v;
-      outn = common_mode_v;
+      outp = parked_common_mode_v + parked_v / 2.0;
+      outn = parked_common_mode_v - parked_v / 2.0;
     end
   end
 
+  // Count the sequencer's idle VDIG current while every enable is low
   always @*
     icc = icc_off_a + (en_bias === 1'b1 ? icc_bias_a : 0.0) + (en_div === 1'b1 ? icc_div_a : 0.0)
-          + (en_out === 1'b1 ? icc_out_a : 0.0);
+          + (en_out === 1'b1 ? icc_out_a : 0.0)
+          + (en_bias !== 1'b1 && en_div !== 1'b1 && en_out !== 1'b1 ? icc_sequencer_a : 0.0);
 
 endmodule

@@ -24,11 +24,30 @@ module misard_seq #(
   logic reset_n;
   logic [STEP_WIDTH-1:0] step;
   logic [STEP_WIDTH-1:0] step_next;
+  logic idle;
+  logic gate_open;
+  logic gated_clock;
+
+  // Gate the clock while idle
+  // Idle needs every flop at its reset value, not the outputs alone.
+  // Otherwise the synchroniser stops after a reset release, and a stale step
+  // count survives sleep when VDIG returns with rst_n high.
+  assign idle = !enable && reset_sync == 2'b11 && step == '0
+                && !en_bias && !en_div && !en_out && !ready;
+
+  // Latch the request while clk is low
+  // The assignment is blocking because Verilator stops on <= in a latch.
+  always_latch begin
+    if (!clk)
+      gate_open = !idle;
+  end
+
+  assign gated_clock = clk & gate_open;
 
   // Synchronise reset release
   // rst_n clears the sequencer at once but is released through two flops,
   // so the third clock edge after release is the first to count enable.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clock or negedge rst_n) begin
     if (!rst_n)
       reset_sync <= 2'b00;
     else
@@ -48,7 +67,7 @@ module misard_seq #(
   end
 
   // Register step and enables
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(posedge gated_clock or negedge reset_n) begin
     if (!reset_n) begin
       step    <= '0;
       en_bias <= 1'b0;

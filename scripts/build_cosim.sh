@@ -3,7 +3,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-out=$root/build/cosim
+out=${COSIM_OUT:-$root/build/cosim}
 work=$out/vlnggen
 top=misard_seq_cosim
 jobs=${JOBS:-2}
@@ -51,4 +51,4 @@ fi
 
 # Install the library
 cp "$work/$top.so" "$out/$top.so"
-echo "build_cosim.sh: built build/cosim/$top.so"
+echo "build_cosim.sh: built $out/$top.so"

@@ -24,7 +24,8 @@ OPEN_RATIO = 1.2
 # Figures that the model bench prints at every corner
 MODEL_FIGURES = ["settle_bias_ns", "settle_div_ns", "settle_out_ns", "delay_ps", "swing_mv", "free_run_ghz",
                  "free_run_swing_mv", "sensitivity_11ghz_mv", "sensitivity_14ghz_mv", "sensitivity_17ghz_mv",
-                 "transistor_wake_ns", "wake_ns", "wake_error_pct", "sequencer_failures"]
+                 "transistor_wake_ns", "wake_ns", "wake_error_pct", "sequencer_failures", "common_mode_v",
+                 "sleep_level_v", "parked_mv", "parked_common_mode_v", "icc_sequencer_ua", "delay_error_ps", "icc_off_ua"]
 
 PORTS = {
     "inp": ("in", "VCC", "LO input, positive side, AC-coupled and high impedance"),
@@ -280,6 +281,25 @@ def netlist_source(folder):
     return "schematic leaf cells"
 
 
+def model_band(path):
+    """The sensitivity table that the model bench printed, as (GHz, mV) pairs in frequency order."""
+    text = read_text(path, "a sign-off run's log")
+    found = re.findall(r"^sensitivity_([0-9.]+)ghz_mv\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    if len(found) < 2:
+        raise DatasheetError(f"{relative(path)} has fewer than two sensitivity points")
+    try:
+        return sorted((float(frequency), float(value)) for frequency, value in found)
+    except ValueError:
+        raise DatasheetError(f"{relative(path)} has a sensitivity point that is not a number")
+
+
+def powerdown_total(transistors_ua, sequencer_ua):
+    """The macro's power-down current: the transistors' VCC plus VDIG figure and the sequencer's idle VDIG current."""
+    if transistors_ua < 0 or sequencer_ua < 0:
+        raise DatasheetError(f"a power-down current is negative ({transistors_ua} and {sequencer_ua} uA)")
+    return transistors_ua + sequencer_ua
+
+
 def sim_folder(signoff, corner, frequency):
     return os.path.join(signoff, "spec", "sim", f"{corner}_fin_{frequency:.1f}")
 
@@ -426,7 +446,7 @@ def collect(signoff, sens_path, configuration):
     wake_folder = os.path.join(signoff, "spec", "wake", corners[0])
     data["wake_source"] = netlist_source(wake_folder)
     data["wake_fin"] = read_figures(os.path.join(wake_folder, "wake_settings.txt"), ["fin"])["fin"]
-    times, (enable, ready, output) = read_wave(os.path.join(wake_folder, "wake_wave.txt"), 3)
+    times, (enable, ready, _, _, output, _) = read_wave(os.path.join(wake_folder, "wake_wave.txt"), 6)
     data["wave"] = (times, enable, ready, output)
     vdig = read_figures(os.path.join(wake_folder, "wake_settings.txt"), ["vdig"])["vdig"]
     enable_at, ready_at = first_crossing(times, enable, vdig / 2), first_crossing(times, ready, vdig / 2)
@@ -441,6 +461,7 @@ def collect(signoff, sens_path, configuration):
     print("datasheet.py: reading the model runs", flush=True)
     data["model"] = {corner: read_figures(os.path.join(signoff, "spec", "model", corner, "command.log"), MODEL_FIGURES)
                      for corner in corners}
+    data["band"] = {corner: model_band(os.path.join(signoff, "spec", "model", corner, "command.log")) for corner in corners}
 
     # Read the sensitivity sweep, the ports and the sequencer
     print("datasheet.py: reading make sens, the ports and the sequencer", flush=True)
@@ -618,8 +639,10 @@ def render(data):
                "CML clock, 2.75 to 4.25 GHz, to an off-chip PLL. A CML input buffer drives two static ECL "
                "divide-by-2 stages (ecl_div2) and a back-terminated output buffer, all biased from a dVbe PTAT "
                "reference with power-down switches. The macro runs from one 3.0 to 3.6 V supply between -20 and "
-               "85 C with no trim. Between radar frames it sleeps below 1 uA, and the wake-up sequencer misard_seq "
-               "switches its groups on in steps and asserts ready once the output is correct.\n")
+               "85 C with no trim. Between radar frames it sleeps at "
+               f"{number(max(powerdown_total(data['sleep'][name]['icc_ua'], by_name['sequencer_sleep_current']['worst']) for name in names))} uA "
+               "or less, most of it the idle current of the wake-up sequencer misard_seq, whose clock is gated off, "
+               "and the sequencer switches the groups on in steps and asserts ready once the output is correct.\n")
 
     # List the ports
     out.append("Ports\n-----\n")
@@ -704,9 +727,18 @@ def render(data):
     out.append(f".. figure:: datasheet_current.png\n\n   Supply current against temperature, from the sim runs at "
                f"{number(CURRENT_FREQUENCY / 1e9)} GHz and the sleep runs of the sign-off, "
                f"{data['sources'].get('sim', 'schematic cells')}.\n")
-    out.append(table("Supply current", ["Corner", "Temperature (C)", "VCC (V)", "Enabled, VCC (mA)", "Power-down, VCC plus VDIG (uA)"],
+    sequencer_ua = by_name["sequencer_sleep_current"]["worst"]
+    out.append("The macro's power-down current is the sum of the transistors' figure and the sequencer's idle VDIG current. "
+               "The sequencer's clock is gated at its root while it is idle, and its current is taken from OpenROAD's power "
+               "report of the routed sequencer at the fast Liberty corner (1.32 V, -40 C), with the activity of a "
+               "gate-level run of the routed netlist in Icarus at 200 MHz (flow bench, one figure for every corner).\n")
+    out.append(table("Supply current", ["Corner", "Temperature (C)", "VCC (V)", "Enabled, VCC (mA)",
+                                        "Power-down, transistors, VCC plus VDIG (uA)", "Sequencer idle, VDIG (uA)",
+                                        "Power-down, macro (uA)"],
                      [[name, number(corners[name]["temp"]), f"{corners[name]['vdd']:.1f}",
-                       number(data["sim"][(name, CURRENT_FREQUENCY)]["icc_ma"]), number(data["sleep"][name]["icc_ua"])] for name in names]))
+                       number(data["sim"][(name, CURRENT_FREQUENCY)]["icc_ma"]), number(data["sleep"][name]["icc_ua"]),
+                       number(sequencer_ua), number(powerdown_total(data["sleep"][name]["icc_ua"], sequencer_ua))]
+                      for name in names]))
     out.append("")
 
     # Show the input sensitivity
@@ -728,8 +760,9 @@ def render(data):
     edges = data["edges"]
     wake = by_name["wake_ready"]
     out.append("Power-down and wake-up\n----------------------\n")
-    out.append("While enable is low, misard_seq holds every group enable low and the macro draws only its power-down "
-               "current (Supply current). A rising enable starts a count of clock edges, and each output rises on the edge given below. "
+    out.append("While enable is low, misard_seq holds every group enable low, its clock is gated off at its root once "
+               "every flop has returned to its reset value, and the macro draws only its power-down current (Supply current). "
+               "A rising enable opens the clock gate at once and starts a count of clock edges, and each output rises on the edge given below. "
                "A falling enable clears all four outputs on the next edge, and a new enable starts the count again. "
                "rst_n clears every output at once and is released through two flops.\n")
     out.append(table("Sequencer steps", ["Output", "Clock edge after enable", f"Latest time after enable (ns, {number(1e3 / CLOCK_NS)} MHz)"],
@@ -745,6 +778,39 @@ def render(data):
     out.append("")
     out.append(f"The row's limit for enable to ready is {wake['limit']} {wake['unit']}. The power-down current is measured "
                "only as a level 100 ns after the enables fall, and the time the currents take to decay is not a row.\n")
+    # Give the output's levels in each power state
+    model = data["model"]
+    out.append("Output levels before ready\n~~~~~~~~~~~~~~~~~~~~~~~~~~\n")
+    out.append("In sleep no current flows in the output loads, so both outputs sit at VCC with no differential. Once the "
+               "bias runs and while en_out is low, the output tail is dumped unequally into the two output loads, so the "
+               "output is parked at a static differential about a common mode near the running one. From en_out on, the "
+               "output carries the divided clock, or the free-running one with no LO. The step from sleep to parked, and "
+               "the first periods after en_out, are edges that the PLL must not count: count edges only after ready.\n")
+    parked = by_name["output_parked"]
+    out.append(table("Output levels by state (V, and mV differential)", ["Corner", "Sleep, common mode", "Parked, common mode",
+                                                                      "Parked, differential (mV)", "Parked, smallest (mV)",
+                                                                      "Running, common mode", "Running, swing (mV)"],
+                     [[name, number(model[name]["sleep_level_v"]), number(model[name]["parked_common_mode_v"]),
+                       number(model[name]["parked_mv"]), corner_cell(parked, name), number(model[name]["common_mode_v"]),
+                       number(model[name]["swing_mv"])] for name in names]))
+    out.append("")
+    out.append(f"The levels come from the model bench's block runs (sleep at the power-down operating point, parked as the "
+               f"mean over the 3 ns before en_out, running at 11 GHz), and the smallest parked differential from the wake "
+               f"bench, over the clock period before en_out rises. The row's limit for the parked differential is "
+               f"{parked['limit']} {parked['unit']}.\n")
+
+    # Give the VDIG-absent states
+    absent, release = by_name["powerdown_no_vdig"], by_name["vdig_release"]
+    out.append("VDIG absent\n~~~~~~~~~~~\n")
+    out.append("Each level shifter holds its group off while VDIG is absent, however VCC comes up, and turns an enabled group "
+               "off when VDIG is lost while VCC stays. The no_vdig bench powers VCC up from zero at 3.6 V with VDIG at 0 and "
+               "no LO, on a 10 ns and a 1 us ramp, then wakes the groups with VDIG present and ramps VDIG to 0.\n")
+    out.append(table("VDIG absent, VCC 3.6 V", ["Corner", f"VCC current, worst ({absent['unit']})",
+                                                 f"Release after VDIG falls ({release['unit']})"],
+                     [[name, corner_cell(absent, name), corner_cell(release, name)] for name in names]))
+    out.append("")
+    out.append(f"The limits are {absent['limit']} {absent['unit']} and {release['limit']} {release['unit']}.\n")
+
     out.append(f".. figure:: datasheet_wake.png\n\n   Wake-up at {typical}, {number(data['wake_fin'] / 1e9)} GHz input, from the "
                f"sign-off's wake run (spec/wake/{typical}), {data['wake_source']}. The dotted lines are the sequencer's "
                f"edges, counted back from ready at {number(CLOCK_NS)} ns a clock.\n")
@@ -766,12 +832,16 @@ def render(data):
                "together, 11 GHz input. The sensitivity is that of the extracted ecl_div2 alone, referred to the input "
                "through the input buffer's small-signal gain.\n")
     out.append(table("Model parameters and wake-up", ["Figure"] + names, [
-        ["Sensitivity at 11 / 14 / 17 GHz (mV)"] + [" / ".join(number(model[n][f"sensitivity_{f}ghz_mv"]) for f in (11, 14, 17)) for n in names],
+        ["Table span (GHz)"] + [f"{number(data['band'][n][0][0])} to {number(data['band'][n][-1][0])}" for n in names],
+        ["Sensitivity over the table (mV)"] + [" / ".join(number(value) for _, value in data["band"][n]) for n in names],
         ["Bias settles (ns)"] + [number(model[n]["settle_bias_ns"]) for n in names],
         ["Divider group settles (ns)"] + [number(model[n]["settle_div_ns"]) for n in names],
         ["Buffer settles (ns)"] + [number(model[n]["settle_out_ns"]) for n in names],
         ["Delay, 11 GHz (ps)"] + [number(model[n]["delay_ps"]) for n in names],
+        ["Delay against the transistors, 11 GHz (ps)"] + [number(model[n]["delay_error_ps"]) for n in names],
         ["Swing, 11 GHz (mV)"] + [number(model[n]["swing_mv"]) for n in names],
+        ["Power-down current with the sequencer (uA)"] + [number(powerdown_total(model[n]["icc_off_ua"], model[n]["icc_sequencer_ua"]))
+                                                          for n in names],
         ["Transistor wake-up (ns)"] + [number(model[n]["transistor_wake_ns"]) for n in names],
         ["Model wake-up (ns)"] + [number(model[n]["wake_ns"]) for n in names],
         ["Wake-up error (%)"] + [number(model[n]["wake_error_pct"]) for n in names],

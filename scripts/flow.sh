@@ -16,6 +16,12 @@ if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/misard_seq/config.mk" WORK_H
   exit 1
 fi
 
-# Read violations and slack from the flow's metrics
+# Report the idle power of the routed design
+echo "flow.sh: idle power of the routed sequencer"
+"$root/flow/misard_seq/idle_power.sh" "$work" "$work/idle_power"
+
+# Read violations, slack and idle current
+# The current is the idle power at the flow's fast Liberty corner divided
+# by the nominal supply of that Liberty file.
 echo "flow.sh: reading the metrics"
-python3 "$root/scripts/flow_figures.py" "$work/logs/ihp-sg13g2/misard_seq/base"
+python3 "$root/scripts/flow_figures.py" "$work/logs/ihp-sg13g2/misard_seq/base" --power "$work/idle_power/idle_power.rpt"

@@ -8,9 +8,10 @@ rtl=${SEQUENCER_RTL:-$root/rtl/misard_seq.sv}
 mkdir -p "$work"
 
 # Find the model's parameter files
+# The folder also holds the sequencer's own idle figure, which is not a corner.
 parameters=${MODEL_PARAMETERS:-$root/rtl/params}
 shopt -s nullglob
-files=("$parameters"/*.params)
+files=("$parameters"/misard_model_*.params)
 shopt -u nullglob
 if [[ ${#files[@]} -eq 0 ]]; then
   echo "logic_bench.sh: no parameter file in $parameters" >&2

@@ -128,8 +128,8 @@ def smallest_swing(time, differential, start, stop):
     return min(span_peaks(time, differential, edges))
 
 
-def phase_delay(time, input_differential, output_differential, start, stop):
-    """Mean time from each rising output crossing back to the last rising input crossing."""
+def phase_delays(time, input_differential, output_differential, start, stop):
+    """Time from each rising output crossing in the window back to the last rising input crossing."""
     input_rising, _ = crossings(time, input_differential, hysteresis=0.01)
     output_rising, _ = crossings(time, output_differential)
     output_rising = output_rising[(output_rising >= start) & (output_rising < stop)]
@@ -140,7 +140,12 @@ def phase_delay(time, input_differential, output_differential, start, stop):
             delays.append(edge - earlier[-1])
     if not delays:
         raise MeasureError("no output edge follows an input edge")
-    return float(np.mean(delays))
+    return np.array(delays)
+
+
+def phase_delay(time, input_differential, output_differential, start, stop):
+    """Mean time from each rising output crossing back to the last rising input crossing."""
+    return float(np.mean(phase_delays(time, input_differential, output_differential, start, stop)))
 
 
 def edge_modulation(time_quiet, quiet, time_ripple, ripple, start, stop, input_frequency):
@@ -171,13 +176,18 @@ def edge_modulation(time_quiet, quiet, time_ripple, ripple, start, stop, input_f
 # find the first edge of a lasting valid output
 def valid_from(time, differential, input_frequency, after, minimum_swing=0.3, reference_edges=8):
     """Time of the first output crossing after which every edge is on the divide-by-4 grid,
-    no slot is missed, and every half period peaks above minimum_swing; None if there is none."""
+    no slot is missed, and every complete half period peaks above minimum_swing; None if there is none."""
     output_period = 4 / input_frequency
     tolerance = 1 / input_frequency / 4
     rising, falling = crossings(time, differential)
     edges = sorted([(edge, 1) for edge in rising if edge > after] + [(edge, -1) for edge in falling if edge > after])
-    if len(edges) < 2 * reference_edges or time[-1] - edges[-1][0] > 0.75 * output_period:
+
+    # Reject a missing last edge. A correct output crosses again within half an
+    # output period, give or take the grid tolerance.
+    if len(edges) < 2 * reference_edges or time[-1] - edges[-1][0] > output_period / 2 + tolerance:
         return None
+
+    # check each edge against its own grid
     good = []
     for kind in (1, -1):
         own = np.array([edge for edge, sign in edges if sign == kind])
@@ -188,16 +198,18 @@ def valid_from(time, differential, input_frequency, after, minimum_swing=0.3, re
             spaced = index + 1 == len(own) or round((own[index + 1] - edge) / output_period) == 1
             good.append((edge, abs(deviation) <= tolerance and spaced))
     good = dict(good)
-    peaks = span_peaks(time, differential, [edge for edge, _ in edges] + [time[-1]])
-    ok = []
-    for index, (edge, sign) in enumerate(edges):
-        alternates = index + 1 == len(edges) or edges[index + 1][1] == -sign
-        ok.append(good[edge] and alternates and peaks[index] >= minimum_swing)
+    if not good[edges[-1][0]]:
+        return None
+
+    # Judge the swing of complete half periods only. The window's end cuts the
+    # last one short, so its peak says nothing about the output.
+    peaks = span_peaks(time, differential, [edge for edge, _ in edges])
     first = None
-    for index in range(len(edges) - 1, -1, -1):
-        if not ok[index]:
+    for index in range(len(edges) - 2, -1, -1):
+        edge, sign = edges[index]
+        if not (good[edge] and edges[index + 1][1] == -sign and peaks[index] >= minimum_swing):
             break
-        first = edges[index][0]
+        first = edge
     return first
 
 
@@ -215,6 +227,33 @@ def wake_times(time, enable, ready, differential, input_frequency, logic_high):
     if len(ready_rising) == 0 or valid is None or valid > ready_rising[0]:
         return window, valid_ns
     return ready_rising[0] - start, valid_ns
+
+
+# read the parked output before en_out
+PARKED_SIGN = 1  # outp above outn
+
+
+def parked_level(time, en_bias, en_out, differential, common, logic_high, clock_period):
+    """Smallest parked differential in the design's sign (outp above outn) and the mean common mode,
+    over the clock period before en_out first rises after en_bias."""
+    bias_rising, _ = crossings(time, en_bias - logic_high / 2, hysteresis=0.1 * logic_high)
+    if len(bias_rising) == 0:
+        raise MeasureError("en_bias never rises")
+    out_rising, _ = crossings(time, en_out - logic_high / 2, hysteresis=0.1 * logic_high)
+    out_rising = out_rising[out_rising > bias_rising[0]]
+    if len(out_rising) == 0:
+        raise MeasureError("en_out never rises after en_bias")
+
+    # Take the clock period before en_out rises. en_out follows en_bias by four
+    # clock periods, and the bias is budgeted to settle within two of them.
+    stop = out_rising[0]
+    start = stop - clock_period
+    if start < bias_rising[0]:
+        raise MeasureError(f"en_out rises {1e9 * (stop - bias_rising[0]):.3f} ns after en_bias, within one clock period")
+    span = (time >= start) & (time <= stop)
+    if np.count_nonzero(span) < 2:
+        raise MeasureError("fewer than two points in the parked interval")
+    return float((PARKED_SIGN * differential[span]).min()), float(common[span].mean())
 
 
 # read ngspice raw files and the expanded listing
@@ -395,17 +434,25 @@ def ripple_figures(folder):
 def wake_figures(folder):
     settings_path = os.path.join(folder, "wake_settings.txt")
     settings = parameters(settings_path)
-    require(settings, ["fin", "vdig"], settings_path)
-    time, (enable, ready, differential) = read_wrdata(os.path.join(folder, "wake_wave.txt"), 3)
+    require(settings, ["fin", "vdig", "clock_period"], settings_path)
+    time, (enable, ready, en_bias, en_out, differential, common) = read_wrdata(os.path.join(folder, "wake_wave.txt"), 6)
     ready_time, valid_time = wake_times(time, enable, ready, differential, settings["fin"], settings["vdig"])
     print(f"ready_ns = {1e9 * ready_time:.3f}")
     print(f"valid_ns = {1e9 * valid_time:.3f}")
+
+    # Print a parked level of the wrong sign, or one that changes sign, as 0 mV.
+    parked, parked_common = parked_level(time, en_bias, en_out, differential, common, settings["vdig"],
+                                         settings["clock_period"])
+    if parked <= 0:
+        print(f"note: the parked differential reaches {1000 * parked:.2f} mV in the design's sign (outp above outn)")
+    print(f"parked_mv = {1000 * max(parked, 0.0):.2f}")
+    print(f"parked_cm_v = {parked_common:.4f}")
 
 
 def soa_figures(folder):
     settings_path = os.path.join(folder, "soa_settings.txt")
     settings = parameters(settings_path)
-    require(settings, ["fin", "bias_on", "all_off", "operate", "sweep_from"], settings_path)
+    require(settings, ["fin", "bias_on", "out_on", "all_off", "operate", "sweep_from"], settings_path)
     listing = os.path.join(folder, "soa_listing.txt")
     tran_path = os.path.join(folder, "soa_tran.raw")
     tran = read_raw(tran_path)
@@ -421,6 +468,8 @@ def soa_figures(folder):
     window, end, idle = stress_window(time, supply, settings["bias_on"], settings["all_off"])
     macro = npn_terminals(listing, "xdut")
     (vce, vce_device), (vcb, vcb_device) = stress(tran, macro, window, tran_path)
+    parked = (time >= settings["bias_on"]) & (time < settings["out_on"])
+    (parked_vce, parked_device), _ = stress(tran, macro, parked, tran_path)
     swept = npn_terminals(listing, "xsweep")
     (sweep_vce, sweep_vce_device), (sweep_vcb, sweep_vcb_device) = stress(
         tran, swept, time >= settings["sweep_from"], tran_path)
@@ -429,6 +478,7 @@ def soa_figures(folder):
     if sweep_vcb > vcb:
         vcb, vcb_device = sweep_vcb, sweep_vcb_device
     print(f"note: {len(macro)} npn13G2 in the macro, {len(swept)} in the swept output stage; worst Vce {vce_device}, worst Vcb {vcb_device}")
+    print(f"note: parked (en_bias high, en_out low) worst Vce {parked_vce:.4f} V at {parked_device}")
     print(f"vce_max_v = {vce:.4f}")
     print(f"vcb_max_v = {vcb:.4f}")
 

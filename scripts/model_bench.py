@@ -17,10 +17,14 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 DECKS = os.path.join(ROOT, "bench", "model")
-FREQUENCIES = (11e9, 14e9, 17e9)
+BAND = (11e9, 14e9, 17e9)
+BELOW = (8e9,)
+ABOVE = (20e9, 24e9)
 LOWEST = 0.010
 HIGHEST = 0.400
 STEPS = 6
+NEIGHBOUR_STEPS = 4
+SEQUENCER = os.path.join(ROOT, "rtl", "params", "misard_seq_sleep.params")
 WAKE_FREQUENCY = 11e9
 SETTLE_BAND = 0.02
 LINE_BAND = 0.1
@@ -135,6 +139,17 @@ def chain_delay(time, stages, start, stop):
     return total
 
 
+def circular_delay(time, source, output, start, stop, frequency):
+    """Delay from each rising output crossing back to the last rising input crossing, averaged on the circle of
+    one input period, so that edges on both sides of an input crossing do not average to half a period."""
+    return measure.circular_mean(measure.phase_delays(time, source, output, start, stop), 1 / frequency)
+
+
+def delay_difference(first, second, frequency):
+    """Size of the difference of two delays taken modulo one input period."""
+    return abs(float(measure.wrapped(first - second, 1 / frequency)))
+
+
 def free_run_frequency(time, differential, start):
     """Output frequency of the chain with no input, zero if it does not oscillate."""
     rising, _ = measure.crossings(time, differential)
@@ -167,6 +182,31 @@ def bisect(divides, lowest=LOWEST, highest=HIGHEST, steps=STEPS):
     if not found:
         raise MeasureError(f"no division at any amplitude tried, up to {1e3 * low:.1f} mV")
     return high
+
+
+def sensitivity_table(divides):
+    """Smallest dividing amplitude at each frequency of the band and beyond it, where the cell still divides.
+
+    The first point of the band is bisected over the whole range. Every other point
+    starts from its neighbour's figure, within a factor of 2 either way, in fewer
+    steps. A point beyond the band where the cell does not divide ends the table on
+    that side; inside the band it is an error.
+    """
+    found = {BAND[0]: bisect(lambda amplitude: divides(BAND[0], amplitude))}
+    for side, previous in ((BAND[1:], BAND[0]), (ABOVE, BAND[-1]), (sorted(BELOW, reverse=True), BAND[0])):
+        for frequency in side:
+            neighbour = found[previous]
+            try:
+                found[frequency] = bisect(lambda amplitude: divides(frequency, amplitude), neighbour / 2, neighbour * 2,
+                                          NEIGHBOUR_STEPS)
+            except MeasureError:
+                if frequency in BAND:
+                    raise
+                progress(f"ecl_div2 does not divide at {frequency / 1e9:g} GHz up to {2e3 * neighbour:.1f} mV, "
+                         f"so the table ends at {previous / 1e9:g} GHz")
+                break
+            previous = frequency
+    return sorted(found.items())
 
 
 def inbuf_gain(folder, frequencies):
@@ -220,8 +260,13 @@ def staged_figures(folder):
         raise MeasureError("the output is not valid by the start of the measurement window")
     figures["settle_out_ns"] = 1e9 * (buffer_valid - out_on)
 
+    # Read the output's parked levels
+    figures["parked_mv"] = 1e3 * average(time, output, out_on - 3e-9, out_on - 0.1e-9)
+    figures["parked_common_mode_v"] = average(time, common_mode, out_on - 3e-9, out_on - 0.1e-9)
+
     # Measure the running macro
     figures["delay_ps"] = 1e12 * chain_delay(time, [source, clock0, clock1, clock2, output], measure_from, fade_at)
+    figures["phase_delay_ps"] = 1e12 * circular_delay(time, source, output, measure_from, fade_at, fin)
     figures["swing_mv"] = 1e3 * measure.smallest_swing(time, output, measure_from, fade_at)
     figures["common_mode_v"] = average(time, common_mode, measure_from, fade_at)
     bias_current = average(time, supply, div_on - 3e-9, div_on - 0.1e-9)
@@ -250,17 +295,39 @@ def staged_timing(core_settle_ns):
 
 
 def transistor_wake(folder):
-    values = settings(folder, "wake_all", ["fin", "vdig", "icc_off"])
+    values = settings(folder, "wake_all", ["fin", "vdig", "icc_off", "sleep_level"])
     time, (enable, output) = measure.read_wrdata(os.path.join(folder, "wake_all_wave.txt"), 2)
     start = rising_edge(time, enable, values["vdig"])
     valid = measure.valid_from(time, output, values["fin"], start)
     window = time[-1] - start
-    return (window if valid is None else valid - start), abs(values["icc_off"])
+    return (window if valid is None else valid - start), abs(values["icc_off"]), values["sleep_level"]
 
 
 # Write the parameters and wake the model
 NAMES = ("delay_ps", "swing_mv", "common_mode_v", "free_run_ghz", "icc_off_ua", "icc_bias_ma", "icc_div_ma",
-         "icc_out_ma", "settle_bias_ns", "settle_div_ns", "settle_out_ns")
+         "icc_out_ma", "settle_bias_ns", "settle_div_ns", "settle_out_ns", "sleep_level_v", "parked_mv",
+         "parked_common_mode_v", "icc_sequencer_ua")
+
+
+def sequencer_sleep(path=SEQUENCER):
+    """The routed sequencer's idle current, from the file that make flow writes in the model's own format."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file, run make flow")
+    found = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            try:
+                if len(fields) != 2 or fields[0] != "icc_sequencer_ua":
+                    raise ValueError
+                found.append(float(fields[1]))
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable line: {line.strip()}")
+    if len(found) != 1:
+        raise MeasureError(f"{path}: needs exactly one icc_sequencer_ua line, has {len(found)}")
+    return found[0]
 
 
 def write_parameters(path, corner, figures, table):
@@ -273,7 +340,7 @@ def write_parameters(path, corner, figures, table):
 
 
 def read_model_wave(path):
-    """Time, enable and differential output that the model testbench wrote."""
+    """Time, enable and differential output that the model testbench wrote, beside its supply current and common mode."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     rows = []
@@ -281,7 +348,7 @@ def read_model_wave(path):
         for number, line in enumerate(handle, 1):
             fields = line.split()
             try:
-                if len(fields) != 4:
+                if len(fields) != 5:
                     raise ValueError
                 rows.append([float(field) for field in fields])
             except ValueError:
@@ -308,18 +375,33 @@ def run_icarus(top, sources, overrides, work):
     return run.stdout
 
 
-def model_wake(parameters, work, window_ns, frequency=WAKE_FREQUENCY):
-    """Enable to a lasting valid output of the model in Icarus, all three enables together."""
+def model_run(parameters, work, window_ns, frequency):
+    """Time, enable and differential output of the model in Icarus, all three enables together."""
     wave = os.path.join(work, "model_wave.txt")
     printed = run_icarus("model_wake_tb", [os.path.join(ROOT, "rtl", "misard_model.sv"), os.path.join(DECKS, "model_wake_tb.sv")],
                          {"PARAMETERS": f'"{parameters}"', "WAVE": f'"{wave}"', "FREQUENCY_GHZ": f"{frequency / 1e9:g}",
                           "WINDOW_NS": f"{window_ns:g}"}, work)
     if "model_wake_tb: done" not in printed:
         raise RunFailed(f"the model testbench did not finish, see {work}/model_wake_tb.log")
-    time, enable, output = read_model_wave(wave)
+    return read_model_wave(wave)
+
+
+def model_wake(parameters, work, window_ns, frequency=WAKE_FREQUENCY):
+    """Enable to a lasting valid output of the model."""
+    time, enable, output = model_run(parameters, work, window_ns, frequency)
     start = time[np.nonzero(enable > 0.5)[0][0]]
     valid = measure.valid_from(time, output, frequency, start)
     return (time[-1] - start) if valid is None else valid - start
+
+
+def model_phase_delay(parameters, work, window_ns, frequency):
+    """The model's delay measured as the transistors' is, over the second half of a run with a valid output.
+
+    The testbench's input is a sine that rises through zero at whole input periods.
+    """
+    time, _, output = model_run(parameters, work, window_ns, frequency)
+    source = np.sin(2 * np.pi * frequency * time)
+    return circular_delay(time, source, output, time[-1] / 2, time[-1], frequency)
 
 
 def sequencer_failures(parameters, work):
@@ -348,12 +430,13 @@ def main():
 
     try:
         # Bisect the divider's sensitivity and refer it to the input
-        progress(f"{corner}: sensitivity of ecl_div2 alone at {', '.join(f'{f / 1e9:g}' for f in FREQUENCIES)} GHz")
+        frequencies = sorted(BELOW + BAND + ABOVE)
+        progress(f"{corner}: sensitivity of ecl_div2 alone at {', '.join(f'{f / 1e9:g}' for f in frequencies)} GHz")
         simulate(os.path.join(DECKS, "inbuf_gain.sp"), os.path.join(work, "inbuf_gain"), header, netlist)
-        gains = inbuf_gain(os.path.join(work, "inbuf_gain"), FREQUENCIES)
+        cell = sensitivity_table(lambda frequency, amplitude: toggle_divides(header, netlist, work, frequency, amplitude))
+        gains = inbuf_gain(os.path.join(work, "inbuf_gain"), [frequency for frequency, _ in cell])
         table = []
-        for frequency, gain in zip(FREQUENCIES, gains):
-            divider = bisect(lambda amplitude: toggle_divides(header, netlist, work, frequency, amplitude))
+        for (frequency, divider), gain in zip(cell, gains):
             table.append((frequency, divider / gain))
             progress(f"{corner}: {frequency / 1e9:g} GHz: ecl_div2 divides from {1e3 * divider:.1f} mV, "
                      f"input buffer gain {gain:.2f}, {1e3 * divider / gain:.2f} mV at the input")
@@ -374,8 +457,9 @@ def main():
         progress(f"{corner}: transistor wake-up, three enables together")
         simulate(os.path.join(DECKS, "wake_all.sp"), os.path.join(work, "wake_all"), header, netlist,
                  window=f"{max(30.0, 1e9 * core + 20.0):.1f}n")
-        transistor_ns, off_current = transistor_wake(os.path.join(work, "wake_all"))
+        transistor_ns, off_current, figures["sleep_level_v"] = transistor_wake(os.path.join(work, "wake_all"))
         figures["icc_off_ua"] = 1e6 * off_current
+        figures["icc_sequencer_ua"] = sequencer_sleep()
 
         # Write the parameters and wake the model
         parameters = os.path.join(work, "misard_model.params")
@@ -383,6 +467,12 @@ def main():
         progress(f"{corner}: model wake-up in Icarus")
         window = max(30.0, figures["settle_bias_ns"] + max(figures["settle_div_ns"], figures["settle_out_ns"]) + 20.0)
         model_ns = model_wake(parameters, work, window)
+
+        # Compare the model's delay with the transistors' at the staged run's frequency
+        staged_fin = float(measure.parameters(os.path.join(work, "staged", "staged_settings.txt"))["fin"])
+        progress(f"{corner}: model delay at {staged_fin / 1e9:g} GHz in Icarus")
+        model_delay = model_phase_delay(parameters, work, window, staged_fin)
+        delay_error = delay_difference(model_delay, 1e-12 * figures["phase_delay_ps"], staged_fin)
 
         # Run the sequencer's testbench on these parameters
         progress(f"{corner}: sequencer testbench around the model")
@@ -394,6 +484,9 @@ def main():
     for name in NAMES:
         print(f"{name} = {figures[name]:.6g}")
     print(f"free_run_swing_mv = {figures['free_run_swing_mv']:.2f}")
+    print(f"transistor_phase_delay_ps = {figures['phase_delay_ps']:.3f}")
+    print(f"model_phase_delay_ps = {1e12 * model_delay:.3f}")
+    print(f"delay_error_ps = {1e12 * delay_error:.3f}")
     for frequency, amplitude in table:
         print(f"sensitivity_{frequency / 1e9:g}ghz_mv = {1e3 * amplitude:.3f}")
     print(f"transistor_wake_ns = {1e9 * transistor_ns:.3f}")

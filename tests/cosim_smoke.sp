@@ -35,6 +35,7 @@ abridge_out [ready_d en_out_d en_div_d en_bias_d] [ready en_out en_div en_bias]
 .save enable ready en_out en_div en_bias
 
 .control
+set num_threads=1
 echo "cosim_smoke: running 60 ns transient"
 tran 10p 60n
 

@@ -9,6 +9,7 @@ module misard_seq_smoke_tb;
   logic en_bias, en_div, en_out, ready;
   int passed = 0;
   int failed = 0;
+  int gated_edges = 0;
 
   misard_seq dut (
     .clk     (clk),
@@ -21,6 +22,9 @@ module misard_seq_smoke_tb;
   );
 
   always #2.5 clk = ~clk;
+
+  always @(posedge dut.gated_clock)
+    gated_edges++;
 
   // Compare the four outputs with an expected set
   task automatic check(input string label, input logic [3:0] expected);
@@ -82,6 +86,17 @@ module misard_seq_smoke_tb;
       passed++;
     end
     check("idle after reset", 4'b0000);
+
+    // Check that the flops' clock stops while idle
+    $display("misard_seq_smoke_tb: clock gate");
+    gated_edges = 0;
+    repeat (4) step_edge();
+    if (gated_edges == 0) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %0d flop clock edges in 4 idle periods at %0t", gated_edges, $time);
+    end
 
     // Walk the full wake-up sequence
     $display("misard_seq_smoke_tb: edge numbers");

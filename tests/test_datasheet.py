@@ -136,6 +136,21 @@ class Readers(unittest.TestCase):
         self.assertEqual(ports, [("clk", "input"), ("ready", "output")])
         self.assertEqual(edges, {"en_bias": 1, "en_div": 2, "en_out": 4, "ready": 9})
 
+    def test_model_band_in_frequency_order(self):
+        path = write(self.folder, "command.log", "sensitivity_24ghz_mv = 11.4\nsensitivity_8ghz_mv = 16.7\nsensitivity_11ghz_mv = 15.5\n")
+        self.assertEqual(datasheet.model_band(path), [(8.0, 16.7), (11.0, 15.5), (24.0, 11.4)])
+
+    def test_model_band_of_one_point_fails(self):
+        path = write(self.folder, "command.log", "sensitivity_11ghz_mv = 15.5\n")
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.model_band(path)
+
+    def test_powerdown_adds_the_sequencer(self):
+        self.assertAlmostEqual(datasheet.powerdown_total(0.62, 2.9), 3.52)
+        self.assertAlmostEqual(datasheet.powerdown_total(2.9, 0.62), 3.52)
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.powerdown_total(-0.62, 2.9)
+
     def test_unknown_pin_fails(self):
         path = write(self.folder, "misard.spice", ".subckt misard inp inn outp outn en_bias en_div en_out vcc vdig vss trim\n.ends\n")
         with self.assertRaises(datasheet.DatasheetError):

@@ -1,13 +1,18 @@
 #!/usr/bin/env python3
 """Known-answer tests of the flow's figures."""
 
+import contextlib
+import io
 import json
 import os
+import shutil
 import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import flow_figures  # noqa: E402
 
 
@@ -55,6 +60,95 @@ class Figures(unittest.TestCase):
         write_metrics(self.folder, {"detailedroute__route__drc_errors": 0.5}, {"finish__timing__setup__ws": 1.0, "finish__timing__hold__ws": 1.0})
         with self.assertRaises(flow_figures.FlowError):
             flow_figures.figures(self.folder)
+
+
+class SleepCurrent(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        with open(os.path.join(CASES, "flow_idle_power.rpt")) as handle:
+            self.known = handle.read()
+        shutil.copy(os.path.join(CASES, "flow_supply.lib"), self.folder)
+
+    def write(self, text, name="idle_power.rpt"):
+        path = os.path.join(self.folder, name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_known_answer(self):
+        # 28 uW at the Liberty file's 1.40 V; the internal column alone would give 16.89
+        self.assertAlmostEqual(flow_figures.sleep_current(os.path.join(CASES, "flow_idle_power.rpt")), 20.0, places=9)
+
+    def test_voltage_comes_from_the_liberty_file(self):
+        with open(os.path.join(CASES, "flow_supply.lib")) as handle:
+            liberty = handle.read().replace("nom_voltage : 1.40;", "nom_voltage : 0.70;")
+        self.write(liberty, "half_supply.lib")
+        report = self.write(self.known.replace("liberty flow_supply.lib", "liberty half_supply.lib"))
+        self.assertAlmostEqual(flow_figures.sleep_current(report), 40.0, places=9)
+
+    def test_main_prints_the_figure(self):
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            status = flow_figures.main(["--power", os.path.join(CASES, "flow_idle_power.rpt")])
+        self.assertEqual(status, 0)
+        self.assertEqual(output.getvalue(), "sleep_current_ua = 20.00\n")
+
+    def test_unannotated_pins_fail(self):
+        with self.assertRaisesRegex(flow_figures.FlowError, "2 pins without activity"):
+            flow_figures.sleep_current(os.path.join(CASES, "flow_idle_unannotated.rpt"))
+
+    def test_nothing_annotated_fails(self):
+        report = self.write(self.known.replace("vcd           127", "vcd             0"))
+        with self.assertRaises(flow_figures.FlowError):
+            flow_figures.sleep_current(report)
+
+    def test_missing_counts_fail(self):
+        report = self.write(self.known.replace("unannotated     0\n", ""))
+        with self.assertRaises(flow_figures.FlowError):
+            flow_figures.sleep_current(report)
+
+    def test_missing_report_fails(self):
+        with self.assertRaises(flow_figures.FlowError):
+            flow_figures.sleep_current(os.path.join(self.folder, "no_such.rpt"))
+
+    def test_cut_report_fails(self):
+        report = self.write(self.known[:self.known.index("Total ")])
+        with self.assertRaises(flow_figures.FlowError):
+            flow_figures.sleep_current(report)
+
+    def test_garbled_total_fails(self):
+        report = self.write(self.known.replace("2.800000e-05 100.0%", "nan(ind) 100.0%"))
+        with self.assertRaises(flow_figures.FlowError):
+            flow_figures.sleep_current(report)
+
+    def test_nan_total_fails(self):
+        report = self.write(self.known.replace("2.800000e-05 100.0%", "nan 100.0%"))
+        with self.assertRaises(flow_figures.FlowError):
+            flow_figures.sleep_current(report)
+
+    def test_zero_power_fails(self):
+        text = self.known
+        for value in ("1.121000e-05", "1.200000e-07", "1.667000e-05", "2.800000e-05"):
+            text = text.replace(value, "0.000000e+00")
+        report = self.write(text)
+        with self.assertRaisesRegex(flow_figures.FlowError, "zero"):
+            flow_figures.sleep_current(report)
+
+    def test_groups_that_miss_the_total_fail(self):
+        report = self.write(self.known.replace("1.667000e-05  59.5%", "3.334000e-05  59.5%"))
+        with self.assertRaises(flow_figures.FlowError):
+            flow_figures.sleep_current(report)
+
+    def test_liberty_without_voltage_fails(self):
+        self.write("library (flow_supply) {\n  nom_temperature : -40;\n}\n", "flow_supply.lib")
+        report = self.write(self.known)
+        with self.assertRaises(flow_figures.FlowError):
+            flow_figures.sleep_current(report)
+
+    def test_missing_liberty_line_fails(self):
+        report = self.write(self.known.replace("idle_power: liberty flow_supply.lib\n", ""))
+        with self.assertRaises(flow_figures.FlowError):
+            flow_figures.sleep_current(report)
 
 
 if __name__ == "__main__":

@@ -26,8 +26,8 @@ run() {
 
 # Compare one figure of a run, or its failure, with the known answer
 # A wanted value of "some" stands for any count above zero. A run that must
-# fail also names the message that its log must hold, so that it cannot
-# pass by failing for another reason.
+# fail or count failures can also name a message that its log must hold, so
+# that it cannot pass by failing for another reason.
 expect() {
   local name=$1 figure=$2 wanted=$3 message=${4:-} value
   if [[ $(cat "$work/$name.status") == failed ]]; then
@@ -38,8 +38,9 @@ expect() {
   if [[ $wanted == failed && $value == failed ]] && grep -qF -- "$message" "$work/$name.log"; then
     echo "test_logic_bench.sh: $name fails with \"$message\", as it must"
     passed=$((passed + 1))
-  elif [[ $wanted != failed ]] && { [[ "$value" == "$wanted" ]] || [[ $wanted == some && $value =~ ^[0-9]+$ && $value -gt 0 ]]; }; then
-    echo "test_logic_bench.sh: $name gives $figure $value, as it must"
+  elif [[ $wanted != failed ]] && { [[ "$value" == "$wanted" ]] || [[ $wanted == some && $value =~ ^[0-9]+$ && $value -gt 0 ]]; } \
+       && grep -qF -- "$message" "$work/$name.log"; then
+    echo "test_logic_bench.sh: $name gives $figure $value${message:+ with \"$message\"}, as it must"
     passed=$((passed + 1))
   else
     echo "test_logic_bench.sh: $name gives $figure ${value:-nothing}, expected $wanted ${message:+with \"$message\"}"
@@ -64,6 +65,15 @@ patch -s -p1 -d "$work/ready_early_tree" < "$root/tests/faults/ready_early.patch
 sed -e 's/en_out  <= step_next >= OUT_STEP;/en_out  <= 1'"'"'b0;/' "$root/rtl/misard_seq.sv" > "$work/out_never.sv"
 grep -q 'en_out  <= step_next' "$work/out_never.sv" && { echo "test_logic_bench.sh: could not hold en_out low"; exit 1; }
 
+# Write a copy whose clock gate watches enable and the outputs alone
+perl -0pe 's/assign idle = [^;]*;/assign idle = !enable && !en_bias && !en_div && !en_out && !ready;/' \
+  "$root/rtl/misard_seq.sv" > "$work/outputs_gate.sv"
+grep -q 'assign idle = !enable && !en_bias' "$work/outputs_gate.sv" || { echo "test_logic_bench.sh: could not narrow the clock gate"; exit 1; }
+
+# Write a copy whose clock gate never closes
+sed -e 's/gate_open = !idle;/gate_open = 1'"'"'b1;/' "$root/rtl/misard_seq.sv" > "$work/gate_open.sv"
+grep -q 'gate_open = 1' "$work/gate_open.sv" || { echo "test_logic_bench.sh: could not hold the clock gate open"; exit 1; }
+
 # Write an empty parameter directory and one with a garbled line
 mkdir -p "$work/no_parameters" "$work/garbled_parameters"
 cp "$parameters"/*.params "$work/garbled_parameters/" || { echo "test_logic_bench.sh: no parameter file in $parameters"; exit 1; }
@@ -82,6 +92,11 @@ run ready_early "$work/ready_early_tree/rtl/misard_seq.sv" "$parameters"
 expect ready_early failures some
 run out_never "$work/out_never.sv" "$parameters"
 expect out_never failures some
+run outputs_gate "$work/outputs_gate.sv" "$parameters"
+expect outputs_gate failures some "en_bias rose on edge 3 after enable, expected 1"
+expect outputs_gate failures some "ready rose on edge 1 after enable, expected 7"
+run gate_open "$work/gate_open.sv" "$parameters"
+expect gate_open failures some "the flops' clock ran while the sequencer was idle"
 run missing_rtl "$work/no_such_file.sv" "$parameters"
 expect missing_rtl failures failed "No such file or directory"
 run missing_parameters "$root/rtl/misard_seq.sv" "$work/no_such_directory"

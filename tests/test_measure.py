@@ -209,10 +209,145 @@ class Wake(unittest.TestCase):
         _, valid_time = measure.wake_times(time, enable, ready, output, self.fin, 1.2)
         self.assertAlmostEqual(valid_time, 30e-9, delta=0.01e-9)
 
+    def last_crossing(self, before):
+        """Time of the last output crossing of the grown wave before the given time."""
+        half = 2 / self.fin
+        return 30e-12 + math.floor((before - 30e-12) / half) * half
+
+    def test_window_ending_just_after_a_crossing(self):
+        stop = self.last_crossing(30e-9) + 29e-12
+        time, enable, ready, output = self.waves(stop=stop)
+        ready_time, valid_time = measure.wake_times(time, enable, ready, output, self.fin, 1.2)
+        self.assertAlmostEqual(ready_time, 12e-9, delta=0.01e-9)
+        self.assertGreater(valid_time, 8e-9)
+        self.assertLess(valid_time, 9.5e-9)
+
+    def test_window_ending_just_before_a_crossing(self):
+        stop = self.last_crossing(30e-9) + 2 / self.fin - 2e-12
+        time, enable, ready, output = self.waves(stop=stop)
+        ready_time, valid_time = measure.wake_times(time, enable, ready, output, self.fin, 1.2)
+        self.assertAlmostEqual(ready_time, 12e-9, delta=0.01e-9)
+        self.assertLess(valid_time, 9.5e-9)
+
+    def test_missing_last_edge_fails(self):
+        last = self.last_crossing(28e-9)
+        stop = last + 0.6 * 4 / self.fin
+        time, enable, ready, output = self.waves(stop=stop)
+        held = time > last + 1 / self.fin
+        output[held] = output[np.argmax(held)]
+        ready_time, valid_time = measure.wake_times(time, enable, ready, output, self.fin, 1.2)
+        self.assertAlmostEqual(ready_time, time[-1], delta=0.01e-9)
+        self.assertAlmostEqual(valid_time, time[-1], delta=0.01e-9)
+
+    def test_short_last_complete_half_period_fails(self):
+        last = self.last_crossing(30e-9)
+        time, enable, ready, output = self.waves(stop=last + 29e-12)
+        short = (time > last - 2 / self.fin) & (time < last)
+        output[short] *= 0.7
+        ready_time, valid_time = measure.wake_times(time, enable, ready, output, self.fin, 1.2)
+        self.assertAlmostEqual(ready_time, time[-1], delta=0.01e-9)
+        self.assertAlmostEqual(valid_time, time[-1], delta=0.01e-9)
+
     def test_enable_that_never_rises_fails(self):
         time, enable, ready, output = self.waves()
         with self.assertRaises(measure.MeasureError):
             measure.wake_times(time, np.zeros_like(time), ready, output, self.fin, 1.2)
+
+
+class Parked(unittest.TestCase):
+    clock_period = 5e-9
+
+    def waves(self, level=0.15, out_on=20e-9, stop=30e-9):
+        time = np.arange(0, stop, 1e-12)
+        en_bias = np.where(time > 3e-9, 1.2, 0.0)
+        en_out = np.where(time > out_on, 1.2, 0.0) if out_on else np.zeros_like(time)
+        differential = level * np.clip((time - 3e-9) / 5e-9, 0, 1)
+        running = time > (out_on or stop) + 0.5e-9
+        differential[running] = divided(time[running], amplitude=0.4, frequency=11e9)
+        common = np.where(time > 3e-9, 2.8, 3.3)
+        return time, en_bias, en_out, differential, common
+
+    def level(self, time, en_bias, en_out, differential, common):
+        return measure.parked_level(time, en_bias, en_out, differential, common, 1.2, self.clock_period)
+
+    def test_known_parked_level(self):
+        parked, common = self.level(*self.waves())
+        self.assertAlmostEqual(parked, 0.15, delta=0.0005)
+        self.assertAlmostEqual(common, 2.8, delta=0.001)
+
+    def test_smallest_level_in_both_orders(self):
+        for first, second in ((0.12, 0.13), (0.13, 0.12)):
+            time, en_bias, en_out, differential, common = self.waves()
+            differential[(time > 16e-9) & (time < 16.2e-9)] = first
+            differential[(time > 18e-9) & (time < 18.2e-9)] = second
+            self.assertAlmostEqual(self.level(time, en_bias, en_out, differential, common)[0], 0.12, delta=0.0005)
+
+    def test_dip_before_the_last_clock_period_is_ignored(self):
+        time, en_bias, en_out, differential, common = self.waves()
+        differential[(time > 14e-9) & (time < 14.2e-9)] = 0.05
+        self.assertAlmostEqual(self.level(time, en_bias, en_out, differential, common)[0], 0.15, delta=0.0005)
+
+    def test_sign_flip_fails(self):
+        time, en_bias, en_out, differential, common = self.waves()
+        differential[(time > 17e-9) & (time <= 20e-9)] = -0.15
+        self.assertLess(self.level(time, en_bias, en_out, differential, common)[0], 0)
+
+    def test_wrong_sign_fails(self):
+        parked, _ = self.level(*self.waves(level=-0.15))
+        self.assertAlmostEqual(parked, -0.15, delta=0.0005)
+
+    def test_missing_en_out_edge_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.level(*self.waves(out_on=None))
+
+    def test_en_out_within_a_clock_period_of_en_bias_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.level(*self.waves(out_on=6e-9))
+
+    def folder(self, level=0.15, out_on=20e-9):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        with open(os.path.join(folder, "wake_settings.txt"), "w") as handle:
+            handle.write(f"fin = 11e9\nvdig = 1.2\nclock_period = {self.clock_period}\n")
+        time, en_bias, en_out, differential, common = self.waves(level, out_on)
+        enable = np.where(time > 2e-9, 1.2, 0.0)
+        ready = np.where(time > 26e-9, 1.2, 0.0)
+        columns = [enable, ready, en_bias, en_out, differential, common]
+        np.savetxt(os.path.join(folder, "wake_wave.txt"),
+                   np.column_stack([value for column in columns for value in (time, column)]))
+        return folder
+
+    def figures(self, folder):
+        lines = io.StringIO()
+        with contextlib.redirect_stdout(lines):
+            measure.wake_figures(folder)
+        return {name.strip(): float(value) for name, _, value in (line.partition("=") for line in lines.getvalue().splitlines())
+                if value and not name.startswith("note")}
+
+    def test_wake_bench_prints_the_parked_level(self):
+        figures = self.figures(self.folder())
+        self.assertAlmostEqual(figures["parked_mv"], 150, delta=0.5)
+        self.assertAlmostEqual(figures["parked_cm_v"], 2.8, delta=0.001)
+
+    def test_wake_bench_prints_a_wrong_sign_as_zero(self):
+        self.assertEqual(self.figures(self.folder(level=-0.15))["parked_mv"], 0)
+
+    def test_wake_bench_without_en_out_exits_nonzero(self):
+        os.environ["SIGNOFF_DIR"] = self.folder(out_on=None)
+        self.assertEqual(measure.main(["wake"]), 1)
+
+    def test_wake_bench_without_wave_exits_nonzero(self):
+        folder = self.folder()
+        os.unlink(os.path.join(folder, "wake_wave.txt"))
+        os.environ["SIGNOFF_DIR"] = folder
+        self.assertEqual(measure.main(["wake"]), 1)
+
+    def test_wake_bench_with_old_wave_exits_nonzero(self):
+        folder = self.folder()
+        wave = np.loadtxt(os.path.join(folder, "wake_wave.txt"))
+        np.savetxt(os.path.join(folder, "wake_wave.txt"), wave[:, :6])
+        os.environ["SIGNOFF_DIR"] = folder
+        self.assertEqual(measure.main(["wake"]), 1)
 
 
 class SafeOperatingArea(unittest.TestCase):
@@ -316,7 +451,7 @@ class SafeOperatingArea(unittest.TestCase):
         with open(os.path.join(folder, "soa_listing.txt"), "w") as handle:
             handle.write(self.listing)
         with open(os.path.join(folder, "soa_settings.txt"), "w") as handle:
-            handle.write("fin = 17e9\nbias_on = 4e-9\nall_off = 36e-9\noperate = 30e-9\nsweep_from = 5e-9\n")
+            handle.write("fin = 17e9\nbias_on = 4e-9\nout_on = 20e-9\nall_off = 36e-9\noperate = 30e-9\nsweep_from = 5e-9\n")
         os.environ["SIGNOFF_DIR"] = folder
         self.assertEqual(measure.main(["soa"]), 1)
         vectors["i(vcc)"] = np.where((time > 4e-9) & (time < 40e-9), -19e-3, -1e-6)

@@ -40,17 +40,32 @@ def run(work, parameters, frequency_ghz=14.0, amplitude=0.25, window_ns=20.0):
     if result.returncode != 0 or "model_wake_tb: done" not in result.stdout:
         return None
     data = np.loadtxt(wave)
-    return data[:, 0], data[:, 2], data[:, 3]
+    return data[:, 0], data[:, 2], data[:, 3], data[:, 4], result.stdout + result.stderr
+
+
+def at(time, signal, when_ns):
+    return float(signal[np.searchsorted(time, when_ns * 1e-9)])
 
 
 def main():
     with tempfile.TemporaryDirectory() as work:
         # Wake up: bias 5 ns, then the slower of divider (1 ns) and buffer (2 ns)
-        time, output, supply = run(work, "known.params", frequency_ghz=11.0)
+        time, output, supply, common_mode, _ = run(work, "known.params", frequency_ghz=11.0)
         valid = measure.valid_from(time, output, 11e9, ENABLE_NS * 1e-9)
         wake = None if valid is None else 1e9 * valid - ENABLE_NS
         check("wake-up, buffer slowest", wake is not None and 7.0 <= wake <= 7.0 + 0.5 / 2.75, f"{wake} ns, 7.0 to 7.18 expected")
-        time, output, _ = run(work, "later_divider.params", frequency_ghz=11.0)
+
+        # Levels in sleep, while the bias settles, parked and running
+        for label, when_ns, differential, level in (("asleep", 0.5, 0.0, 3.3), ("bias settling", 5.5, 0.0, 3.3),
+                                                     ("parked", 6.5, -0.15, 3.0), ("running", 12.0, None, 2.9)):
+            found = at(time, output, when_ns), at(time, common_mode, when_ns)
+            wanted = abs(found[0]) - 0.4 if differential is None else found[0] - differential
+            check(f"levels {label}", abs(wanted) < 1e-9 and abs(found[1] - level) < 1e-9,
+                  f"{found[0]:.4f} V differential about {found[1]:.4f} V, {differential if differential is not None else '+-0.4'} about {level} expected")
+
+        # Sequencer idle current only while every enable is low
+        check("sleep current", abs(at(time, supply, 0.5) - 4e-6) < 1e-12, f"{1e6 * at(time, supply, 0.5):.4f} uA, 4 expected")
+        time, output, _, _, _ = run(work, "later_divider.params", frequency_ghz=11.0)
         valid = measure.valid_from(time, output, 11e9, ENABLE_NS * 1e-9)
         wake = None if valid is None else 1e9 * valid - ENABLE_NS
         check("wake-up, divider slowest", wake is not None and 8.0 <= wake <= 8.0 + 0.5 / 2.75, f"{wake} ns, 8.0 to 8.18 expected")
@@ -60,28 +75,46 @@ def main():
         check("swing", abs(np.abs(output[-1]) - 0.4) < 1e-9, f"{np.abs(output[-1])} V, 0.4 expected")
 
         # Divide a 14 GHz input by 4 with each delay
+        # The input sine rises through zero at whole input periods, so each output
+        # edge lies half an input period plus the delay after one
         for parameters, delay_ps in (("known.params", 50.0), ("later_divider.params", 20.0)):
-            time, output, _ = run(work, parameters)
+            time, output, _, _, _ = run(work, parameters)
             rising, falling = measure.crossings(time, output)
             rising = rising[rising > 12e-9]
             period = float(np.median(np.diff(rising)))
             check(f"divide by 4, {parameters}", abs(period - 4 / 14e9) < 2e-12, f"{1e12 * period:.2f} ps, 285.71 expected")
             edges = np.concatenate([rising, falling[falling > 12e-9]])
             lag = float(np.median(edges % (1 / 14e9)))
-            check(f"delay, {parameters}", abs(lag - delay_ps * 1e-12) < 3e-12, f"{1e12 * lag:.2f} ps, {delay_ps} expected")
+            wanted = (0.5 / 14e9 + delay_ps * 1e-12) % (1 / 14e9)
+            check(f"delay from the falling input crossing, {parameters}", abs(lag - wanted) < 3e-12,
+                  f"{1e12 * lag:.2f} ps, {1e12 * wanted:.2f} expected")
 
         # Run free below the sensitivity and outside the table
         for label, frequency, amplitude in (("below the sensitivity", 14.0, 0.015), ("above the table", 20.0, 0.25),
                                             ("below the table", 9.0, 0.25)):
-            time, output, _ = run(work, "known.params", frequency_ghz=frequency, amplitude=amplitude)
+            time, output, _, _, printed = run(work, "known.params", frequency_ghz=frequency, amplitude=amplitude)
             rising, _ = measure.crossings(time, output)
             rising = rising[rising > 12e-9]
             period = float(np.median(np.diff(rising))) if len(rising) > 2 else float("nan")
             check(f"free run {label}", abs(period - 1 / 8e9) < 2e-12, f"{1e12 * period:.2f} ps, 125.00 expected")
+            warnings = printed.count("outside the sensitivity table")
+            outside = label != "below the sensitivity"
+            check(f"table warning {label}", warnings == (1 if outside else 0),
+                  f"{warnings} warnings, {1 if outside else 0} expected")
+
+        # Divide outside 11 to 17 GHz where the table reaches, with no warning
+        for frequency in (9.0, 20.0, 24.0):
+            time, output, _, _, printed = run(work, "wide_band.params", frequency_ghz=frequency)
+            rising, _ = measure.crossings(time, output)
+            rising = rising[rising > 12e-9]
+            period = float(np.median(np.diff(rising))) if len(rising) > 2 else float("nan")
+            warned = "outside the sensitivity table" in printed
+            check(f"divide at {frequency:g} GHz in a wide table", abs(period - 4 / (frequency * 1e9)) < 2e-12 and not warned,
+                  f"{1e12 * period:.2f} ps, {4e3 / frequency:.2f} expected, warning {warned}")
 
         # Divide just above the sensitivity, interpolated between 14 and 17 GHz (30 mV at 15.5 GHz)
         for amplitude, divides in ((0.032, True), (0.028, False)):
-            time, output, _ = run(work, "known.params", frequency_ghz=15.5, amplitude=amplitude)
+            time, output, _, _, _ = run(work, "known.params", frequency_ghz=15.5, amplitude=amplitude)
             rising, _ = measure.crossings(time, output)
             rising = rising[rising > 12e-9]
             period = float(np.median(np.diff(rising)))

@@ -58,6 +58,25 @@ def main():
     check("chain without edges refused", raises(model_bench.chain_delay, time, [stages[0], np.ones_like(time)], 5e-9, 15e-9),
           "a flat output has no edge")
 
+    # Average delays on the circle of one input period, both sides of an input crossing
+    frequency = 11e9
+    period = 1 / frequency
+    for lag in (20e-12, period - 0.3e-12):
+        source = np.sin(2 * np.pi * frequency * time)
+        output = np.sign(np.sin(2 * np.pi * frequency / 4 * (time - lag)))
+        delay = model_bench.circular_delay(time, source, output, 5e-9, 15e-9, frequency)
+        check(f"circular delay of {1e12 * lag:.1f} ps", model_bench.delay_difference(delay, lag, frequency) < 1e-12,
+              f"{1e12 * delay:.2f} ps")
+    for first, second in ((90.6e-12, 0.2e-12), (0.2e-12, 90.6e-12)):
+        difference = model_bench.delay_difference(first, second, frequency)
+        check(f"delay difference across the wrap, {1e12 * first:.1f} against {1e12 * second:.1f} ps",
+              abs(difference - (period - 90.4e-12)) < 1e-15, f"{1e12 * difference:.3f} ps, {1e12 * (period - 90.4e-12):.3f} expected")
+    swapped = model_bench.delay_difference(20e-12 + period / 2, 20e-12, frequency)
+    check("swapped edge is half a period off", abs(swapped - period / 2) < 1e-15, f"{1e12 * swapped:.2f} ps")
+    check("delay without edges refused",
+          raises(model_bench.circular_delay, time, np.sin(2 * np.pi * frequency * time), np.ones_like(time), 5e-9, 15e-9, frequency),
+          "a flat output has no edge")
+
     # Read a free-running frequency, and zero for a quiet output
     free = np.sin(2 * np.pi * 9e9 * time)
     measured = model_bench.free_run_frequency(time, free, 2e-9)
@@ -101,12 +120,44 @@ def main():
         # Read the model's wave and refuse a garbled one
         path = os.path.join(work, "model_wave.txt")
         with open(path, "w") as handle:
-            handle.write("1e-12 0 0 0\n2e-12 1 0.4 0.03\n")
+            handle.write("1e-12 0 0 0 3.3\n2e-12 1 0.4 0.03 2.9\n")
         model_time, enable, output = model_bench.read_model_wave(path)
         check("model wave", enable[1] == 1 and output[1] == 0.4, "second row read")
         with open(path, "w") as handle:
-            handle.write("1e-12 0 0 0\n2e-12 1 x 0.03\n")
+            handle.write("1e-12 0 0 0 3.3\n2e-12 1 x 0.03 2.9\n")
         check("garbled model wave refused", raises(model_bench.read_model_wave, path), "x in place of a number")
+        with open(path, "w") as handle:
+            handle.write("1e-12 0 0 0\n2e-12 1 0.4 0.03\n")
+        check("short model wave refused", raises(model_bench.read_model_wave, path), "a column missing")
+
+        # Read the sequencer's idle current and refuse a missing or garbled file
+        path = os.path.join(work, "sequencer.params")
+        with open(path, "w") as handle:
+            handle.write("# idle current\nicc_sequencer_ua 2.75\n")
+        current = model_bench.sequencer_sleep(path)
+        check("sequencer idle current", current == 2.75, f"{current} uA, 2.75 expected")
+        with open(path, "w") as handle:
+            handle.write("icc_sequencer_ua two\n")
+        check("garbled sequencer current refused", raises(model_bench.sequencer_sleep, path), "a word in place of a number")
+        check("missing sequencer current refused", raises(model_bench.sequencer_sleep, os.path.join(work, "none")), "no file")
+
+    # Build the sensitivity table from thresholds that fall with frequency, 20 GHz the last to divide
+    thresholds = {8e9: 0.09, 11e9: 0.05, 14e9: 0.045, 17e9: 0.04, 20e9: 0.03}
+    tried = []
+
+    def divides(frequency, amplitude):
+        tried.append(frequency)
+        return frequency in thresholds and amplitude >= thresholds[frequency]
+
+    table = model_bench.sensitivity_table(divides)
+    frequencies = [frequency for frequency, _ in table]
+    check("table ends where the cell stops dividing", frequencies == [8e9, 11e9, 14e9, 17e9, 20e9], f"{frequencies}")
+    within = all(thresholds[frequency] <= amplitude <= 1.1 * thresholds[frequency] for frequency, amplitude in table)
+    check("table within 10 percent above each threshold", within, f"{[(f / 1e9, round(1e3 * a, 2)) for f, a in table]}")
+    check("table kept short", len(tried) == model_bench.STEPS + 5 * model_bench.NEIGHBOUR_STEPS,
+          f"{len(tried)} runs, {model_bench.STEPS + 5 * model_bench.NEIGHBOUR_STEPS} expected")
+    thresholds[14e9] = 1.0
+    check("a band point that does not divide refused", raises(model_bench.sensitivity_table, divides), "14 GHz never divides")
 
     print(f"test_model_bench.py: {failures} failed")
     return 1 if failures else 0

@@ -43,6 +43,18 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=vcc}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=set}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=reset}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MNPULL l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l57 lab=reset}
+C {lab_pin.sym} 2380 0 0 0 {name=l58 lab=vcc}
+C {lab_pin.sym} 2420 30 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 2420 0 0 1 {name=l60 lab=vss}
+T {holds reset low without VDIG. Long and narrow, so MP2 still holds reset within about 0.3 V of VCC while on, at 25 to 45 uA.} 2440 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MPPULL l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l61 lab=vcc}
+C {lab_pin.sym} 2780 0 0 0 {name=l62 lab=vss}
+C {lab_pin.sym} 2820 30 0 1 {name=l63 lab=set}
+C {lab_pin.sym} 2820 0 0 1 {name=l64 lab=vcc}
+T {raises set once MN1 loses VDIG, so MP2 lets go of reset and the latch falls off in 5 to 11 ns. MN1 at 1.08 V still holds set low against it. MNPULL alone held an on latch for 1.1 us after VDIG fell.} 2840 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MPS1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=vcc}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=reset}

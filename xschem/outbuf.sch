@@ -14,6 +14,7 @@ C {ipin.sym} -600 -220 0 0 {name=p7 lab=vg_div}
 C {ipin.sym} -600 -160 0 0 {name=p9 lab=vg_out}
 C {ipin.sym} -600 -130 0 0 {name=p10 lab=en_out}
 C {ipin.sym} -660 -130 0 0 {name=p_enb_out lab=enb_out}
+C {ipin.sym} -720 -130 0 0 {name=p_bias_on lab=bias_on}
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=4e-6 l=3.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 1 {name=l1 lab=vcc}
 C {lab_pin.sym} 0 -370 0 1 {name=l2 lab=cm}
@@ -71,8 +72,8 @@ C {lab_pin.sym} 880 200 0 0 {name=l32b lab=pdn}
 C {lab_pin.sym} 920 230 0 1 {name=l33b lab=outtail}
 C {lab_pin.sym} 920 200 0 1 {name=l34b lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=M3 l=0.5u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 0 0 0 {name=DM3 l=0.5u w=100u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1240 -30 0 1 {name=lDM3_d lab=outp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 0 0 0 {name=DM3 l=1u w=100u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1240 -30 0 1 {name=lDM3_d lab=vcc}
 C {lab_pin.sym} 1200 0 0 0 {name=lDM3_g lab=enb_gate}
 C {lab_pin.sym} 1240 30 0 1 {name=lDM3_s lab=outsw}
 C {lab_pin.sym} 1240 0 0 1 {name=lDM3_b lab=vss}
@@ -81,7 +82,14 @@ C {lab_pin.sym} 1240 170 0 1 {name=lDM4_d lab=outn}
 C {lab_pin.sym} 1200 200 0 0 {name=lDM4_g lab=enb_gate}
 C {lab_pin.sym} 1240 230 0 1 {name=lDM4_s lab=outsw}
 C {lab_pin.sym} 1240 200 0 1 {name=lDM4_b lab=vss}
-T {dump switches, one per output load with half the tail each, hold both outputs at their common mode while en_out is low, so the off collector never sits near VCC while the tail builds up} 1260 40 0 0 0.2 0.2 {}
+T {DM3 dumps into VCC and DM4 into outn, so while en_out is low only outn carries dumped current and outp is parked above it (189 mV at slow_cold); the 1u channel leaves DM3 about 40% of the tail} 1260 40 0 0 0.2 0.2 {}
+T {with both shares dumped into the loads, the low output sat level with the predriver high level at fast_hot, and soa stopped there on a time-step failure at the en_out edge} 1260 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 400 0 0 {name=DMY l=0.5u w=100u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1240 370 0 1 {name=lDMY_d lab=outp}
+C {lab_pin.sym} 1200 400 0 0 {name=lDMY_g lab=vss}
+C {lab_pin.sym} 1240 430 0 1 {name=lDMY_s lab=outsw}
+C {lab_pin.sym} 1240 400 0 1 {name=lDMY_b lab=vss}
+T {always off, the size of DM4, so outp carries the same switch load as outn while running} 1260 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -30 0 1 {name=l35 lab=outtail}
 C {lab_pin.sym} 1080 0 0 0 {name=l36 lab=en_gate}
 C {lab_pin.sym} 1120 30 0 1 {name=l37 lab=outsw}
@@ -117,3 +125,28 @@ T {2.6 kohm into each switch gate slows the en_out edge, which cuts the Vce over
 C {sg13g2_pr/rppd.sym} 1800 -400 0 0 {name=R7 w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -430 0 1 {name=lr7_p lab=enb_out}
 C {lab_pin.sym} 1800 -370 0 1 {name=lr7_m lab=enb_gate}
+C {sg13g2_pr/rppd.sym} 2000 -400 0 0 {name=RPK w=4e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -430 0 1 {name=lrpk_p lab=outn}
+C {lab_pin.sym} 2000 -370 0 1 {name=lrpk_m lab=park}
+T {about 6 mA from outn at slow_hot parks the output at 100 mV or more from the bias shifter's edge on, before the output tail has started; 4u wide for its current} 2040 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 400 0 0 {name=MPK1 l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 370 0 1 {name=lmpk1_d lab=park}
+C {lab_pin.sym} 1980 400 0 0 {name=lmpk1_g lab=bias_on}
+C {lab_pin.sym} 2020 430 0 1 {name=lmpk1_s lab=park_mid}
+C {lab_pin.sym} 2020 400 0 1 {name=lmpk1_b lab=vss}
+T {closes with the bias shifter, so no park current flows in sleep or without VDIG} 2040 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 400 0 0 {name=MPK2 l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 370 0 1 {name=lmpk2_d lab=park_mid}
+C {lab_pin.sym} 2180 400 0 0 {name=lmpk2_g lab=enb_gate}
+C {lab_pin.sym} 2220 430 0 1 {name=lmpk2_s lab=vss}
+C {lab_pin.sym} 2220 400 0 1 {name=lmpk2_b lab=vss}
+T {opens with the dump switches behind R7, so the park current stops as the tail steers into the output pair} 2240 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 -400 0 0 {name=RPKD w=4e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 -430 0 1 {name=lrpkd_p lab=outp}
+C {lab_pin.sym} 2400 -370 0 1 {name=lrpkd_m lab=park_dummy}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 400 0 0 {name=MPKD l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 370 0 1 {name=lmpkd_d lab=park_dummy}
+C {lab_pin.sym} 2380 400 0 0 {name=lmpkd_g lab=vss}
+C {lab_pin.sym} 2420 430 0 1 {name=lmpkd_s lab=vss}
+C {lab_pin.sym} 2420 400 0 1 {name=lmpkd_b lab=vss}
+T {always off, the size of RPK and MPK1, so outp carries the same load as outn while running} 2440 330 0 0 0.2 0.2 {}

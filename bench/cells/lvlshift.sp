@@ -1,13 +1,19 @@
-Level shifter edges, delay and static current
+Level shifter edges, delay, static current and release
 
 * read the netlists
 .include build/corner/tt_3.3_27_1.2.spice
 .include build/netlist/lvlshift.spice
 
+* set the parameters
+.param lost=60n fall=10n hold=1.1u
+.csparam finish={lost + fall + hold}
+
 * apply the sources
+* The input rises again at 50 ns, and VDIG falls at 60 ns with the input
+* following it, as the sequencer's outputs do when VDIG is lost.
 vsup vcc 0 {vdd}
-vdsup vdig 0 {vdig}
-vin inr 0 pulse 0 {vdig} 5n 100p 100p 20n 60n
+vdsup vdig 0 pwl(0 {vdig} {lost} {vdig} {lost + fall} 0)
+vin inr 0 pwl(0 0 5n 0 5.1n {vdig} 25.1n {vdig} 25.2n 0 50n 0 50.1n {vdig} {lost} {vdig} {lost + fall} 0)
 rin inr in 200
 
 * place the device under test
@@ -67,5 +73,32 @@ echo lvlshift.edge_rise_ps = $&edge_rise
 echo lvlshift.edge_fall_ps = $&edge_fall
 echo lvlshift.static_high_ua = $&static_high
 echo lvlshift.static_low_ua = $&static_low
+
+* time the release after VDIG is lost
+* The last edges of out and outb are taken. A shifter that never lets go is
+* left with the first pulse's edges, which come before VDIG falls, so it
+* prints the window length.
+echo lvlshift: VDIG lost with the output on
+tran 5p $&finish 0 1n
+let low_lost = 0.1*v(vcc)[0]
+let high_lost = 0.9*v(vcc)[0]
+let half_vdig = v(vdig)[0]/2
+let icc_from = finish - 20e-9
+meas tran t_vdig_fall when v(vdig)=half_vdig fall=1
+meas tran t_out_last when v(out)=low_lost fall=last
+meas tran t_outb_last when v(outb)=high_lost rise=last
+meas tran out_lost find v(out) at=$&finish
+meas tran icc_lost avg i(vsup) from=$&icc_from to=$&finish
+let release = finish - t_vdig_fall
+if (t_out_last > t_vdig_fall) & (t_outb_last > t_vdig_fall) & (out_lost < low_lost)
+  let release = t_out_last - t_vdig_fall
+  if t_outb_last > t_out_last
+    let release = t_outb_last - t_vdig_fall
+  end
+end
+let release_ns = release*1e9
+let static_lost = abs(icc_lost)*1e6
+echo lvlshift.release_ns = $&release_ns
+echo lvlshift.static_lost_ua = $&static_lost
 .endc
 .end

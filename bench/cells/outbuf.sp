@@ -46,7 +46,7 @@ Cwp inp 0 10f
 Cwn inn 0 10f
 
 * place the device under test
-Xdut vcc 0 inp inn outp outn vgdiv vg en enb outbuf
+Xdut vcc 0 inp inn outp outn vgdiv vg en enb bias_on outbuf
 
 * load the output as off chip
 Rload outp outn 100
@@ -84,6 +84,25 @@ foreach freq 2.75e9 4.25e9
   echo "outbuf.icc_ma_$&ghz = $&icc"
   echo "outbuf.out_tail_ma_$&ghz = $&tail_ma"
   echo "outbuf.pre_tail_ma_$&ghz = $&pre_ma"
+
+  * read the parked output in the 5 ns before en_out
+  let vcommon = (v(outp) + v(outn))/2
+  let parked_from = out_on - 5e-9
+  meas tran parked_min min vdiff from=$&parked_from to=$&out_on
+  meas tran parked_max max vdiff from=$&parked_from to=$&out_on
+  meas tran parked_cm avg vcommon from=$&parked_from to=$&out_on
+  let parked_low = 1000*parked_min
+  let parked_high = 1000*parked_max
+  let parked = time ge parked_from and time le out_on
+  let vbc_parked = vector(2)
+  let vbc_parked[0] = vecmax((v(xdut.pdp) - v(outn))*parked - 9*(1 - parked))
+  let vbc_parked[1] = vecmax((v(xdut.pdn) - v(outp))*parked - 9*(1 - parked))
+  let vbc_parked_max = vecmax(vbc_parked)
+  echo "outbuf.parked_min_mv_$&ghz = $&parked_low"
+  echo "outbuf.parked_max_mv_$&ghz = $&parked_high"
+  echo "outbuf.parked_cm_v_$&ghz = $&parked_cm"
+  echo "outbuf.vbc_fwd_parked_v_$&ghz = $&vbc_parked_max"
+
   let steady = time ge tstart and time le tstop
   let awake = time ge out_on - 1n
   let vce_q1 = v(xdut.pdn) - v(xdut.pretail)

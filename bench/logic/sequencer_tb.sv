@@ -32,6 +32,12 @@ module sequencer_tb #(
   int    step = 0;
   string scenario = "start";
 
+  int      idle_edges = 0;
+  int      gated_idle_edges = 0;
+  int      settling_edges = 0;
+  bit      idle_before_edge = 1'b0;
+  realtime gated_edge_time = -1.0;
+
   misard_seq sequencer (
     .clk     (clk),
     .rst_n   (rst_n),
@@ -127,6 +133,34 @@ module sequencer_tb #(
       fail($sformatf("the model's output went invalid at step %0d with ready high", step));
   end
 
+  // Check that no flop clock runs while idle
+  // The sequencer is idle from the edge that leaves it at its reset value
+  // with enable low, and its gate must hold the next edge back. The edges
+  // that clear a stale state are not judged.
+  always @(posedge sequencer.gated_clock)
+    gated_edge_time = $realtime;
+
+  always @(negedge clk)
+    idle_before_edge = rst_n === 1'b1 && released >= RELEASE_EDGES && step == 0 && enable === 1'b0;
+
+  always @(posedge clk) begin
+    bit idle_edge;
+    realtime edge_time;
+    idle_edge = idle_before_edge && enable === 1'b0 && settling_edges == 0;
+    if (settling_edges > 0)
+      settling_edges--;
+    edge_time = $realtime;
+    #0.5;
+    if (idle_edge) begin
+      idle_edges++;
+      checks++;
+      if (gated_edge_time == edge_time) begin
+        gated_idle_edges++;
+        fail("the flops' clock ran while the sequencer was idle");
+      end
+    end
+  end
+
   // Wait for a number of clock edges
   task automatic edges(input int count);
     repeat (count) @(posedge clk);
@@ -160,6 +194,48 @@ module sequencer_tb #(
     drop_enable(3);
   endtask
 
+  // Count the edges from enable to en_bias and to ready
+  task automatic timed_wake(input string name);
+    int bias_edge;
+    int ready_edge;
+    bias_edge = 0;
+    ready_edge = 0;
+    scenario = name;
+    $display("sequencer_tb: %s", scenario);
+    raise_enable(1'b0);
+    for (int count = 1; count <= READY_STEP + 4 && ready_edge == 0; count++) begin
+      @(posedge clk);
+      #1;
+      if (bias_edge == 0 && en_bias === 1'b1)
+        bias_edge = count;
+      if (ready_edge == 0 && ready === 1'b1)
+        ready_edge = count;
+    end
+    $display("sequencer_tb: %s, en_bias on edge %0d, ready on edge %0d", scenario, bias_edge, ready_edge);
+    checks += 2;
+    if (bias_edge != BIAS_STEP)
+      fail($sformatf("en_bias rose on edge %0d after enable, expected %0d", bias_edge, BIAS_STEP));
+    if (ready_edge != READY_STEP)
+      fail($sformatf("ready rose on edge %0d after enable, expected %0d", ready_edge, READY_STEP));
+    #1.5;
+    drop_enable(3);
+  endtask
+
+  // Wake from a given flop state left with rst_n high
+  // This is the state in which VDIG can return while rst_n stays high.
+  task automatic wake_from_state(input logic [1:0] synchroniser, input logic [2:0] count,
+                                 input logic [3:0] outputs, input string name);
+    scenario = name;
+    @(posedge clk);
+    #1;
+    sequencer.reset_sync = synchroniser;
+    sequencer.step = count;
+    {sequencer.ready, sequencer.en_out, sequencer.en_div, sequencer.en_bias} = outputs;
+    settling_edges = RELEASE_EDGES + 1;
+    edges(4);
+    timed_wake($sformatf("wake-up after %s", name));
+  endtask
+
   initial begin
     $display("sequencer_tb: parameters from %s", PARAMETERS);
 
@@ -168,6 +244,17 @@ module sequencer_tb #(
     edges(2);
     #2.5 rst_n = 1'b1;
     edges(4);
+
+    // Wake first after the reset release
+    timed_wake("first wake-up after reset");
+
+    // Wake from a stale state left with rst_n high
+    // A nonzero step with every output clear is the state that a gate
+    // watching the outputs alone keeps through sleep.
+    frequency_ghz = 14.0;
+    wake_from_state(2'b11, 3'd2, 4'b0000, "step 2 left with the outputs clear");
+    wake_from_state(2'b11, 3'd7, 4'b0000, "step 7 left with the outputs clear");
+    wake_from_state(2'b10, 3'd7, 4'b0110, "the synchroniser, step and outputs left half set");
 
     // Wake up at each frequency
     wake(11.0, 1'b0);
@@ -236,6 +323,7 @@ module sequencer_tb #(
       drop_enable(3);
     end
 
+    $display("sequencer_tb: %0d idle edges, %0d reached the flops", idle_edges, gated_idle_edges);
     $display("sequencer_tb: %0d checks, %0d failed", checks, failures);
     $display("failures = %0d", failures);
     $finish;

@@ -26,7 +26,7 @@ xload vcc 0 clockp clockn loadp loadn vg en enb ecl_div2
 * run and write the results
 .control
 set num_threads=1
-ac lin 7 11e9 17e9
+ac lin 17 8e9 24e9
 wrdata inbuf_gain.txt mag(v(clockp)-v(clockn))
 .endc
 

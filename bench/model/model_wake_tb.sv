@@ -30,10 +30,10 @@ module model_wake_tb #(
     inn = -inp;
   end
 
-  // Write enable and output every 2 ps
+  // Write enable, output, supply current and common mode every 2 ps
   always begin
     #0.002;
-    $fdisplay(wave, "%.6e %d %.6e %.6e", $realtime * 1.0e-9, enable, outp - outn, icc);
+    $fdisplay(wave, "%.6e %d %.6e %.6e %.6e", $realtime * 1.0e-9, enable, outp - outn, icc, (outp + outn) / 2.0);
   end
 
   // Raise the three enables together and run the window

@@ -53,6 +53,9 @@ meas tran off_current avg i(vcc) from=0 to=$&enable_at
 echo "fin = $&fin" > wake_all_settings.txt
 echo "vdig = $&vdig" >> wake_all_settings.txt
 echo "icc_off = $&off_current" >> wake_all_settings.txt
+let common_mode = (v(outp) + v(outn)) / 2
+meas tran sleep_level avg common_mode from=0 to=$&enable_at
+echo "sleep_level = $&sleep_level" >> wake_all_settings.txt
 wrdata wake_all_wave.txt v(enable) v(outp)-v(outn)
 .endc
 

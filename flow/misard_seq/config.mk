@@ -18,6 +18,9 @@ export DIE_AREA      = 0 0 160 160
 export CORE_AREA     = 25 25 135 135
 export PLACE_DENSITY = 0.6
 
-# Liberty's fanout limit of 8 binds the clock tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Build the tree behind the clock gate only
+# A tree on clk runs through sleep. Its seven buffers took 58 uA at the fast
+# corner, three times the sequencer's idle limit, so clk drives the gate's
+# latch and AND alone. Liberty's fanout limit of 8 binds the clusters.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+                  -sink_clustering_size 8 -clk_nets gated_clock

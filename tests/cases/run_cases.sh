@@ -19,6 +19,18 @@ grep -v '^XMOFFL_OUT ' build/netlist/bias.spice > "$work/line_held/bias.spice"
 sed -e "s#^\.include build/netlist/bias.spice#.include $work/line_held/bias.spice#" bench/sleep.sp > "$work/line_held/sleep.sp"
 grep -q "^\.include $work/line_held/bias.spice" "$work/line_held/sleep.sp" || { echo "run_cases.sh: could not point sleep at the changed bias"; exit 1; }
 
+mkdir -p "$work/no_vdig_old_shifter"
+grep -v '^XMNPULL \|^XMPPULL ' build/netlist/lvlshift.spice > "$work/no_vdig_old_shifter/lvlshift.spice"
+[[ $(wc -l < "$work/no_vdig_old_shifter/lvlshift.spice") -eq $(( $(wc -l < build/netlist/lvlshift.spice) - 2 )) ]] || { echo "run_cases.sh: could not remove both shifter pulls"; exit 1; }
+sed -e "s#^\.include build/netlist/lvlshift.spice#.include $work/no_vdig_old_shifter/lvlshift.spice#" bench/no_vdig.sp > "$work/no_vdig_old_shifter/no_vdig.sp"
+grep -q "^\.include $work/no_vdig_old_shifter/lvlshift.spice" "$work/no_vdig_old_shifter/no_vdig.sp" || { echo "run_cases.sh: could not point no_vdig at the old shifter"; exit 1; }
+
+mkdir -p "$work/no_vdig_weak_pull"
+sed -e '/^XMPPULL /d' -e 's/^\(XMNPULL reset vcc vss vss sg13_hv_nmos\) w=[^ ]* l=[^ ]*/\1 w=0.3u l=5u/' build/netlist/lvlshift.spice > "$work/no_vdig_weak_pull/lvlshift.spice"
+grep -q '^XMNPULL reset vcc vss vss sg13_hv_nmos w=0.3u l=5u ' "$work/no_vdig_weak_pull/lvlshift.spice" && ! grep -q '^XMPPULL ' "$work/no_vdig_weak_pull/lvlshift.spice" || { echo "run_cases.sh: could not leave the weak pull alone"; exit 1; }
+sed -e "s#^\.include build/netlist/lvlshift.spice#.include $work/no_vdig_weak_pull/lvlshift.spice#" bench/no_vdig.sp > "$work/no_vdig_weak_pull/no_vdig.sp"
+grep -q "^\.include $work/no_vdig_weak_pull/lvlshift.spice" "$work/no_vdig_weak_pull/no_vdig.sp" || { echo "run_cases.sh: could not point no_vdig at the weak pull"; exit 1; }
+
 # run the cases side by side
 echo "run_cases.sh: zero-amplitude input"
 scripts/run_bench.py sim --folder "$work/zero_input" amp=0 > "$work/zero_input.log" 2>&1 &
@@ -28,12 +40,33 @@ echo "run_cases.sh: out gate line left charged after a wake (no MOFFL_OUT)"
 scripts/run_bench.py sleep --folder "$work/line_held" --deck "$work/line_held/sleep.sp" > "$work/line_held.log" 2>&1 &
 wait
 
+# run the shifter cases two at a time
+# The old shifter runs at the conditions of every corner, because its row holds at every corner.
+shifter_cases=(
+  "no_vdig_old_shifter_typ no_vdig_old_shifter tt 27"
+  "no_vdig_old_shifter_slow_cold no_vdig_old_shifter ss -20"
+  "no_vdig_old_shifter_slow_hot no_vdig_old_shifter ss 85"
+  "no_vdig_old_shifter_fast_hot no_vdig_old_shifter ff 85"
+  "no_vdig_weak_pull no_vdig_weak_pull ss -20"
+)
+count=0
+for entry in "${shifter_cases[@]}"; do
+  read -r name deck process temp <<< "$entry"
+  echo "run_cases.sh: $name, $process at 3.6 V and $temp C"
+  scripts/run_bench.py no_vdig --process "$process" --vcc 3.6 --temp "$temp" --folder "$work/$name" \
+    --deck "$work/$deck/no_vdig.sp" > "$work/$name.log" 2>&1 &
+  count=$((count + 1))
+  (( count % 2 )) || wait
+done
+wait
+
 # judge each case: its figure must exceed the limit that the bench guards
+# A bench that prints a figure more than once is judged on its largest value.
 passed=0
 failed=0
 judge() {
   local name=$1 figure=$2 limit=$3 value
-  value=$(sed -n "s/^${figure/./\\.} = \([-+0-9.eE]*\)$/\1/p" "$work/$name.log")
+  value=$(sed -n "s/^${figure/./\\.} = \([-+0-9.eE]*\)$/\1/p" "$work/$name.log" | sort -g | tail -n 1)
   if [[ -n "$value" ]] && awk -v value="$value" -v limit="$limit" 'BEGIN { exit !(value > limit) }'; then
     echo "run_cases.sh: $name gives $figure = $value, over $limit, as it must"
     passed=$((passed + 1))
@@ -46,5 +79,9 @@ judge() {
 judge zero_input sim.errors 0
 judge no_clock sim.errors 0
 judge line_held sleep.icc_ua 20
+for corner in typ slow_cold slow_hot fast_hot; do
+  judge "no_vdig_old_shifter_$corner" no_vdig.icc_ua 20
+done
+judge no_vdig_weak_pull no_vdig.release_ns 1000
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]

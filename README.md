@@ -129,14 +129,14 @@ CI runs `.ci/run`, which checks the tools, installs what is missing, prints sign
 | `make cells` | the cell benches under bench/cells at typical |
 | `make unit` | known-answer tests of the edge measurements (tests/test_measure.py), of the finger merge (tests/test_merge_fingers.py), of the noise estimate (tests/test_noise.py), of the model (tests/test_model.py) and the model bench's measurements (tests/test_model_bench.py), of the logic benches with copies of the sequencer that must fail (tests/test_logic_bench.sh), of the flow's figures (tests/test_flow_figures.py), of the symbol's port order (tests/test_symbol.sh) and of the datasheet's figures (tests/test_datasheet.py) |
 | `make smoke` | the sequencer in d_cosim and its short Icarus bench |
-| `make cases` | bench cases that the benches must catch: zero input and no differential clock at the first divider (division errors), and a bias without the out line's discharge device (power-down current) |
+| `make cases` | bench cases that the benches must catch: zero input and no differential clock at the first divider (division errors), a bias without the out line's discharge device (power-down current), the level shifter without its pulls at every corner (no_vdig.icc_ua) and with its reset pull alone (no_vdig.release_ns), then the routed sequencer with its clock gate forced open (flow.sleep_current_ua, tests/cases/flow_gate_open.sh) |
 | `make signoff` | `signoff run signoff/ecl_div2.toml`, then `signoff run signoff/misard.toml` |
 | `make layout` | draws ecl_div2 (layout/ecl_div2.py) into build/gds and runs the PDK's KLayout DRC deck on it on one thread |
 | `make pex` | extracts and matches ecl_div2 (`signoff extract`), merges its parallel MOS fingers (scripts/merge_fingers.py) and runs sim at typical on the extracted cell |
-| `make flow` | runs misard_seq through the stock OpenROAD flow in build/flow (scripts/flow.sh) and prints the router violations and the worst setup and hold slack |
+| `make flow` | runs misard_seq through the stock OpenROAD flow in build/flow (scripts/flow.sh), prints the router violations, the worst setup and hold slack and the idle VDIG current, and writes that current to rtl/params/misard_seq_sleep.params for the model |
 | `make sens` | the input sensitivity of the extracted ecl_div2 alone, 6 to 24 GHz at every locked corner, by bisection (scripts/sens.py, build/sens/sens.csv, about 20 minutes on 8 cores); results in the document Input sensitivity of ecl_div2 |
 | `make datasheet` | writes doc/datasheet.rst and its plots (scripts/datasheet.py) from the sign-off output in build/signoff/misard and from build/sens/sens.csv, so you run `make signoff` and `make sens` first. It installs matplotlib with pip where it is missing, and stops with a message if an input is missing or garbled |
-| `make model` | runs the model bench at every locked corner (`signoff sim signoff/misard.toml model --samples 0`, about 5 CPU-minutes a corner) and writes the parameter files rtl/params/misard_model_CORNER.params that the model and the logic bench read |
+| `make model` | runs the model bench at every locked corner (`signoff sim signoff/misard.toml model --samples 0`, about 7 CPU-minutes a corner) and writes the parameter files rtl/params/misard_model_CORNER.params that the model and the logic bench read. It takes the sequencer's idle current from rtl/params/misard_seq_sleep.params, so you run `make flow` first |
 
 If you leave out VCC, it defaults to 3.3, 3.0 or 3.6 V for CORNER tt, ss or ff.
 
@@ -153,7 +153,9 @@ If you leave out VCC, it defaults to 3.3, 3.0 or 3.6 V for CORNER tt, ss or ff.
 
 To place the macro in a schematic of the radar chip, you use the symbol xschem/misard.sym and include netlist/misard.spice with the cell netlists. The symbol writes its pins in the order of `.subckt misard` (inp, inn, outp, outn, en_bias, en_div, en_out, vcc, vdig, vss), which tests/test_symbol.sh checks by netlisting an instance.
 
-misard_seq raises en_bias on the first clock edge after enable, en_div on the third, en_out on the fifth and ready on the seventh. A falling enable clears all four on the next edge. rst_n asserts at once and is released through two flops.
+misard_seq raises en_bias on the first clock edge after enable, en_div on the third, en_out on the fifth and ready on the seventh. A falling enable clears all four on the next edge. rst_n asserts at once and is released through two flops. While enable is low and every flop holds its reset value, the sequencer's clock is gated off at its root by a latch and an AND gate, which open again on enable in time for the first edge.
+
+The macro has four power states. In sleep both outputs sit at VCC with no differential. Once the bias runs and while en_out is low, the output is parked with outp above outn. With every enable high it carries the divided clock. With VDIG absent the level shifters hold every group off, whatever VCC does, and they turn an enabled group off within about 10 ns of losing VDIG. The PLL must not count edges before ready.
 
 ## Benches
 
@@ -164,15 +166,16 @@ Every bench is a plain ngspice deck under bench/ and prints `name = value` lines
 | sim | whole macro, VCC from zero in 1 ns, bias from 2 ns, output group from 12 ns, divider group from 25 ns and the sine at fin from 26 ns (100 ohm differential source), 100 ohm and 200 fF per side load, 24 output periods from 31 ns | errors, swing_mv, icc_ma, delay_ps |
 | ripple | two copies of the whole macro in one transient at 14 GHz, one quiet and one with 30 mV at 50 MHz on its VCC from 25 ns, one ripple period from 28 ns | edge_mod_ps |
 | soa | power-up, sequenced wake-up, 17 GHz operation, power-down, and a slow sweep of a separate output stage's tail fed from its own bias, at 3.6 V; the input fades out 5 ns after the enables fall | vce_max_v, vcb_max_v, errors |
-| sleep | a wake (bias, then the groups), every enable dropped at 25 ns, VCC plus VDIG current over 20 ns from 100 ns after the drop, 17 GHz input present | icc_ua, awake_ma |
-| wake | misard_seq in d_cosim, enable just after the 11 ns clock edge, 11 GHz input | ready_ns, valid_ns |
+| sleep | a wake in the sequencer's order (bias, dividers at 20 ns, buffer 2 ns later), every enable dropped at 25 ns, VCC plus VDIG current over 20 ns from 100 ns after the drop, 17 GHz input present | icc_ua, awake_ma |
+| wake | misard_seq in d_cosim, enable just after the 11 ns clock edge, 11 GHz input; parked_mv is the smallest of outp - outn over the clock period before en_out rises | ready_ns, valid_ns, parked_mv |
+| no_vdig | whole macro at 3.6 V with no LO: VCC from zero in 10 ns and in 1 us with VDIG absent, then VDIG present, the groups woken, and VDIG lost twice (div and out on, then bias and out on, so the chain never free-runs); scripts/no_vdig.py reads the stress over both ramps and the release time | icc_ua, release_ns, vcb_max_v |
 | startup | bias with its real gate-line loads, from en_bias, a 10 ns VCC step and a 1 us VCC ramp | settle_ns |
 | loop | bias alone, .ac of the return ratios with Tian probes at the core's mirror gate and at the source of each line driver's M1 | peak_gain_db, line_margin_deg |
 | toggle | the drawn ecl_div2 alone, 17 GHz at L1 from 50 ohm per side, loaded by a second stage (signoff/ecl_div2.toml) | errors, swing_mv, delay_ps |
-| model | command (scripts/model_bench.py): ecl_div2 alone bisected at 11, 14 and 17 GHz, the input buffer's .ac gain, the bias alone from its enable, the groups enabled one after another, then the model in Icarus against a whole-macro wake-up with the three enables together, and the sequencer's testbench on the new parameters | wake_error_pct, sequencer_failures, and every model parameter |
+| model | command (scripts/model_bench.py): ecl_div2 alone bisected at 8, 11, 14, 17, 20 and 24 GHz, the input buffer's .ac gain, the bias alone from its enable, the groups enabled one after another, then the model in Icarus against a whole-macro wake-up with the three enables together, the model's delay against the transistors', and the sequencer's testbench on the new parameters | wake_error_pct, delay_error_ps, sequencer_failures, and every model parameter |
 | noise | command (scripts/noise.py): device noise checks, a power-up transient, .noise at the balanced point of each stage and a short transient for the slews, at typical | floor_dbc_hz, jitter_fs |
 | logic | misard_seq in Icarus (scripts/logic_bench.sh): the reset test (reset asserted with the clock and enable unknown, clocked under reset, released, and asserted again during a wake-up), then the sequencer's testbench around the model with the parameters of each corner (enable after and just before an edge, dropped at each step, one-clock glitches, reset at each step, ready against the model's valid output at 11, 14 and 17 GHz) | reset_unknowns, failures |
-| flow | misard_seq through the stock OpenROAD flow (scripts/flow.sh), read from the flow's metrics | route_violations, setup_slack_ns, hold_slack_ns |
+| flow | misard_seq through the stock OpenROAD flow (scripts/flow.sh), read from the flow's metrics, then a gate-level Icarus run of the routed netlist in sleep and OpenROAD's power report at the fast Liberty corner with that activity (flow/misard_seq/idle_power.sh), which fails if any pin is left unannotated | route_violations, setup_slack_ns, hold_slack_ns, sleep_current_ua |
 
 sim, ripple and soa power VCC up from zero with uic, because the enabled operating point never converges and the power-down one fails under some mismatch samples. sleep and wake start from the power-down operating point. Each brings the bias up first, with the divider and output groups steered to their dumps, so the solver takes long steps until the groups start. sim starts the output group 13 ns before the dividers, against the sequencer's order, so that the out gate line has rung out before the window opens.
 
