@@ -9,7 +9,7 @@ Misard output edges under supply ripple
 .include netlist/misard.spice
 
 * set the parameters
-.param fin=14e9 amp=0.25 ripple=0.03 bias_on=2n groups_on=25n settle=3n max_step=100p
+.param fin=14e9 amp=0.25 ripple=0.03 bias_on=2n groups_on=25n settle=4n max_step=100p
 .param start={groups_on + settle}
 .param stop={start + 20n}
 .csparam fin={fin}

@@ -120,7 +120,7 @@ The architecture (Misard architecture, all sections) was reviewed before design 
    * - V3
      - In sleep both outputs sat at VCC with no differential, and between en_bias and en_out the equal dumps left about 5 mV, so a PLL input resolved its own noise into edges during every wake-up. The model held both outputs at one common mode in every state.
      - Integration hazard for the PLL, and the model and the datasheet misled
-     - While en_out is low the output tail is dumped unequally, DM3 into VCC and DM4 into outn, with an always-off DMY giving outp the same load while running. Because the tail starts as late as 16 ns after en_bias at slow_hot, a resistor park (RPK, about 6 mA from outn) behind two switches, closed by bias_on and opened with the dumps, also parks the output from the bias shifter's edge on. outp sits above outn while parked. The model drives each state's levels from the transistors at the same corner, and the datasheet tabulates them and tells the user to count edges only after ready.
+     - While en_out is low the output tail is dumped unequally, DM3 into VCC and DM4 into outn, with an always-off DMY giving outp the same load while running. Because the tail starts as late as 16 ns after en_bias at slow_hot, a resistor park (RPK, about 6 mA from outn) behind two switches, closed by bias_on and opened by en_out's complement ahead of the dumps, also parks the output from the bias shifter's edge on. outp sits above outn while parked. The model drives each state's levels from the transistors at the same corner, and the datasheet tabulates them and tells the user to count edges only after ready.
      - output_parked (wake.parked_mv, over the clock period before en_out) at every corner, soa at every corner, whose window covers the parked state, and the level cases of tests/test_model.py
    * - V6
      - valid_from held every span between output crossings to 300 mV, the last one too, which the window's end cuts short. A wake run at slow_cold whose window ended 29 ps after a crossing printed the window length, although ready rose at 34.6 ns and the output had been valid from 27.4 ns.

@@ -165,10 +165,13 @@ Each entry is a failure met while the circuits and benches were built, with its 
      - DM3's share goes to VCC instead of outp (above).
    * - wake.parked_mv read 0.03 mV at slow_hot.
      - At slow_hot the output tail starts 16 ns after en_bias, later than the clock period before en_out, so a park drawn from the tail came too late.
-     - A resistor park, RPK behind two switches closed by bias_on and opened with the dumps, pulls about 6 mA from outn from the bias shifter's edge on, whether the tail runs or not.
+     - A resistor park, RPK behind two switches closed by bias_on and opened by en_out's complement, pulls about 6 mA from outn from the bias shifter's edge on, whether the tail runs or not.
    * - sim at fast_hot and 17 GHz and soa at fast_hot stopped at "timestep too small" in the output pair (Q4B), with "The temperature limiting function received NaN", after the level shifter and the output dumps changed, and the same run passed or failed with changes that leave the running circuit alike.
      - The self-heating VBIC instance of the output pair, with about 0.2 V forward Vbc at fast_hot or near zero current while parked, drives ngspice's Newton iteration into a NaN. Circuits that differed only in devices away from the output pair passed or failed, so the failure follows the solver's path more than the circuit.
      - Every run of the macro's sign-off and of make sim takes gmin=1e-10 (1e-12 by default), with which each of the stopped runs tried here finished. A looser abstol and vntol let the sim run finish but not soa. The output pair itself is unchanged.
    * - With gmin=1e-10, sleep at fast_hot stopped at "timestep too small" in the bias core (Q1_1) 2.6 ns after the divider and output groups rose together.
      - The same solver failure as above, met here on a path where both groups switch at one instant.
      - The sleep bench wakes the groups in the sequencer's order, the buffer 2 ns after the dividers, and the run finishes at every corner. The power-down figure at fast_hot moved from 0.787 uA (no gmin, groups together) to 0.801 uA.
+   * - ripple at slow_hot found division errors in its quiet copy, and at slow_cold it read 11.1 ps of edge modulation, once the output was parked.
+     - The dividers and the buffer are enabled together at 25 ns, and the output sat at its parked level until the dividers ran, near 28 ns at slow_hot, so the first edges fell inside the window late. enb_gate, behind R7, also carried more gate charge (a longer DM3 and the park switch), which slowed the release of the park.
+     - DM3 is half as wide instead of twice as long, the park switch takes enb_out ahead of R7, and the ripple window opens 4 ns after the groups instead of 3 ns. ripple reads 0.084 ps at typical and 0.29 ps at slow_cold with the first two changes.

@@ -117,7 +117,7 @@ Agreement with the transistors
 
 The figure model.wake_error_pct compares the model's wake-up with a transistor run of the whole macro in which all three enables rise together (bench/model/wake_all.sp, 11 GHz, 250 mV). The time to a valid output is read from both waveforms with the same definition as the wake bench. The settle times come from the block runs above and never from this wake-up run, so the comparison can fail. The figure model.delay_error_ps compares the model's delay with the transistors' at the staged run's frequency. Both are measured as sim.delay_ps is, from each rising output crossing back to the last rising input crossing, over the staged run's window and over the second half of a model run with all enables together, and both are averaged and compared modulo one input period, because an edge that lands just after an input crossing reads a delay near zero rather than near a whole period. A model that switched on the wrong input edge would be off by half an input period, 45 ps at 11 GHz. The model bench also runs the sequencer's testbench (bench/logic/sequencer_tb.sv) on the parameters it has just made and prints model.sequencer_failures.
 
-The figures below come from the model bench in the CI run of commit f5d396e (schematic leaf cells with the extracted ecl_div2), and ``make model`` gives the same.
+The figures below come from ``make model`` on commit 7dadf48 (schematic leaf cells with the extracted ecl_div2), which wrote the committed parameter files. The model's wake-up now reads 3 to 7% slow, against 1.5 to 4% before the output was parked. settle_out_ns grew by 0.3 to 0.8 ns at the same time. The likely cause is that the staged run enables the buffer with the output parked, a state that the transistor wake-up with all enables together hardly reaches, but this was not examined further.
 
 .. list-table:: Model parameters and wake-up by corner
    :header-rows: 1
@@ -127,67 +127,81 @@ The figures below come from the model bench in the CI run of commit f5d396e (sch
      - slow_cold
      - slow_hot
      - fast_hot
-   * - sensitivity at 11 / 14 / 17 GHz (mV)
-     - 15.5 / 14.9 / 13.6
-     - 12.3 / 11.9 / 10.9
-     - 31.6 / 28.9 / 26.7
-     - 23.1 / 20.9 / 20.1
+   * - sensitivity at 8 / 11 / 14 / 17 / 20 / 24 GHz (mV)
+     - 16.7 / 15.5 / 14.5 / 13.6 / 12.9 / 11.4
+     - 13.2 / 12.3 / 11.5 / 10.9 / 10.4 / 8.5
+     - 33.7 / 31.6 / 29.8 / 26.0 / 22.9 / 22.7
+     - 24.9 / 23.1 / 21.5 / 20.1 / 22.4 / 19.6
    * - settle_bias_ns
      - 9.43
      - 10.04
      - 14.93
      - 9.41
    * - settle_div_ns
-     - 2.03
-     - 2.31
-     - 2.84
-     - 1.93
+     - 2.30
+     - 2.58
+     - 3.11
+     - 2.12
    * - settle_out_ns
-     - 2.23
-     - 2.88
-     - 3.05
-     - 2.13
+     - 3.04
+     - 3.33
+     - 3.86
+     - 2.49
    * - delay_ps
-     - 52.8
-     - 61.8
-     - 63.0
-     - 44.8
+     - 52.9
+     - 62.0
+     - 63.3
+     - 45.0
+   * - model.delay_error_ps
+     - 0.228
+     - 0.007
+     - 0.046
+     - 0.126
    * - swing_mv
-     - 419
-     - 328
-     - 449
-     - 540
-   * - sleep_level_v
-     - transistor wake-up, before the enables rise
-     - the mean of (outp + outn) / 2 at the power-down operating point
-   * - parked_mv, parked_common_mode_v
-     - staged run, the last 3 ns before en_out
-     - the mean of outp - outn, with its sign, and of (outp + outn) / 2
+     - 416
+     - 326
+     - 447
+     - 537
+   * - sleep_level_v / parked_common_mode_v / common_mode_v
+     - 3.30 / 2.92 / 2.93
+     - 3.00 / 2.67 / 2.70
+     - 3.00 / 2.61 / 2.58
+     - 3.60 / 3.15 / 3.15
+   * - parked_mv
+     - 382
+     - 311
+     - 369
+     - 465
    * - free_run_ghz
      - 8.96
      - 7.55
-     - 7.22
-     - 10.49
+     - 7.21
+     - 10.50
    * - icc_bias_ma
-     - 34.9
-     - 25.9
-     - 35.1
-     - 47.1
+     - 39.8
+     - 30.2
+     - 38.9
+     - 52.8
+   * - icc_off_ua + icc_sequencer_ua
+     - 0.010 + 10.48
+     - 0.009 + 10.48
+     - 0.010 + 10.48
+     - 0.040 + 10.48
    * - transistor wake-up (ns)
-     - 11.51
-     - 12.78
-     - 17.70
-     - 11.14
+     - 11.69
+     - 13.06
+     - 17.97
+     - 11.32
    * - model wake-up (ns)
-     - 11.78
-     - 12.97
-     - 18.06
-     - 11.59
+     - 12.48
+     - 13.47
+     - 18.93
+     - 12.00
    * - model.wake_error_pct
-     - 2.40
-     - 1.46
-     - 2.06
-     - 4.09
+     - 6.75
+     - 3.17
+     - 5.31
+     - 6.02
 
 The planted fault slow_bias_start draws the start-up device ten times too long. With it applied to a copy of the tree, ``signoff sim signoff/misard.toml model --corner typ --samples 0`` finds the gate lines up only after 62.2 ns, and the model's wake-up moves from 11.8 ns to 64.6 ns, with the transistors' (64.6 ns), so model.wake_error_pct stays at 0.01%. The sequencer still raises ready 30 ns after en_bias, so its testbench on the new parameters fails 18 checks, and the fault slow_bias_start_model is caught by the row model_sequencer (faults check of the same CI run).
 

@@ -72,7 +72,7 @@ C {lab_pin.sym} 880 200 0 0 {name=l32b lab=pdn}
 C {lab_pin.sym} 920 230 0 1 {name=l33b lab=outtail}
 C {lab_pin.sym} 920 200 0 1 {name=l34b lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=M3 l=0.5u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 0 0 0 {name=DM3 l=1u w=100u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 0 0 0 {name=DM3 l=0.5u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 -30 0 1 {name=lDM3_d lab=vcc}
 C {lab_pin.sym} 1200 0 0 0 {name=lDM3_g lab=enb_gate}
 C {lab_pin.sym} 1240 30 0 1 {name=lDM3_s lab=outsw}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 1240 170 0 1 {name=lDM4_d lab=outn}
 C {lab_pin.sym} 1200 200 0 0 {name=lDM4_g lab=enb_gate}
 C {lab_pin.sym} 1240 230 0 1 {name=lDM4_s lab=outsw}
 C {lab_pin.sym} 1240 200 0 1 {name=lDM4_b lab=vss}
-T {DM3 dumps into VCC and DM4 into outn, so while en_out is low only outn carries dumped current and outp is parked above it (189 mV at slow_cold); the 1u channel leaves DM3 about 40% of the tail} 1260 40 0 0 0.2 0.2 {}
+T {DM3 dumps into VCC and DM4 into outn, so while en_out is low only outn carries dumped current and outp is parked above it (189 mV at slow_cold); half the width leaves DM3 about a third of the tail, with less gate charge on enb_gate than a longer channel} 1260 40 0 0 0.2 0.2 {}
 T {with both shares dumped into the loads, the low output sat level with the predriver high level at fast_hot, and soa stopped there on a time-step failure at the en_out edge} 1260 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1220 400 0 0 {name=DMY l=0.5u w=100u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 370 0 1 {name=lDMY_d lab=outp}
@@ -137,10 +137,10 @@ C {lab_pin.sym} 2020 400 0 1 {name=lmpk1_b lab=vss}
 T {closes with the bias shifter, so no park current flows in sleep or without VDIG} 2040 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 400 0 0 {name=MPK2 l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 370 0 1 {name=lmpk2_d lab=park_mid}
-C {lab_pin.sym} 2180 400 0 0 {name=lmpk2_g lab=enb_gate}
+C {lab_pin.sym} 2180 400 0 0 {name=lmpk2_g lab=enb_out}
 C {lab_pin.sym} 2220 430 0 1 {name=lmpk2_s lab=vss}
 C {lab_pin.sym} 2220 400 0 1 {name=lmpk2_b lab=vss}
-T {opens with the dump switches behind R7, so the park current stops as the tail steers into the output pair} 2240 330 0 0 0.2 0.2 {}
+T {driven from enb_out ahead of R7, so the park current stops before the tail steers into the output pair and the output starts clean} 2240 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 -400 0 0 {name=RPKD w=4e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -430 0 1 {name=lrpkd_p lab=outp}
 C {lab_pin.sym} 2400 -370 0 1 {name=lrpkd_m lab=park_dummy}

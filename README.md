@@ -164,7 +164,7 @@ Every bench is a plain ngspice deck under bench/ and prints `name = value` lines
 | bench | what it runs | figures |
 |---|---|---|
 | sim | whole macro, VCC from zero in 1 ns, bias from 2 ns, output group from 12 ns, divider group from 25 ns and the sine at fin from 26 ns (100 ohm differential source), 100 ohm and 200 fF per side load, 24 output periods from 31 ns | errors, swing_mv, icc_ma, delay_ps |
-| ripple | two copies of the whole macro in one transient at 14 GHz, one quiet and one with 30 mV at 50 MHz on its VCC from 25 ns, one ripple period from 28 ns | edge_mod_ps |
+| ripple | two copies of the whole macro in one transient at 14 GHz, one quiet and one with 30 mV at 50 MHz on its VCC from 25 ns, one ripple period from 29 ns, once the dividers run at slow_hot | edge_mod_ps |
 | soa | power-up, sequenced wake-up, 17 GHz operation, power-down, and a slow sweep of a separate output stage's tail fed from its own bias, at 3.6 V; the input fades out 5 ns after the enables fall | vce_max_v, vcb_max_v, errors |
 | sleep | a wake in the sequencer's order (bias, dividers at 20 ns, buffer 2 ns later), every enable dropped at 25 ns, VCC plus VDIG current over 20 ns from 100 ns after the drop, 17 GHz input present | icc_ua, awake_ma |
 | wake | misard_seq in d_cosim, enable just after the 11 ns clock edge, 11 GHz input; parked_mv is the smallest of outp - outn over the clock period before en_out rises | ready_ns, valid_ns, parked_mv |
