@@ -65,7 +65,7 @@ The architecture (Misard architecture, all sections) was reviewed before design 
    * - R9
      - outbuf's output pair reached 1.576 V collector to emitter at slow_hot, 2 ns after en_out, and 1.676 V with slow HBTs against fast MOS and resistors at 3.6 V and 85 C.
      - Blocks npn_vce_biased at an allowed crossing
-     - The output tail is cut to 15 mA at typical and 21 mA at fast_hot, a 0.2 mA keep-alive holds the output emitters while en_out is low, and 2.6 kohm in front of each tail switch gate slows the en_out edge. The peak was a transient rather than the PTAT drop. While the tail built up, the off collector sat near VCC because the dump switch returned the tail there, so the tail is now dumped through two half-width switches, one into each output load. The highest Vce is 1.468 V at slow_hot and 1.510 V at slow_cold (sign-off run below). The slow_cold figure is outbuf's predriver near 70 uA while the bias starts, where no resistor drop helps, and one of the 8 slow_hot mismatch samples reaches 1.502 V. Both stand in signoff/pending against the 1.5 V target. A third try, four emitters in the predriver and two Nx=8 units a side in the output pair, raised both figures (1.520 V at slow_cold, 1.482 V at slow_hot) and was dropped.
+     - The output tail is cut to 15 mA at typical and 21 mA at fast_hot, a 0.2 mA keep-alive holds the output emitters while en_out is low, and 2.6 kohm in front of each tail switch gate slows the en_out edge. The peak was a transient rather than the PTAT drop. While the tail built up, the off collector sat near VCC because the dump switch returned the tail there, so the tail is now dumped through two half-width switches, one into each output load. The highest Vce is 1.468 V at slow_hot and 1.510 V at slow_cold (sign-off run below). The slow_cold figure is outbuf's predriver near 70 uA while the bias starts, where no resistor drop helps, and one of the 8 slow_hot mismatch samples reaches 1.502 V. Both stand in signoff/pending against the 1.5 V target. A third try, four emitters in the predriver and two Nx=8 units a side in the output pair, raised both figures (1.520 V at slow_cold, 1.482 V at slow_hot) and was dropped. With the level shifter's pulls and the output park of V2 and V3 (CI run of commit 4729feb), slow_cold gives 1.512 V and the worst slow_hot sample 1.550 V.
      - soa at every corner at 3.6 V and npn_vce_mismatch (sign-off run of commit 484a1a0, see the README), and soa at the five crossings of Crossed corners
    * - R10
      - One Q1 against eight Q2 set every tail current and PTAT drop with about 5% spread, 20 to 40 mV of Vce, and no row drew samples on soa.

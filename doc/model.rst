@@ -117,7 +117,7 @@ Agreement with the transistors
 
 The figure model.wake_error_pct compares the model's wake-up with a transistor run of the whole macro in which all three enables rise together (bench/model/wake_all.sp, 11 GHz, 250 mV). The time to a valid output is read from both waveforms with the same definition as the wake bench. The settle times come from the block runs above and never from this wake-up run, so the comparison can fail. The figure model.delay_error_ps compares the model's delay with the transistors' at the staged run's frequency. Both are measured as sim.delay_ps is, from each rising output crossing back to the last rising input crossing, over the staged run's window and over the second half of a model run with all enables together, and both are averaged and compared modulo one input period, because an edge that lands just after an input crossing reads a delay near zero rather than near a whole period. A model that switched on the wrong input edge would be off by half an input period, 45 ps at 11 GHz. The model bench also runs the sequencer's testbench (bench/logic/sequencer_tb.sv) on the parameters it has just made and prints model.sequencer_failures.
 
-The figures below come from ``make model`` on commit 7dadf48 (schematic leaf cells with the extracted ecl_div2), which wrote the committed parameter files. The model's wake-up now reads 3 to 7% slow, against 1.5 to 4% before the output was parked. settle_out_ns grew by 0.3 to 0.8 ns at the same time. The likely cause is that the staged run enables the buffer with the output parked, a state that the transistor wake-up with all enables together hardly reaches, but this was not examined further.
+The figures below come from the model bench in the CI run of commit 4729feb (schematic leaf cells with the extracted ecl_div2), which also wrote the committed parameter files.
 
 .. list-table:: Model parameters and wake-up by corner
    :header-rows: 1
@@ -143,35 +143,35 @@ The figures below come from ``make model`` on commit 7dadf48 (schematic leaf cel
      - 3.11
      - 2.12
    * - settle_out_ns
-     - 3.04
-     - 3.33
-     - 3.86
-     - 2.49
+     - 2.50
+     - 2.97
+     - 3.32
+     - 2.31
    * - delay_ps
      - 52.9
      - 62.0
      - 63.3
-     - 45.0
+     - 44.9
    * - model.delay_error_ps
-     - 0.228
-     - 0.007
-     - 0.046
-     - 0.126
+     - 0.197
+     - 0.142
+     - 0.071
+     - 0.100
    * - swing_mv
      - 416
      - 326
-     - 447
-     - 537
+     - 446
+     - 535
    * - sleep_level_v / parked_common_mode_v / common_mode_v
-     - 3.30 / 2.92 / 2.93
-     - 3.00 / 2.67 / 2.70
-     - 3.00 / 2.61 / 2.58
-     - 3.60 / 3.15 / 3.15
+     - 3.30 / 2.93 / 2.93
+     - 3.00 / 2.69 / 2.70
+     - 3.00 / 2.62 / 2.58
+     - 3.60 / 3.17 / 3.15
    * - parked_mv
-     - 382
-     - 311
-     - 369
-     - 465
+     - 367
+     - 299
+     - 360
+     - 449
    * - free_run_ghz
      - 8.96
      - 7.55
@@ -188,22 +188,22 @@ The figures below come from ``make model`` on commit 7dadf48 (schematic leaf cel
      - 0.010 + 10.48
      - 0.040 + 10.48
    * - transistor wake-up (ns)
-     - 11.69
+     - 11.87
      - 13.06
      - 17.97
      - 11.32
    * - model wake-up (ns)
-     - 12.48
-     - 13.47
-     - 18.93
-     - 12.00
+     - 12.10
+     - 13.11
+     - 18.38
+     - 11.82
    * - model.wake_error_pct
-     - 6.75
-     - 3.17
-     - 5.31
-     - 6.02
+     - 1.95
+     - 0.38
+     - 2.28
+     - 4.41
 
-The planted fault slow_bias_start draws the start-up device ten times too long. With it applied to a copy of the tree, ``signoff sim signoff/misard.toml model --corner typ --samples 0`` finds the gate lines up only after 62.2 ns, and the model's wake-up moves from 11.8 ns to 64.6 ns, with the transistors' (64.6 ns), so model.wake_error_pct stays at 0.01%. The sequencer still raises ready 30 ns after en_bias, so its testbench on the new parameters fails 18 checks, and the fault slow_bias_start_model is caught by the row model_sequencer (faults check of the same CI run).
+The planted fault slow_bias_start draws the start-up device ten times too long. With it applied to a copy of the tree, ``signoff sim signoff/misard.toml model --corner typ --samples 0`` finds the gate lines up only after 62.2 ns, and the model's wake-up moves from 11.8 ns to 64.6 ns, with the transistors' (64.6 ns), so model.wake_error_pct stays at 0.01%. The sequencer still raises ready 30 ns after en_bias, so its testbench on the new parameters fails 18 checks, and the fault slow_bias_start_model is caught by the row model_sequencer (faults check of the CI run of commit f5d396e).
 
 Limits of the model
 -------------------

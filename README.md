@@ -1,6 +1,6 @@
 # Misard
 
-Misard is a divide-by-4 prescaler hard macro on IHP SG13G2. It takes the 11 to 17 GHz LO of a 240 GHz FMCW radar transceiver and hands a quarter-rate CML clock to an off-chip PLL. It runs from one 3.0 to 3.6 V supply (VCC) between -20 and 85 C with no trim. A wake-up sequencer in SystemVerilog switches it on in steps between radar frames, so the macro sleeps at about 1 uA and is ready with a correct output within 40 ns.
+Misard is a divide-by-4 prescaler hard macro on IHP SG13G2. It takes the 11 to 17 GHz LO of a 240 GHz FMCW radar transceiver and hands a quarter-rate CML clock to an off-chip PLL. It runs from one 3.0 to 3.6 V supply (VCC) between -20 and 85 C with no trim. A wake-up sequencer in SystemVerilog switches it on in steps between radar frames, so the macro sleeps at about 11 uA, most of it the sequencer's own idle current, and is ready with a correct output within 40 ns.
 
 The [datasheet](doc/datasheet.rst) gives its ports, operating conditions, results by corner, wake-up timing and main curves. You write it with `make datasheet` from the sign-off output.
 
@@ -34,33 +34,40 @@ The cell is drawn (layout/ecl_div2.py, 109.1 by 65.8 um), and both dividers of t
 
 ## Results
 
-Both dividers are simulated from the extracted ecl_div2, with its parallel MOS fingers merged (see Make targets), and every other block from its schematic netlist with estimated wire loads. Corners: typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs, 3.0 V, -20 C), slow_hot (ss, wcs, 3.0 V, 85 C), fast_hot (ff, bcs, 3.6 V, 85 C). The SOA rows run every corner at 3.6 V.
-
-| Row | Limit | typical, schematic | typical | slow_cold | slow_hot | fast_hot | Unit |
-|---|---|---|---|---|---|---|---|
-| Division errors, 11, 14 and 17 GHz, 250 mV | at most 0 | 0 | 0 | 0 | 0 | 0 | periods |
-| Output swing at 17 GHz, peak differential | at least 300 | 433 | 430 | 336 | 447 | 549 | mV |
-| Output edge modulation, 30 mV 50 MHz on VCC, 14 GHz | at most 0.5 | 0.066 | 0.082 | 0.123 | 0.146 | 0.053 | ps |
-| Highest npn13G2 Vce while enabled, at 3.6 V | at most 1.6 | 1.406 | 1.397 | 1.510 | 1.468 | 1.499 | V |
-| Highest npn13G2 Vcb in any state, at 3.6 V | at most 4.0 | 3.17 | 3.17 | 3.25 | 3.25 | 3.07 | V |
-| Supply current, 14 GHz | at most 80 | 34.6 | 34.6 |  |  |  | mA |
-| Power-down current, 100 ns after a wake | at most 20 | 0.68 | 0.69 | 0.62 | 0.91 | 0.77 | uA |
-| Enable to ready with a correct output, 11 GHz | at most 40 | 34.5 | 34.5 | 34.5 | 34.5 | 34.5 | ns |
-| Bias start-up, worst of enable, step and ramp | at most 40 | 19.7 | 19.7 | 18.0 | 29.7 | 22.0 | ns |
-| Bias loop return ratio, largest over frequency | at most -6 | -9.62 | -9.62 | -9.60 | -9.60 | -9.64 | dB |
-| Gate-line driver phase margin, smallest | at least 45 | 53.4 | 53.4 | 55.0 | 57.3 | 52.1 | degrees |
-| Division at 20 GHz (stretch) | at most 0 | 0 | 0 |  |  |  | periods |
-| Division errors, 20 mismatch samples at each of 11, 14 and 17 GHz, typical | at most 0 | | worst 0 of 60 samples | | | | periods |
-| Highest npn13G2 Vce, 8 mismatch samples at slow_hot, 3.6 V (project row) | at most 1.6 | | worst 1.502 of 8 samples | | | | V |
-
-The real-number model (rtl/misard_model.sv, described in the document Real-number model) takes its parameters from block runs at each corner and is compared with a transistor wake-up of the whole macro in which the three enables rise together. The figures below come from the model bench in the CI run of commit f5d396e (schematic leaf cells with the extracted ecl_div2), and `make model` gives the same.
+Both dividers are simulated from the extracted ecl_div2, with its parallel MOS fingers merged (see Make targets), and every other block from its schematic netlist with estimated wire loads. Corners: typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs, 3.0 V, -20 C), slow_hot (ss, wcs, 3.0 V, 85 C), fast_hot (ff, bcs, 3.6 V, 85 C). The SOA rows and the VDIG-absent rows run every corner at 3.6 V.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|---|
-| Model wake-up against the transistors | at most 15 | 2.40 | 1.46 | 2.06 | 4.09 | % |
-| Transistor wake-up, three enables together (not a row) | | 11.51 | 12.78 | 17.70 | 11.14 | ns |
+| Division errors, 11, 14 and 17 GHz, 250 mV | at most 0 | 0 | 0 | 0 | 0 | periods |
+| Output swing at 17 GHz, peak differential | at least 300 | 428 | 334 | 444 | 546 | mV |
+| Output edge modulation, 30 mV 50 MHz on VCC, 14 GHz | at most 0.5 | 0.084 | 0.294 | 0.223 | 0.055 | ps |
+| Highest npn13G2 Vce while enabled, at 3.6 V | at most 1.6 | 1.400 | 1.512 | 1.473 | 1.499 | V |
+| Highest npn13G2 Vcb in any state, at 3.6 V | at most 4.0 | 3.17 | 3.25 | 3.25 | 3.07 | V |
+| Supply current, 14 GHz | at most 80 | 34.7 |  |  |  | mA |
+| Power-down current of the transistors, 100 ns after a wake | at most 20 | 0.71 | 0.64 | 0.93 | 0.80 | uA |
+| Enable to ready with a correct output, 11 GHz | at most 40 | 34.5 | 34.5 | 34.5 | 34.5 | ns |
+| Bias start-up, worst of enable, step and ramp | at most 40 | 19.7 | 18.0 | 29.7 | 22.0 | ns |
+| Bias loop return ratio, largest over frequency | at most -6 | -9.62 | -9.60 | -9.60 | -9.64 | dB |
+| Gate-line driver phase margin, smallest | at least 45 | 53.4 | 55.0 | 57.3 | 52.1 | degrees |
+| Division at 20 GHz (stretch) | at most 0 | 0 |  |  |  | periods |
+| Division errors, 20 mismatch samples at each of 11, 14 and 17 GHz, typical | at most 0 | worst 0 of 60 samples | | | | periods |
+| Highest npn13G2 Vce, 8 mismatch samples at slow_hot, 3.6 V (project row) | at most 1.6 | | | worst 1.550 of 8 samples | | V |
+| VCC current with VDIG absent, after 10 ns and 1 us ramps and after VDIG is lost, at 3.6 V (project row) | at most 20 | 1.49 | 1.32 | 1.92 | 1.71 | uA |
+| Release of every group after VDIG falls, at 3.6 V (project row) | at most 1000 | 6.9 | 4.6 | 8.2 | 9.3 | ns |
+| Highest npn13G2 Vcb while VCC ramps with VDIG absent, at 3.6 V (project row) | at most 4.0 | 1.12 | 1.29 | 1.31 | 0.94 | V |
+| Smallest parked output differential, clock period before en_out (project row) | at least 100 | 349 | 289 | 117 | 419 | mV |
 
-The sequencer has its own rows, which stand at one corner because no transistor corner bears on them. The reset test and the sequencer's testbench around the model run in Icarus, and the flow is the stock OpenROAD flow for IHP SG13G2 with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate in the SDC (`make flow` on commit fc41f27).
+The macro's power-down current is the transistors' figure above plus the sequencer's idle VDIG current of 10.48 uA (flow bench, fast Liberty corner), 11.41 uA at worst (slow_hot). The power-down limit of 20 uA is the specification's for the macro, and the project row on the sequencer holds its share to 19 uA.
+
+The real-number model (rtl/misard_model.sv, described in the document Real-number model) takes its parameters from block runs at each corner and is compared with a transistor wake-up of the whole macro in which the three enables rise together, and with the transistors' delay. Its sensitivity table spans 8 to 24 GHz at every corner. The figures below come from the model bench in the same CI run, which also wrote the committed parameter files.
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Unit |
+|---|---|---|---|---|---|---|
+| Model wake-up against the transistors | at most 15 | 1.95 | 0.38 | 2.28 | 4.41 | % |
+| Model delay against the transistors, 11 GHz (project row) | at most 5 | 0.197 | 0.142 | 0.071 | 0.100 | ps |
+| Transistor wake-up, three enables together (not a row) | | 11.87 | 13.06 | 17.97 | 11.32 | ns |
+
+The sequencer has its own rows, which stand at one corner because no transistor corner bears on them. The reset test and the sequencer's testbench around the model run in Icarus, and the flow is the stock OpenROAD flow for IHP SG13G2 with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate in the SDC. The idle current comes from OpenROAD's power report at the fast corner with the activity of a gate-level Icarus run of the routed netlist.
 
 | Row | Limit | Result | Unit |
 |---|---|---|---|
@@ -68,10 +75,11 @@ The sequencer has its own rows, which stand at one corner because no transistor 
 | Failed checks of the same testbench on the parameters that the model bench has just made (project row, typical) | at most 0 | 0 | checks |
 | Sequencer outputs that are unknown after reset | at most 0 | 0 | outputs |
 | Router violations after the stock flow | at most 0 | 0 | markers |
-| Worst setup slack, slow and fast corners | at least 0 | 3.35 (slow) | ns |
-| Worst hold slack, slow and fast corners | at least 0 | 0.125 (fast) | ns |
+| Worst setup slack, slow and fast corners | at least 0 | 1.04 | ns |
+| Worst hold slack, slow and fast corners | at least 0 | 0.102 | ns |
+| VDIG current of the routed sequencer while idle, 200 MHz clock (project row) | at most 19 | 10.48 | uA |
 
-The four corner columns come from `signoff run signoff/misard.toml` in the CI run of commit f5d396e (extracted ecl_div2), which gives the figures of commit 484a1a0 to within 1 ps. The column "typical, schematic" comes from `signoff sim signoff/misard.toml sim ripple soa sleep wake startup loop --corner typ --samples 0 --schematic` on the same commit, where ecl_div2 is its schematic, which has no wire loads since the cell was drawn. The additive noise floor at 1 MHz offset is estimated at -154.0 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. Every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.510 V at slow_cold while the bias starts, and one slow_hot mismatch sample puts the output pair at 1.502 V, short of the 1.5 V design target.
+Every figure in the three tables above comes from `signoff run signoff/misard.toml` in the CI run of commit 4729feb, a fresh clone with an empty HOME on 8 cores (extracted ecl_div2, schematic leaf cells). No schematic-only run of ecl_div2 was repeated on this commit. The setup slack fell from 3.35 ns to 1.04 ns and the hold slack from 0.125 ns to 0.102 ns with the clock gate, whose AND gate the flow times as a gating check. The additive noise floor at 1 MHz offset is estimated at -154.0 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. Every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.512 V at slow_cold while the bias starts, and one slow_hot mismatch sample puts the output pair at 1.550 V, short of the 1.5 V design target. With the level shifter's pulls and the output park of this commit, that sample rose from 1.502 V, and the ripple figures at slow_cold and slow_hot rose from 0.123 and 0.146 ps to 0.294 and 0.223 ps. Which of the two changes moved them was not examined.
 
 Note that with no LO and the macro enabled, the chain free-runs. At typical the output then carries about 9.0 GHz at 456 mV peak differential (sim with amp=0 on the extracted divider, commit 484a1a0), which the PLL will see. The schematic divider of the zero_input case stays balanced instead, because nothing breaks its symmetry in simulation.
 
@@ -88,20 +96,23 @@ Its area is 7178.8 um2, and Magic extracts 291 fF of wiring, 14 to 19 fF of it o
 
 ## Run time
 
-The CI run of commit f5d396e, pinned to two cores of this machine with `taskset -c 0,1` in a fresh clone with an empty HOME, took 7521 s (125 minutes). That is over the 120 minutes that a 2-core machine allows. Its sign-off ran two runs side by side, and the runs add up to 221 CPU-minutes, read from the time stamps of the run folders. The spec check took 6639 s of wall time, the four faults 547 s, and the build, unit tests, bench cases and ecl_div2's sign-off together about 335 s.
+The CI run of commit 4729feb, in a fresh clone with an empty HOME on all 8 cores of this machine, took 3326 s (55 minutes), of which the sign-off of the macro took 2034 s for its rows and 550 s for its four faults. Its sign-off ran eight runs side by side, and the runs add up to 256 CPU-minutes, read from the time stamps of the run folders. That is over the budget of 150 CPU-minutes, and the item stands in signoff/pending. The same measure gave 161 CPU-minutes for commit d0f8376 in an earlier CI run, but on a machine that may not be this one, so the growth that this commit adds has not been measured side by side. A sim run took 84 s here against 55 s there. Each ngspice run now also takes gmin=1e-10 (see Design failures), whose cost was not measured apart. The CI run of commit f5d396e, pinned to two cores with `taskset -c 0,1`, took 7521 s (125 minutes), over the 120 minutes that a 2-core machine allows.
 
 | Bench | Runs | CPU-minutes | Seconds a run |
 |---|---|---|---|
-| sim | 73 | 84.3 | 69 |
-| soa | 12 | 49.6 | 248 |
-| model | 4 | 24.9 | 374 |
-| ripple | 4 | 23.6 | 354 |
-| sleep | 4 | 20.2 | 304 |
-| wake | 4 | 13.3 | 199 |
-| flow | 1 | 2.2 | 134 |
-| startup, loop, noise, logic | 10 | 2.4 | 5 to 45 |
+| sim | 73 | 102.5 | 84 |
+| soa | 12 | 56.4 | 282 |
+| model | 4 | 29.7 | 446 |
+| ripple | 4 | 25.4 | 382 |
+| sleep | 4 | 21.2 | 319 |
+| wake | 4 | 14.1 | 212 |
+| flow | 1 | 2.6 | 155 |
+| no_vdig | 4 | 2.2 | 32 |
+| startup, loop, noise, logic | 10 | 2.1 | 5 to 41 |
 
-The budget of 150 CPU-minutes is not met, and the item stands in signoff/pending. The same benches as they stood in commit 6e1dd60 add up to about 413 CPU-minutes on this machine. Three rounds of changes brought them down:
+The new rows run on short benches of their own or on runs that exist already: no_vdig is a deck with no LO whose ramps end 60 ns after VCC arrives, output_parked and model_delay read the wake and model runs, and the flow's idle-power step takes about 2 s. The model bench's table grew from 18 to 26 toggle runs of ecl_div2 alone at each corner, about 5 s each. The bench cases grew by five no_vdig runs and the gate-open flow case, which reruns the whole flow once in a fresh clone (about 150 s).
+
+Earlier rounds of changes brought the benches from about 413 CPU-minutes (commit 6e1dd60) to the figures above:
 
 - sim starts the output group 13 ns before the dividers, so its gate line rings out while the solver still takes long steps, and the window opens 6 ns after en_div instead of 8 ns. ripple simulates both copies of the macro in one transient, and soa lets its input fade 5 ns after the enables fall.
 - wake sets `xtrtol=7`. Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, which doubled the time points once the dividers ran.
@@ -118,7 +129,7 @@ make            # netlists from xschem, the sequencer library for d_cosim, and t
 make test       # measurement tests, co-simulation and bench cases, then signoff run
 ```
 
-CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI run of commit f5d396e on two cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF PASS for the macro, with every row met and the four faults of the macro caught. The CI run of commit 8c05aa3, unpinned on 8 cores, took 2693 s (45 minutes) and gave the same verdicts and the same figures.
+CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI run of commit 4729feb on 8 cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF PASS for the macro, with every row met and the four faults of the macro caught.
 
 ## Make targets
 
