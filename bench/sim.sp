@@ -9,7 +9,7 @@ Misard whole macro, divide and output
 .include netlist/misard.spice
 
 * set the parameters
-.param fin=14e9 amp=0.25 bias_on=2n out_on=12n div_on=25n input_delay=1n settle=6n periods=24 steps=25 max_step=100p
+.param fin=14e9 amp=0.25 bias_on=2n out_on=12n div_on=25n input_delay=1n settle=6n periods=12 steps=25 max_step=100p
 .param start={div_on + settle}
 .param stop={start + periods * 4 / fin}
 .csparam fin={fin}

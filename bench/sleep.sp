@@ -9,7 +9,7 @@ Misard power-down current
 .include netlist/misard.spice
 
 * set the parameters
-.param fin=17e9 amp=0.25 bias_on=0.5n groups_on=20n out_delay=2n drop=25n settle=100n window=20n
+.param fin=17e9 amp=0.25 bias_on=0.5n groups_on=20n out_delay=2n drop=25n settle=100n window=20n stress=5n
 .csparam groups_on={groups_on}
 .csparam drop={drop}
 .csparam from={drop + 0.1n + settle}
@@ -26,8 +26,15 @@ ren_div div_source en_div 100
 ren_out out_source en_out 100
 
 * drive the input from a 100 ohm differential source
-vinp source_p 0 sin(0 {amp/2} {fin})
-vinn source_n 0 sin(0 {-amp/2} {fin})
+* The input runs from 5 ns before the groups wake, through the drop and the
+* first 5 ns of power-down, where it adds to the stress, and again from 5 ns
+* before the window, where the current is taken. Elsewhere it is faded out,
+* because nothing there depends on it, and the solver takes long steps through
+* the bias start and the 100 ns of gate-line decay.
+vinput_gate input_gate 0 pwl(0 0 {groups_on - stress} 0 {groups_on - stress + 0.5n} 1 {drop + stress} 1 {drop + stress + 0.5n} 0
++ {drop + settle - stress} 0 {drop + settle - stress + 0.5n} 1)
+binp source_p 0 v = v(input_gate) * {amp/2} * sin(2 * pi * {fin} * time)
+binn source_n 0 v = -v(input_gate) * {amp/2} * sin(2 * pi * {fin} * time)
 rinp source_p inp 50
 rinn source_n inn 50
 
@@ -45,7 +52,7 @@ cloadn outn 0 200f
 * run and write the results
 .control
 set num_threads=1
-tran 10p $&to 0 10p
+tran 10p $&to 0 100p
 meas tran awake avg i(vcc) from=$&groups_on to=$&drop
 meas tran supply avg i(vcc) from=$&from to=$&to
 meas tran logic avg i(vdig) from=$&from to=$&to

@@ -43,8 +43,11 @@ rseq_div seq_div en_div 100
 rseq_out seq_out en_out 100
 
 * drive the input from a 100 ohm differential source
-vinp source_p 0 sin(0 {amp/2} {fin})
-vinn source_n 0 sin(0 {-amp/2} {fin})
+* The input fades in 5 ns before enable rises, because nothing in power-down
+* before then depends on it, and the solver takes long steps until then.
+vinput_gate input_gate 0 pwl(0 0 {enable_at - 5n} 0 {enable_at - 4.5n} 1)
+binp source_p 0 v = v(input_gate) * {amp/2} * sin(2 * pi * {fin} * time)
+binn source_n 0 v = -v(input_gate) * {amp/2} * sin(2 * pi * {fin} * time)
 rinp source_p inp 50
 rinn source_n inn 50
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Misard architecture, all sections) was reviewed before design work started, and a second set of cases was raised later against the architecture and the specification. R9 to R17 come from a review of the first whole build, which read the landed netlists, benches, measurements and sign-off files. V1 to V7 come from a review of the whole built macro as the radar chip will use it, and P1 to P5 from a review of the plan for its power states and supply order. V4, the corner of the Vce mismatch samples, belongs to the run-time work and is not taken up here yet. Each finding below has a failing case, the fix taken into the design, and the test or run that covers it. Where the covering run does not pass yet, the row says so and the figure stands in signoff/pending.
+The architecture (Misard architecture, all sections) was reviewed before design work started, and a second set of cases was raised later against the architecture and the specification. R9 to R17 come from a review of the first whole build, which read the landed netlists, benches, measurements and sign-off files. V1 to V7 come from a review of the whole built macro as the radar chip will use it, and P1 to P5 from a review of the plan for its power states and supply order. V4, the corner of the Vce mismatch samples, was taken up with the run-time work. Each finding below has a failing case, the fix taken into the design, and the test or run that covers it. Where the covering run does not pass yet, the row says so and the figure stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The architecture (Misard architecture, all sections) was reviewed before design 
    * - R10
      - One Q1 against eight Q2 set every tail current and PTAT drop with about 5% spread, 20 to 40 mV of Vce, and no row drew samples on soa.
      - Erodes the Vce margin
-     - Q1 is four separate instances against 32 Q2, so N stays 8. The spread of the PTAT voltage fell from 4.2% to 2.1% (1 sigma, 30 fixed-seed startup samples at typical). The row npn_vce_mismatch runs soa with 8 fixed-seed samples at 3.6 V at slow_hot, where Vce is highest.
+     - Q1 is four separate instances against 32 Q2, so N stays 8. The spread of the PTAT voltage fell from 4.2% to 2.1% (1 sigma, 30 fixed-seed startup samples at typical). The row npn_vce_mismatch runs soa with 8 fixed-seed samples at 3.6 V at slow_cold, where Vce is highest (V4; it ran at slow_hot until then).
      - npn_vce_mismatch, and startup samples at typical
    * - R11
      - The sleep bench never woke the macro, so a gate line left charged after a wake would be missed. Without MOFFL_OUT, vg_out holds about 1.1 V and M4 sinks about 19 mA through its dump switch.
@@ -122,6 +122,11 @@ The architecture (Misard architecture, all sections) was reviewed before design 
      - Integration hazard for the PLL, and the model and the datasheet misled
      - While en_out is low the output tail is dumped unequally, DM3 into VCC and DM4 into outn, with an always-off DMY giving outp the same load while running. Because the tail starts as late as 16 ns after en_bias at slow_hot, a resistor park (RPK, about 6 mA from outn) behind two switches, closed by bias_on and opened by en_out's complement ahead of the dumps, also parks the output from the bias shifter's edge on. outp sits above outn while parked. The model drives each state's levels from the transistors at the same corner, and the datasheet tabulates them and tells the user to count edges only after ready.
      - output_parked (wake.parked_mv, over the clock period before en_out) at every corner, soa at every corner, whose window covers the parked state, and the level cases of tests/test_model.py
+   * - V4
+     - npn_vce_mismatch drew its 8 samples at slow_hot, where its reason said Vce was highest, but in the sign-off of f5d396e slow_cold gave 1.510 V, fast_hot 1.499 V and slow_hot 1.468 V, so the samples missed the corner with the least margin.
+     - The mismatch row could pass at a corner where it does not bind
+     - npn_vce_mismatch runs at slow_cold, whose highest Vce (outbuf's predriver while the bias starts) is the highest of the locked corners in the CI run of 4729feb too (1.512 V against 1.499 V at fast_hot and 1.473 V at slow_hot), and its reason says so. It keeps its 8 fixed-seed samples at 3.6 V and its 1.6 V limit.
+     - npn_vce_mismatch (soa, 8 samples at slow_cold)
    * - V6
      - valid_from held every span between output crossings to 300 mV, the last one too, which the window's end cuts short. A wake run at slow_cold whose window ended 29 ps after a crossing printed the window length, although ready rose at 34.6 ns and the output had been valid from 27.4 ns.
      - The wake row could fail or pass with the window's phase

@@ -175,3 +175,6 @@ Each entry is a failure met while the circuits and benches were built, with its 
    * - ripple at slow_hot found division errors in its quiet copy, and at slow_cold it read 11.1 ps of edge modulation, once the output was parked.
      - The dividers and the buffer are enabled together at 25 ns, and the output sat at its parked level until the dividers ran, near 28 ns at slow_hot, so the first edges fell inside the window late. enb_gate, behind R7, also carried more gate charge (a longer DM3 and the park switch), which slowed the release of the park.
      - DM3 is half as wide instead of twice as long, the park switch takes enb_out ahead of R7, and the ripple window opens 4 ns after the groups instead of 3 ns. ripple reads 0.084 ps at typical and 0.29 ps at slow_cold with the first two changes.
+   * - With looser tolerances (reltol 1e-3, or trtol 20 to 50 at reltol 1e-4), sim at ff, 3.6 V, 85 C and 17 GHz stopped at "timestep too small" about 1.7 ns after en_div, after "The temperature limiting function received NaN", naming outbuf's output pair (Q4B). Each such stop had cut the tries to loosen the solver short.
+     - The stop is not the output pair's. Own runs of that deck, each changed in one thing, all stopped within 0.1 ns of the same time unless the first divider was off: with outbuf removed the stop named the second divider's follower, with the second divider removed it named outbuf again, with the output pair as two Nx=10 units it named Q4, with self-heating off in every npn13G2 it stopped without the NaN message in inbuf's input pair, with the input delayed it moved with the input's start (1 ns after it), and with the input present from power-up it came 2 ns after en_div, so it comes where the first divider starts to switch. A lone ecl_div2 with an ideal supply, gate line, enables and a 17 GHz clock stopped in its emitter follower within 0.2 ns of its enable at reltol 1e-3, with self-heating on or off, with either tail switch held on, with a 10 kohm imbalance on the latches, and with the kit's model changed in ikp, isp, xtf, avc1, qco or rci, and at no accepted point was any junction beyond its normal ECL level. A single npn13G2 follower did not stop. So ngspice cannot follow the kit's VBIC npn13G2 through the first switching of an ECL latch with steps longer than reltol 1e-4 and trtol 7 give; the NaN names whichever self-heating device first meets the diverged Newton iterate. The same runs showed en_div's edge lifting the floating switched tails and follower emitters of inbuf and both dividers to 4.2 to 4.5 V, above VCC, for about 0.2 ns at fast_hot. A keep-alive transistor on each switched tail held them under 3.0 V but did not stop the solver failure, and chgtol 1e-16 let reltol 1e-3 finish only more slowly than reltol 1e-4.
+     - Nothing in the circuits changed for it. The sign-off keeps reltol 1e-4 with the default trtol and gmin 1e-10, at which ``make sim CORNER=ff TEMP=85`` finishes at 11, 14, 17 and 20 GHz with the 250 mV input that the datasheet gives figures for, and the run time is cut in the benches' windows and inputs instead (README, Run time). The tails' lift above VCC is left for the drawn blocks' work, because a keep-alive in ecl_div2 changes its layout.

@@ -704,7 +704,7 @@ def render(data):
     # Show the output swing
     swing = by_name["output_swing"]
     out.append("Output swing\n~~~~~~~~~~~~\n")
-    out.append(f"The output swing is the smallest peak of outp - outn over the 24 output periods of each sim run. "
+    out.append(f"The output swing is the smallest peak of outp - outn over the 12 output periods of each sim run. "
                f"The row's limit ({swing['limit']} {swing['unit']}) applies at 17 GHz, where it is marked. "
                f"The sim runs at {series(number(f) for f in frequencies)} GHz at each corner divide with "
                f"{'no' if all(v['errors'] == 0 for v in data['sim'].values()) else 'some'} errors.")

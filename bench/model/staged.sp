@@ -35,7 +35,9 @@ ren_div div_source en_div 100
 ren_out out_source en_out 100
 
 * drive the input from a 100 ohm differential source, then fade it out to let the chain run free
-vgate input_gate 0 pwl(0 1 {fade_at} 1 {fade_at + 1n} 0)
+* The input fades in 5 ns before the dividers start, because nothing before
+* them depends on it, and the solver takes long steps while the bias starts.
+vgate input_gate 0 pwl(0 0 {div_on - 5n} 0 {div_on - 4.5n} 1 {fade_at} 1 {fade_at + 1n} 0)
 binp source_p 0 v = v(input_gate) * {amp/2} * sin(2 * pi * {fin} * time)
 binn source_n 0 v = -v(input_gate) * {amp/2} * sin(2 * pi * {fin} * time)
 rinp source_p inp 50

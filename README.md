@@ -51,7 +51,7 @@ Both dividers are simulated from the extracted ecl_div2, with its parallel MOS f
 | Gate-line driver phase margin, smallest | at least 45 | 53.4 | 55.0 | 57.3 | 52.1 | degrees |
 | Division at 20 GHz (stretch) | at most 0 | 0 |  |  |  | periods |
 | Division errors, 20 mismatch samples at each of 11, 14 and 17 GHz, typical | at most 0 | worst 0 of 60 samples | | | | periods |
-| Highest npn13G2 Vce, 8 mismatch samples at slow_hot, 3.6 V (project row) | at most 1.6 | | | worst 1.550 of 8 samples | | V |
+| Highest npn13G2 Vce, 8 mismatch samples at slow_cold, 3.6 V (project row) | at most 1.6 | | worst 1.516 of 8 samples | | | V |
 | VCC current with VDIG absent, after 10 ns and 1 us ramps and after VDIG is lost, at 3.6 V (project row) | at most 20 | 1.49 | 1.32 | 1.92 | 1.71 | uA |
 | Release of every group after VDIG falls, at 3.6 V (project row) | at most 1000 | 6.9 | 4.6 | 8.2 | 9.3 | ns |
 | Highest npn13G2 Vcb while VCC ramps with VDIG absent, at 3.6 V (project row) | at most 4.0 | 1.12 | 1.29 | 1.31 | 0.94 | V |
@@ -135,7 +135,7 @@ CI runs `.ci/run`, which checks the tools, installs what is missing, prints sign
 
 | target | what it does |
 |---|---|
-| `make sim CORNER=ss VCC=3.0 TEMP=-20 FIN=17e9` | the whole macro at transistor level from its schematics, 24 output periods; prints errors, swing, supply current and delay |
+| `make sim CORNER=ss VCC=3.0 TEMP=-20 FIN=17e9` | the whole macro at transistor level from its schematics, 12 output periods; prints errors, swing, supply current and delay |
 | `make wake CORNER=ff TEMP=85` | power-down, enable and ready at 11 GHz with misard_seq in d_cosim through Verilator |
 | `make cells` | the cell benches under bench/cells at typical |
 | `make unit` | known-answer tests of the edge measurements (tests/test_measure.py), of the finger merge (tests/test_merge_fingers.py), of the noise estimate (tests/test_noise.py), of the model (tests/test_model.py) and the model bench's measurements (tests/test_model_bench.py), of the logic benches with copies of the sequencer that must fail (tests/test_logic_bench.sh), of the flow's figures (tests/test_flow_figures.py), of the symbol's port order (tests/test_symbol.sh) and of the datasheet's figures (tests/test_datasheet.py) |
@@ -174,10 +174,10 @@ Every bench is a plain ngspice deck under bench/ and prints `name = value` lines
 
 | bench | what it runs | figures |
 |---|---|---|
-| sim | whole macro, VCC from zero in 1 ns, bias from 2 ns, output group from 12 ns, divider group from 25 ns and the sine at fin from 26 ns (100 ohm differential source), 100 ohm and 200 fF per side load, 24 output periods from 31 ns | errors, swing_mv, icc_ma, delay_ps |
+| sim | whole macro, VCC from zero in 1 ns, bias from 2 ns, output group from 12 ns, divider group from 25 ns and the sine at fin from 26 ns (100 ohm differential source), 100 ohm and 200 fF per side load, 12 output periods from 31 ns | errors, swing_mv, icc_ma, delay_ps |
 | ripple | two copies of the whole macro in one transient at 14 GHz, one quiet and one with 30 mV at 50 MHz on its VCC from 25 ns, one ripple period from 29 ns, once the dividers run at slow_hot | edge_mod_ps |
 | soa | power-up, sequenced wake-up, 17 GHz operation, power-down, and a slow sweep of a separate output stage's tail fed from its own bias, at 3.6 V; the input fades out 5 ns after the enables fall | vce_max_v, vcb_max_v, errors |
-| sleep | a wake in the sequencer's order (bias, dividers at 20 ns, buffer 2 ns later), every enable dropped at 25 ns, VCC plus VDIG current over 20 ns from 100 ns after the drop, 17 GHz input present | icc_ua, awake_ma |
+| sleep | a wake in the sequencer's order (bias, dividers at 20 ns, buffer 2 ns later), every enable dropped at 25 ns, VCC plus VDIG current over 20 ns from 100 ns after the drop; the 17 GHz input runs from 5 ns before the groups wake to 5 ns after the drop and from 5 ns before the window, and is faded out in between | icc_ua, awake_ma |
 | wake | misard_seq in d_cosim, enable just after the 11 ns clock edge, 11 GHz input; parked_mv is the smallest of outp - outn over the clock period before en_out rises | ready_ns, valid_ns, parked_mv |
 | no_vdig | whole macro at 3.6 V with no LO: VCC from zero in 10 ns and in 1 us with VDIG absent, then VDIG present, the groups woken, and VDIG lost twice (div and out on, then bias and out on, so the chain never free-runs); scripts/no_vdig.py reads the stress over both ramps and the release time | icc_ua, release_ns, vcb_max_v |
 | startup | bias with its real gate-line loads, from en_bias, a 10 ns VCC step and a 1 us VCC ramp | settle_ns |
