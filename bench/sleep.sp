@@ -26,12 +26,13 @@ ren_div div_source en_div 100
 ren_out out_source en_out 100
 
 * drive the input from a 100 ohm differential source
-* The input runs from 5 ns before the groups wake, through the drop and the
-* first 5 ns of power-down, where it adds to the stress, and again from 5 ns
-* before the window, where the current is taken. Elsewhere it is faded out,
-* because nothing there depends on it, and the solver takes long steps through
-* the bias start and the 100 ns of gate-line decay.
-vinput_gate input_gate 0 pwl(0 0 {groups_on - stress} 0 {groups_on - stress + 0.5n} 1 {drop + stress} 1 {drop + stress + 0.5n} 0
+* The input runs from the start, through the wake, the drop and the first 5 ns
+* of power-down, where it adds to the stress, and again from 5 ns before the
+* window, where the current is taken. In between it is faded out, because
+* nothing there depends on it, and the solver takes steps of up to 10 ps through
+* the 100 ns of gate-line decay. With 100 ps steps, fast_hot stopped at the drop
+* (Design failures).
+vinput_gate input_gate 0 pwl(0 1 {drop + stress} 1 {drop + stress + 0.5n} 0
 + {drop + settle - stress} 0 {drop + settle - stress + 0.5n} 1)
 binp source_p 0 v = v(input_gate) * {amp/2} * sin(2 * pi * {fin} * time)
 binn source_n 0 v = -v(input_gate) * {amp/2} * sin(2 * pi * {fin} * time)
@@ -52,7 +53,7 @@ cloadn outn 0 200f
 * run and write the results
 .control
 set num_threads=1
-tran 10p $&to 0 100p
+tran 10p $&to 0 10p
 meas tran awake avg i(vcc) from=$&groups_on to=$&drop
 meas tran supply avg i(vcc) from=$&from to=$&to
 meas tran logic avg i(vdig) from=$&from to=$&to

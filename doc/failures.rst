@@ -178,3 +178,9 @@ Each entry is a failure met while the circuits and benches were built, with its 
    * - With looser tolerances (reltol 1e-3, or trtol 20 to 50 at reltol 1e-4), sim at ff, 3.6 V, 85 C and 17 GHz stopped at "timestep too small" about 1.7 ns after en_div, after "The temperature limiting function received NaN", naming outbuf's output pair (Q4B). Each such stop had cut the tries to loosen the solver short.
      - The stop is not the output pair's. Own runs of that deck, each changed in one thing, all stopped within 0.1 ns of the same time unless the first divider was off: with outbuf removed the stop named the second divider's follower, with the second divider removed it named outbuf again, with the output pair as two Nx=10 units it named Q4, with self-heating off in every npn13G2 it stopped without the NaN message in inbuf's input pair, with the input delayed it moved with the input's start (1 ns after it), and with the input present from power-up it came 2 ns after en_div, so it comes where the first divider starts to switch. A lone ecl_div2 with an ideal supply, gate line, enables and a 17 GHz clock stopped in its emitter follower within 0.2 ns of its enable at reltol 1e-3, with self-heating on or off, with either tail switch held on, with a 10 kohm imbalance on the latches, and with the kit's model changed in ikp, isp, xtf, avc1, qco or rci, and at no accepted point was any junction beyond its normal ECL level. A single npn13G2 follower did not stop. So ngspice cannot follow the kit's VBIC npn13G2 through the first switching of an ECL latch with steps longer than reltol 1e-4 and trtol 7 give; the NaN names whichever self-heating device first meets the diverged Newton iterate. The same runs showed en_div's edge lifting the floating switched tails and follower emitters of inbuf and both dividers to 4.2 to 4.5 V, above VCC, for about 0.2 ns at fast_hot. A keep-alive transistor on each switched tail held them under 3.0 V but did not stop the solver failure, and chgtol 1e-16 let reltol 1e-3 finish only more slowly than reltol 1e-4.
      - Nothing in the circuits changed for it. The sign-off keeps reltol 1e-4 with the default trtol and gmin 1e-10, at which ``make sim CORNER=ff TEMP=85`` finishes at 11, 14, 17 and 20 GHz with the 250 mV input that the datasheet gives figures for, and the run time is cut in the benches' windows and inputs instead (README, Run time). The tails' lift above VCC is left for the drawn blocks' work, because a keep-alive in ecl_div2 changes its layout.
+   * - Tried to cut run time in the benches' windows and dropped: soa woken 5 ns earlier, ripple's window over 72 to 288 degrees of the ripple instead of a whole period, sim's input started 3 ns later, and sim's window opened 3 or 4 ns after en_div instead of 6 ns.
+     - soa at typical read 1.5005 V on inbuf's input pair instead of 1.4001 V, because en_bias then came while the coupling capacitors were still charging from the 1 ns VCC ramp, a state of the bench and not of the radar chip. ripple read 0.0944 ps against 0.0844 ps, because the edge shift still drifts as the lines settle, so the mean over half a ripple period is not that of a whole one. The later input saved only 10% of a sim run. With 3 or 4 ns of settling sim read the swing 3.5 to 3.8 mV under its settled value at typical: vg_div dips by about 15 mV 2.5 ns after en_div, overshoots by 4 mV at 5 ns and settles about 10 ns after en_div (own runs at typical with a 30 ns settle). The recovery did not change with the line driver's compensation (RZ or CZ halved), with its standing current and follower doubled or quadrupled, with keep-alive transistors on the switched tails, or with self-heating off in every npn13G2, so its cause is not known yet. The mirror drains of the switched tails fall by about 0.4 V when en_div closes, which pulls the line down through their gate-drain capacitance.
+     - None is used. soa and ripple keep their windows, and sim keeps its 6 ns of settling with a window of 12 output periods (README, Run time).
+   * - With its input faded out between the drop and the window and a 100 ps longest step, sleep at fast_hot stopped at "timestep too small" 0.03 ns after the drop (in the bias core's Q1_1 with the input faded in 5 ns before the groups, in inbuf's input pair with the input running from the start), in the CI run of a098ddb and in own runs; the other corners passed.
+     - The same solver failure as above, met on the path that the longer allowed step gave the run. The 10 ps step had held at every corner before.
+     - The input runs from the start to 5 ns after the drop and again from 5 ns before the window, and the longest step stays 10 ps. Every corner then finishes, and the power-down figures read 1.5 to 1.8% above those of 4729feb with the input running throughout (typical 0.722 against 0.709 uA, own runs).

@@ -177,7 +177,7 @@ Every bench is a plain ngspice deck under bench/ and prints `name = value` lines
 | sim | whole macro, VCC from zero in 1 ns, bias from 2 ns, output group from 12 ns, divider group from 25 ns and the sine at fin from 26 ns (100 ohm differential source), 100 ohm and 200 fF per side load, 12 output periods from 31 ns | errors, swing_mv, icc_ma, delay_ps |
 | ripple | two copies of the whole macro in one transient at 14 GHz, one quiet and one with 30 mV at 50 MHz on its VCC from 25 ns, one ripple period from 29 ns, once the dividers run at slow_hot | edge_mod_ps |
 | soa | power-up, sequenced wake-up, 17 GHz operation, power-down, and a slow sweep of a separate output stage's tail fed from its own bias, at 3.6 V; the input fades out 5 ns after the enables fall | vce_max_v, vcb_max_v, errors |
-| sleep | a wake in the sequencer's order (bias, dividers at 20 ns, buffer 2 ns later), every enable dropped at 25 ns, VCC plus VDIG current over 20 ns from 100 ns after the drop; the 17 GHz input runs from 5 ns before the groups wake to 5 ns after the drop and from 5 ns before the window, and is faded out in between | icc_ua, awake_ma |
+| sleep | a wake in the sequencer's order (bias, dividers at 20 ns, buffer 2 ns later), every enable dropped at 25 ns, VCC plus VDIG current over 20 ns from 100 ns after the drop; the 17 GHz input runs from the start to 5 ns after the drop and from 5 ns before the window, and is faded out in between | icc_ua, awake_ma |
 | wake | misard_seq in d_cosim, enable just after the 11 ns clock edge, 11 GHz input; parked_mv is the smallest of outp - outn over the clock period before en_out rises | ready_ns, valid_ns, parked_mv |
 | no_vdig | whole macro at 3.6 V with no LO: VCC from zero in 10 ns and in 1 us with VDIG absent, then VDIG present, the groups woken, and VDIG lost twice (div and out on, then bias and out on, so the chain never free-runs); scripts/no_vdig.py reads the stress over both ramps and the release time | icc_ua, release_ns, vcb_max_v |
 | startup | bias with its real gate-line loads, from en_bias, a 10 ns VCC step and a 1 us VCC ramp | settle_ns |
