@@ -125,7 +125,7 @@ The architecture (Misard architecture, all sections) was reviewed before design 
    * - V4
      - npn_vce_mismatch drew its 8 samples at slow_hot, where its reason said Vce was highest, but in the sign-off of f5d396e slow_cold gave 1.510 V, fast_hot 1.499 V and slow_hot 1.468 V, so the samples missed the corner with the least margin.
      - The mismatch row could pass at a corner where it does not bind
-     - npn_vce_mismatch runs at slow_cold, whose highest Vce (outbuf's predriver while the bias starts) is the highest of the locked corners in the CI run of 4729feb too (1.512 V against 1.499 V at fast_hot and 1.473 V at slow_hot), and its reason says so. It keeps its 8 fixed-seed samples at 3.6 V and its 1.6 V limit.
+     - npn_vce_mismatch runs at slow_cold, whose highest Vce (outbuf's predriver while the bias starts) is the highest of the locked corners in the CI run of 4729feb too (1.512 V against 1.499 V at fast_hot and 1.473 V at slow_hot), and its reason says so. It keeps its 8 fixed-seed samples at 3.6 V and its 1.6 V limit, and they reach 1.517 V at worst (CI run of 60a1b82), against 1.550 V at slow_hot before.
      - npn_vce_mismatch (soa, 8 samples at slow_cold)
    * - V6
      - valid_from held every span between output crossings to 300 mV, the last one too, which the window's end cuts short. A wake run at slow_cold whose window ended 29 ps after a crossing printed the window length, although ready rose at 34.6 ns and the output had been valid from 27.4 ns.

@@ -39,32 +39,32 @@ Both dividers are simulated from the extracted ecl_div2, with its parallel MOS f
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|---|
 | Division errors, 11, 14 and 17 GHz, 250 mV | at most 0 | 0 | 0 | 0 | 0 | periods |
-| Output swing at 17 GHz, peak differential | at least 300 | 428 | 334 | 444 | 546 | mV |
+| Output swing at 17 GHz, peak differential | at least 300 | 428 | 335 | 444 | 546 | mV |
 | Output edge modulation, 30 mV 50 MHz on VCC, 14 GHz | at most 0.5 | 0.084 | 0.294 | 0.223 | 0.055 | ps |
 | Highest npn13G2 Vce while enabled, at 3.6 V | at most 1.6 | 1.400 | 1.512 | 1.473 | 1.499 | V |
 | Highest npn13G2 Vcb in any state, at 3.6 V | at most 4.0 | 3.17 | 3.25 | 3.25 | 3.07 | V |
-| Supply current, 14 GHz | at most 80 | 34.7 |  |  |  | mA |
-| Power-down current of the transistors, 100 ns after a wake | at most 20 | 0.71 | 0.64 | 0.93 | 0.80 | uA |
+| Supply current, 14 GHz | at most 80 | 34.8 |  |  |  | mA |
+| Power-down current of the transistors, 100 ns after a wake | at most 20 | 0.72 | 0.65 | 0.94 | 0.81 | uA |
 | Enable to ready with a correct output, 11 GHz | at most 40 | 34.5 | 34.5 | 34.5 | 34.5 | ns |
 | Bias start-up, worst of enable, step and ramp | at most 40 | 19.7 | 18.0 | 29.7 | 22.0 | ns |
 | Bias loop return ratio, largest over frequency | at most -6 | -9.62 | -9.60 | -9.60 | -9.64 | dB |
 | Gate-line driver phase margin, smallest | at least 45 | 53.4 | 55.0 | 57.3 | 52.1 | degrees |
 | Division at 20 GHz (stretch) | at most 0 | 0 |  |  |  | periods |
 | Division errors, 20 mismatch samples at each of 11, 14 and 17 GHz, typical | at most 0 | worst 0 of 60 samples | | | | periods |
-| Highest npn13G2 Vce, 8 mismatch samples at slow_cold, 3.6 V (project row) | at most 1.6 | | worst 1.516 of 8 samples | | | V |
+| Highest npn13G2 Vce, 8 mismatch samples at slow_cold, 3.6 V (project row) | at most 1.6 | | worst 1.517 of 8 samples | | | V |
 | VCC current with VDIG absent, after 10 ns and 1 us ramps and after VDIG is lost, at 3.6 V (project row) | at most 20 | 1.49 | 1.32 | 1.92 | 1.71 | uA |
 | Release of every group after VDIG falls, at 3.6 V (project row) | at most 1000 | 6.9 | 4.6 | 8.2 | 9.3 | ns |
 | Highest npn13G2 Vcb while VCC ramps with VDIG absent, at 3.6 V (project row) | at most 4.0 | 1.12 | 1.29 | 1.31 | 0.94 | V |
 | Smallest parked output differential, clock period before en_out (project row) | at least 100 | 349 | 289 | 117 | 419 | mV |
 
-The macro's power-down current is the transistors' figure above plus the sequencer's idle VDIG current of 10.48 uA (flow bench, fast Liberty corner), 11.41 uA at worst (slow_hot). The power-down limit of 20 uA is the specification's for the macro, and the project row on the sequencer holds its share to 19 uA.
+The macro's power-down current is the transistors' figure above plus the sequencer's idle VDIG current of 10.48 uA (flow bench, fast Liberty corner), 11.42 uA at worst (slow_hot). The power-down limit of 20 uA is the specification's for the macro, and the project row on the sequencer holds its share to 19 uA.
 
 The real-number model (rtl/misard_model.sv, described in the document Real-number model) takes its parameters from block runs at each corner and is compared with a transistor wake-up of the whole macro in which the three enables rise together, and with the transistors' delay. Its sensitivity table spans 8 to 24 GHz at every corner. The figures below come from the model bench in the same CI run, which also wrote the committed parameter files.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|---|
 | Model wake-up against the transistors | at most 15 | 1.95 | 0.38 | 2.28 | 4.41 | % |
-| Model delay against the transistors, 11 GHz (project row) | at most 5 | 0.197 | 0.142 | 0.071 | 0.100 | ps |
+| Model delay against the transistors, 11 GHz (project row) | at most 5 | 0.197 | 0.023 | 0.071 | 0.114 | ps |
 | Transistor wake-up, three enables together (not a row) | | 11.87 | 13.06 | 17.97 | 11.32 | ns |
 
 The sequencer has its own rows, which stand at one corner because no transistor corner bears on them. The reset test and the sequencer's testbench around the model run in Icarus, and the flow is the stock OpenROAD flow for IHP SG13G2 with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate in the SDC. The idle current comes from OpenROAD's power report at the fast corner with the activity of a gate-level Icarus run of the routed netlist.
@@ -79,7 +79,7 @@ The sequencer has its own rows, which stand at one corner because no transistor 
 | Worst hold slack, slow and fast corners | at least 0 | 0.102 | ns |
 | VDIG current of the routed sequencer while idle, 200 MHz clock (project row) | at most 19 | 10.48 | uA |
 
-Every figure in the three tables above comes from `signoff run signoff/misard.toml` in the CI run of commit 4729feb, a fresh clone with an empty HOME on 8 cores (extracted ecl_div2, schematic leaf cells). No schematic-only run of ecl_div2 was repeated on this commit. The setup slack fell from 3.35 ns to 1.04 ns and the hold slack from 0.125 ns to 0.102 ns with the clock gate, whose AND gate the flow times as a gating check. The additive noise floor at 1 MHz offset is estimated at -154.0 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. Every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.512 V at slow_cold while the bias starts, and one slow_hot mismatch sample puts the output pair at 1.550 V, short of the 1.5 V design target. With the level shifter's pulls and the output park of this commit, that sample rose from 1.502 V, and the ripple figures at slow_cold and slow_hot rose from 0.123 and 0.146 ps to 0.294 and 0.223 ps. Which of the two changes moved them was not examined.
+Every figure in the three tables above comes from `signoff run signoff/misard.toml` in the CI run of commit 60a1b82, a fresh clone with an empty HOME on 8 cores (extracted ecl_div2, schematic leaf cells). No schematic-only run of ecl_div2 was repeated on this commit. The setup slack fell from 3.35 ns to 1.04 ns and the hold slack from 0.125 ns to 0.102 ns with the clock gate, whose AND gate the flow times as a gating check. The additive noise floor at 1 MHz offset is estimated at -154.0 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. Every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.512 V at slow_cold while the bias starts, and one slow_hot mismatch sample puts the output pair at 1.550 V, short of the 1.5 V design target. With the level shifter's pulls and the output park of this commit, that sample rose from 1.502 V, and the ripple figures at slow_cold and slow_hot rose from 0.123 and 0.146 ps to 0.294 and 0.223 ps. Which of the two changes moved them was not examined.
 
 Note that with no LO and the macro enabled, the chain free-runs. At typical the output then carries about 9.0 GHz at 456 mV peak differential (sim with amp=0 on the extracted divider, commit 484a1a0), which the PLL will see. The schematic divider of the zero_input case stays balanced instead, because nothing breaks its symmetry in simulation.
 
@@ -96,29 +96,54 @@ Its area is 7178.8 um2, and Magic extracts 291 fF of wiring, 14 to 19 fF of it o
 
 ## Run time
 
-The CI run of commit 4729feb, in a fresh clone with an empty HOME on all 8 cores of this machine, took 3326 s (55 minutes), of which the sign-off of the macro took 2034 s for its rows and 550 s for its four faults. Its sign-off ran eight runs side by side, and the runs add up to 256 CPU-minutes, read from the time stamps of the run folders. That is over the budget of 150 CPU-minutes, and the item stands in signoff/pending. The same measure gave 161 CPU-minutes for commit d0f8376 in an earlier CI run, but on a machine that may not be this one, so the growth that this commit adds has not been measured side by side. A sim run took 84 s here against 55 s there. Each ngspice run now also takes gmin=1e-10 (see Design failures), whose cost was not measured apart. The CI run of commit f5d396e, pinned to two cores with `taskset -c 0,1`, took 7521 s (125 minutes), over the 120 minutes that a 2-core machine allows.
+Every figure here is from a clean-clone CI run with an empty HOME on this machine (8 cores of an Intel Xeon at 2.0 GHz, 24 GiB), the runs of one day one after another. CPU-minutes are the spans of the sign-off's run folders, read from their time stamps and summed, so they include the time that a run waits for a shared core: the same runs read more CPU-minutes eight side by side than two side by side.
 
-| Bench | Runs | CPU-minutes | Seconds a run |
-|---|---|---|---|
-| sim | 73 | 102.5 | 84 |
-| soa | 12 | 56.4 | 282 |
-| model | 4 | 29.7 | 446 |
-| ripple | 4 | 25.4 | 382 |
-| sleep | 4 | 21.2 | 319 |
-| wake | 4 | 14.1 | 212 |
-| flow | 1 | 2.6 | 155 |
-| no_vdig | 4 | 2.2 | 32 |
-| startup, loop, noise, logic | 10 | 2.1 | 5 to 41 |
+| CI run | Cores | Whole CI | Sign-off rows | Faults | Sign-off, CPU-minutes (rows + faults) |
+|---|---|---|---|---|---|
+| d0f8376 | 8 | 3084 s (51 minutes) | 2142 s | 560 s | 269.1 + 11.3 = 280.4 |
+| 4729feb | 8 | 3326 s (55 minutes) | 2034 s | 550 s | 256.2 + 11.2 = 267.4 |
+| a098ddb | 2, `taskset -c 0,1` | 7288 s (121 minutes), SIGNOFF FAIL | 6118 s | 569 s | 203.6 + 10.8 = 214.4 |
+| 60a1b82 | 8 | 3087 s (51 minutes) | 1963 s | 480 s | 247.1 + 10.2 = 257.2 |
 
-The new rows run on short benches of their own or on runs that exist already: no_vdig is a deck with no LO whose ramps end 60 ns after VCC arrives, output_parked and model_delay read the wake and model runs, and the flow's idle-power step takes about 2 s. The model bench's table grew from 18 to 26 toggle runs of ecl_div2 alone at each corner, about 5 s each. The bench cases grew by five no_vdig runs and the gate-open flow case, which reruns the whole flow once in a fresh clone (about 150 s).
+The run of d0f8376 shared the machine with own runs of this work while its sleep and wake benches ran, which read 440 and 292 s a run against 319 and 212 s for 4729feb, so its sum is high by about 13 CPU-minutes; the power-states work of 4729feb did not raise the sum against d0f8376. The budget is not met. 60a1b82's sign-off sums to 257 CPU-minutes on 8 cores, and a098ddb's to 214 on 2 cores, against 150. a098ddb's 2-core CI took 7288 s, over the 120 minutes that a 2-core machine allows and the 90 aimed at. One of its sleep runs, fast_hot, stopped at the drop (Design failures), and the sign-off failed. 60a1b82 is a098ddb with that run mended. It costs about 5 CPU-minutes more in sleep: own runs of its deck took 172 to 192 s a corner, against 88 s for a098ddb's deck. The 2-core CI of 60a1b82 was not run, for lack of time in the session. The 8-core sums move by up to 15% between runs of the same deck: ripple's deck did not change, and it read 382 s a run for 4729feb and 437 s for 60a1b82. So the comparison with d0f8376 holds only to that precision. soa's 8 mismatch samples cost about a fifth more at slow_cold than at slow_hot.
 
-Earlier rounds of changes brought the benches from about 413 CPU-minutes (commit 6e1dd60) to the figures above:
+| Bench | Runs | 4729feb, 8 cores | 60a1b82, 8 cores | a098ddb, 2 cores |
+|---|---|---|---|---|
+| sim | 73 | 102.5 (84 s a run) | 84.4 (69 s) | 71.8 (59 s) |
+| soa | 12 | 56.4 (282 s) | 64.3 (321 s) | 51.4 (257 s) |
+| model | 4 | 29.7 (446 s) | 30.1 (451 s) | 27.8 (417 s) |
+| ripple | 4 | 25.4 (382 s) | 29.1 (437 s) | 23.7 (355 s) |
+| sleep | 4 | 21.2 (319 s) | 14.1 (212 s) | 5.8 (88 s), a098ddb's deck, fast_hot stopped |
+| wake | 4 | 14.1 (212 s) | 17.2 (259 s) | 16.4 (246 s) |
+| flow | 1 | 2.6 | 3.4 | 2.9 |
+| no_vdig | 4 | 2.2 | 2.1 | 1.5 |
+| startup, loop, noise, logic | 10 | 2.1 | 2.4 | 2.1 |
+| faults | 4 | 11.1 | 10.2 | 10.8 |
+| sum | | 267.3 | 257.2 | 214.4 |
 
-- sim starts the output group 13 ns before the dividers, so its gate line rings out while the solver still takes long steps, and the window opens 6 ns after en_div instead of 8 ns. ripple simulates both copies of the macro in one transient, and soa lets its input fade 5 ns after the enables fall.
-- wake sets `xtrtol=7`. Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, which doubled the time points once the dividers ran.
-- A looser reltol (3e-4) would make a sim run 1.6 times faster, but 34 runs stopped at timestep too small, so the sign-off stays at 1e-4.
+What changed in a098ddb and 60a1b82, with no row, sample, corner, frequency or condition dropped:
 
-The largest remaining costs are sim's 60 mismatch runs, soa's 12 runs, and the model bench, whose transistor wake-up and staged run each simulate the whole macro at every corner.
+- sim takes its figures over 12 output periods instead of 24, still from 6 ns after en_div.
+- sleep runs its 17 GHz input from the start to 5 ns after the drop and from 5 ns before the window to its end, and fades it out in between, with its 10 ps longest step. (a098ddb faded it in only 5 ns before the groups and let the step grow to 100 ps; its fast_hot run stopped at the drop, Design failures.) wake fades its input in 5 ns before enable rises, and the model bench's staged run 5 ns before the dividers start.
+- npn_vce_mismatch runs its 8 samples at slow_cold instead of slow_hot (design review V4), which costs about the same.
+
+The figures at typical of each bench whose window or input changed, from the sign-off runs (schematic leaf cells, extracted ecl_div2). d0f8376 differs from 4729feb by the circuits of the power-states work (the output park, DM3 and the shifters' pulls); 4729feb differs from 60a1b82 by the windows and inputs alone:
+
+| Figure at typical | d0f8376 | 4729feb | 60a1b82 | Resolution |
+|---|---|---|---|---|
+| sim, 14 GHz: swing (mV) | 428.42 | 425.87 | 426.74 | about 1 mV |
+| sim, 14 GHz: delay (ps) | 16.916 | 17.086 | 17.059 | |
+| sim, 14 GHz: supply current (mA) | 34.587 | 34.677 | 34.750 | about 0.1 mA |
+| sim, 17 GHz: swing (mV) | 429.56 | 427.50 | 428.45 | about 1 mV |
+| sleep: power-down current (uA) | 0.688 | 0.709 | 0.722 | about 2% |
+| wake: ready, valid (ns) | 34.547, 26.911 | 34.547, 27.003 | 34.547, 27.003 | |
+| wake: parked differential (mV) | | 348.94 | 348.94 | |
+| model, staged run: delay (ps), swing (mV), free-running (GHz) | 52.786, 419.09, 8.959 | 52.856, 415.84, 8.959 | 52.855, 415.84, 8.960 | |
+| model: wake_error_pct, delay_error_ps | 2.40, none | 1.95, 0.197 | 1.95, 0.197 | |
+
+The resolution of the swing is the spread of its half-period peaks over the old window, which wander by about 1 mV (0.9 mV standard deviation over 48 half periods at 14 GHz, 4729feb); the supply current moves by as much as 0.1 mA over the same window. For sleep it is about 2%, the change that the longest step alone makes with the same input (0.722 against 0.704 uA with 10 and 100 ps, own runs at typical); the faded input reads 1.5 to 1.8% higher at every corner. wake and the staged run are unchanged at the printed precision.
+
+Left as it was: the solver. Looser steps stop in the first divider's start (reltol 1e-3, or trtol 20 to 50), and the NaN that named outbuf's output pair is a symptom of that (Design failures), so every run stays at reltol 1e-4 with gmin 1e-10. sim keeps its 6 ns of settling, because vg_div takes about 10 ns after en_div to settle and the swing reads 3.5 to 3.8 mV low with 3 or 4 ns. soa and ripple keep their windows (Design failures).
 
 ## Set-up
 
@@ -129,7 +154,7 @@ make            # netlists from xschem, the sequencer library for d_cosim, and t
 make test       # measurement tests, co-simulation and bench cases, then signoff run
 ```
 
-CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI run of commit 4729feb on 8 cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF PASS for the macro, with every row met and the four faults of the macro caught.
+CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI run of commit 60a1b82 on 8 cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF PASS for the macro, with every row met and the four faults of the macro caught. On two cores the CI takes longer than the 120 minutes that a 2-core machine allows (see Run time).
 
 ## Make targets
 
