@@ -437,6 +437,11 @@ def collect(signoff, sens_path, configuration):
         for frequency in SWING_FREQUENCIES:
             folder = sim_folder(signoff, corner, frequency)
             data["sim"][(corner, frequency)] = read_figures(os.path.join(folder, "post.log"), ["errors", "swing_mv", "icc_ma", "delay_ps"])
+            data["sim"][(corner, frequency)]["periods"] = read_figures(os.path.join(folder, "sim_settings.txt"), ["periods"])["periods"]
+    periods = {figures["periods"] for figures in data["sim"].values()}
+    if len(periods) != 1:
+        raise DatasheetError(f"the sim runs take their figures over different numbers of output periods: {sorted(periods)}")
+    data["sim_periods"] = int(periods.pop())
     stretch = sim_folder(signoff, corners[0], 20e9)
     data["sim_20ghz"] = read_figures(os.path.join(stretch, "post.log"), ["errors", "swing_mv"]) if os.path.isdir(stretch) else None
 
@@ -704,7 +709,7 @@ def render(data):
     # Show the output swing
     swing = by_name["output_swing"]
     out.append("Output swing\n~~~~~~~~~~~~\n")
-    out.append(f"The output swing is the smallest peak of outp - outn over the 12 output periods of each sim run. "
+    out.append(f"The output swing is the smallest peak of outp - outn over the {data['sim_periods']} output periods of each sim run. "
                f"The row's limit ({swing['limit']} {swing['unit']}) applies at 17 GHz, where it is marked. "
                f"The sim runs at {series(number(f) for f in frequencies)} GHz at each corner divide with "
                f"{'no' if all(v['errors'] == 0 for v in data['sim'].values()) else 'some'} errors.")
