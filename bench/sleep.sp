@@ -29,9 +29,9 @@ ren_out out_source en_out 100
 * The input runs from the start, through the wake, the drop and the first 5 ns
 * of power-down, where it adds to the stress, and again from 5 ns before the
 * window, where the current is taken. In between it is faded out, because
-* nothing there depends on it, and the solver takes steps of up to 10 ps through
-* the 100 ns of gate-line decay. With 100 ps steps, fast_hot stopped at the drop
-* (Design failures).
+* nothing there depends on it, and the solver takes steps of up to 20 ps through
+* the 100 ns of gate-line decay. With 50 or 100 ps steps, or with the input
+* faded in only 5 ns before the groups, fast_hot stopped (Design failures).
 vinput_gate input_gate 0 pwl(0 1 {drop + stress} 1 {drop + stress + 0.5n} 0
 + {drop + settle - stress} 0 {drop + settle - stress + 0.5n} 1)
 binp source_p 0 v = v(input_gate) * {amp/2} * sin(2 * pi * {fin} * time)
@@ -53,7 +53,7 @@ cloadn outn 0 200f
 * run and write the results
 .control
 set num_threads=1
-tran 10p $&to 0 10p
+tran 20p $&to 0 20p
 meas tran awake avg i(vcc) from=$&groups_on to=$&drop
 meas tran supply avg i(vcc) from=$&from to=$&to
 meas tran logic avg i(vdig) from=$&from to=$&to

@@ -1,5 +1,8 @@
 Misard npn13G2 stress through power-down, wake-up and operation
 
+* scripts/soa_bench.py runs this deck and bench/soa_sweep.sp, the output stage
+* swept on its own, and takes the highest stress of both.
+
 * read the netlists
 .include build/netlist/lvlshift.spice
 .include build/netlist/bias.spice
@@ -9,14 +12,14 @@ Misard npn13G2 stress through power-down, wake-up and operation
 .include netlist/misard.spice
 
 * set the parameters
-.param fin=17e9 amp=0.25 bias_on=10n div_on=20n out_on=25n operate=29n all_off=35n finish=57n sweep_from=20n
+.param fin=17e9 amp=0.25 bias_on=10n div_on=20n out_on=25n operate=29n periods=12 all_off=32n finish=54n
 .csparam fin={fin}
 .csparam bias_on={bias_on}
 .csparam out_on={out_on}
 .csparam all_off={all_off}
 .csparam operate={operate}
+.csparam periods={periods}
 .csparam finish={finish}
-.csparam sweep_from={sweep_from}
 
 * power up in 1 ns, then enable in the sequencer's order
 vcc vcc 0 pwl(0 0 1n {vdd})
@@ -47,22 +50,6 @@ rload outp outn 100
 cloadp outp 0 200f
 cloadn outn 0 200f
 
-* sweep a separate output stage's tail gate slowly once its bias has settled, one input fully on
-vsweep_supply sweep_vcc 0 pwl(0 0 1n {vdd})
-vsweep_gate sweep_gate 0 pwl(0 0 {sweep_from} 0 {finish} 1.8)
-vsweep_high sweep_p 0 pwl(0 0 1n {vdd - 0.9})
-vsweep_low sweep_n 0 pwl(0 0 1n {vdd - 1.25})
-
-* feed its predriver tail from a bias of its own, so that the common-mode drop follows the corner
-vsweep_enable sweep_enable_source 0 pwl(0 0 1n {vdig})
-rsweep_enable sweep_enable_source sweep_enable 100
-xsweep_shift sweep_vcc vdig 0 sweep_enable sweep_bias_on sweep_bias_off lvlshift
-xsweep_bias sweep_vcc 0 sweep_bias_on sweep_bias_off sweep_vg_div sweep_vg_out sweep_mirror sweep_mirror sweep_vg_div sweep_vg_out bias
-xsweep_out_line 0 sweep_vg_out 0 0 sg13_hv_nmos w=1200u l=1u ng=86 m=1
-xsweep_div_line 0 sweep_vg_div 0 0 sg13_hv_nmos w=1000u l=1u ng=50 m=1
-xsweep sweep_vcc 0 sweep_p sweep_n sweep_outp sweep_outn sweep_vg_div sweep_gate sweep_vcc 0 sweep_bias_on outbuf
-rsweep_load sweep_outp sweep_outn 100
-
 * save every npn13G2 terminal (names from listing e), the supply current and the outputs
 * A terminal missing here stops the measurement, so add the nodes of any new npn13G2.
 .save i(vcc) v(vcc) v(outp) v(outn)
@@ -76,8 +63,6 @@ rsweep_load sweep_outp sweep_outn 100
 + v(xdut.xdiv2.master_n) v(xdut.xdiv2.master_p) v(xdut.xdiv2.master_tail) v(xdut.xdiv2.slave_data)
 + v(xdut.xdiv2.slave_hold) v(xdut.xdiv2.slave_n) v(xdut.xdiv2.slave_p) v(xdut.xdiv2.slave_tail)
 .save v(xdut.xoutbuf.outtail) v(xdut.xoutbuf.pdn) v(xdut.xoutbuf.pdp) v(xdut.xoutbuf.pretail)
-.save v(sweep_n) v(sweep_outn) v(sweep_outp) v(sweep_p) v(xsweep.outtail) v(xsweep.pdn) v(xsweep.pdp)
-+ v(xsweep.pretail)
 
 * run and write the results
 .control
@@ -93,7 +78,7 @@ echo "bias_on = $&bias_on" >> soa_settings.txt
 echo "out_on = $&out_on" >> soa_settings.txt
 echo "all_off = $&all_off" >> soa_settings.txt
 echo "operate = $&operate" >> soa_settings.txt
-echo "sweep_from = $&sweep_from" >> soa_settings.txt
+echo "periods = $&periods" >> soa_settings.txt
 .endc
 
 .end

@@ -184,3 +184,12 @@ Each entry is a failure met while the circuits and benches were built, with its 
    * - With its input faded out between the drop and the window and a 100 ps longest step, sleep at fast_hot stopped at "timestep too small" 0.03 ns after the drop (in the bias core's Q1_1 with the input faded in 5 ns before the groups, in inbuf's input pair with the input running from the start), in the CI run of a098ddb and in own runs; the other corners passed.
      - The same solver failure as above, met on the path that the longer allowed step gave the run. The 10 ps step had held at every corner before.
      - The input runs from the start to 5 ns after the drop and again from 5 ns before the window, and the longest step stays 10 ps. Every corner then finishes, and the power-down figures read 1.5 to 1.8% above those of 4729feb with the input running throughout (typical 0.722 against 0.709 uA, own runs).
+   * - sim's swing and supply current still move for about 8 ns after the tails switch on (about 2 ns after en_div, behind the level shifter), so its window cannot open sooner than 6 ns after en_div without reading the swing low (entry above).
+     - The tails' mirror drains fall by about 0.4 V when their switches close, and their gate-drain charge pulls vg_div down by 19 mV. The line driver restores the line within about 2 ns, but the same step moves its reference vb_div (through M1's gate-source capacitance) and the core's nb by a few millivolts, these come back over about 8 ns, and the line follows them; vg_out moves the same way once the output stage switches. Own runs at typical, 14 GHz, from a copy of the sim deck with the window from 1 ns after en_div: with both gate lines held by ideal sources at their settled levels the swing stays within 0.5 mV of its final value from 2 ns after the tails switch; with vb_div and vb_out held instead, from 4 ns; with every transistor of both line drivers four times as wide (crossover 133 to 210 MHz, margin 56 degrees) it still drifts by 2 mV from 4 to 9 ns; a capacitor of 30 to 120 fF from div_on to vg_div changed the shape of the dip, not its length; 1 pF on vb_div and vb_out, or 20 pF on nb, kept the bias from starting before en_div.
+     - None yet. A line driver whose reference does not move with its line (a stiffer replica, or a buffered reference) would let sim's window open about 2 ns sooner, about a fifth of a sim run. It changes the bias, and every row with it, so it is left to the next work on the two-core sign-off (README, Run time).
+   * - With its input faded in 5 ns before the groups and the 10 ps longest step, and with the input from the start and a 50 ps longest step, sleep at fast_hot stopped at "timestep too small" 23.0 and 23.2 ns into the run, 3 ns after the groups rose (inbuf's input pair, the bias core's Q1_1); the other corners finished.
+     - The same solver failure as above, on the paths that these runs took through the groups' start at fast_hot.
+     - The input runs from the start as before, and the longest step is 20 ps, with which every corner finished: 0.704, 0.633, 0.923 and 0.829 uA at typical, slow_cold, slow_hot and fast_hot (own runs), against 0.72, 0.65, 0.94 and 0.81 uA with 10 ps in the CI run of 60a1b82.
+   * - Tried to cut run time and dropped: sim with a 250 or 500 ps longest step instead of 100 ps.
+     - The steps before en_div are set by the enables' edges and the bias's start more than by the longest step: the run took 2.4% fewer time points at 500 ps (3642 against 3730 at typical and 14 GHz, own runs), with the swing and supply current unchanged at the printed precision.
+     - None is used.

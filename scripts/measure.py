@@ -450,29 +450,36 @@ def wake_figures(folder):
 
 
 def soa_figures(folder):
-    settings_path = os.path.join(folder, "soa_settings.txt")
+    """Highest Vce and Vcb of the macro's run (folder/macro) and of the swept output stage's run (folder/sweep)."""
+    macro_folder = os.path.join(folder, "macro")
+    sweep_folder = os.path.join(folder, "sweep")
+    settings_path = os.path.join(macro_folder, "soa_settings.txt")
     settings = parameters(settings_path)
-    require(settings, ["fin", "bias_on", "out_on", "all_off", "operate", "sweep_from"], settings_path)
-    listing = os.path.join(folder, "soa_listing.txt")
-    tran_path = os.path.join(folder, "soa_tran.raw")
+    require(settings, ["fin", "bias_on", "out_on", "all_off", "operate", "periods"], settings_path)
+    sweep_path = os.path.join(sweep_folder, "sweep_settings.txt")
+    sweep_settings = parameters(sweep_path)
+    require(sweep_settings, ["sweep_from"], sweep_path)
+    tran_path = os.path.join(macro_folder, "soa_tran.raw")
     tran = read_raw(tran_path)
     time = tran["time"]
     supply = node_voltage(tran, "vcc#branch", tran_path) if "vcc#branch" in tran else tran.get("i(vcc)")
     if supply is None:
         raise MeasureError(f"{tran_path}: no supply current")
     output = node_voltage(tran, "outp", tran_path) - node_voltage(tran, "outn", tran_path)
-    errors = division_errors(time, output, settings["operate"], settings["fin"], 24)
+    errors = division_errors(time, output, settings["operate"], settings["fin"], int(settings["periods"]))
     print(f"errors = {errors}")
     if errors:
         raise MeasureError(f"the operating phase shows {errors} division errors, so the stress window is not trusted")
     window, end, idle = stress_window(time, supply, settings["bias_on"], settings["all_off"])
-    macro = npn_terminals(listing, "xdut")
+    macro = npn_terminals(os.path.join(macro_folder, "soa_listing.txt"), "xdut")
     (vce, vce_device), (vcb, vcb_device) = stress(tran, macro, window, tran_path)
     parked = (time >= settings["bias_on"]) & (time < settings["out_on"])
     (parked_vce, parked_device), _ = stress(tran, macro, parked, tran_path)
-    swept = npn_terminals(listing, "xsweep")
+    sweep_tran_path = os.path.join(sweep_folder, "sweep_tran.raw")
+    sweep_tran = read_raw(sweep_tran_path)
+    swept = npn_terminals(os.path.join(sweep_folder, "sweep_listing.txt"), "xsweep")
     (sweep_vce, sweep_vce_device), (sweep_vcb, sweep_vcb_device) = stress(
-        tran, swept, time >= settings["sweep_from"], tran_path)
+        sweep_tran, swept, sweep_tran["time"] >= sweep_settings["sweep_from"], sweep_tran_path)
     if sweep_vce > vce:
         vce, vce_device = sweep_vce, sweep_vce_device
     if sweep_vcb > vcb:

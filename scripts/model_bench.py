@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -15,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from spice_run import RunFailed, simulate  # noqa: E402
 
 DECKS = os.path.join(ROOT, "bench", "model")
 BAND = (11e9, 14e9, 17e9)
@@ -31,46 +31,8 @@ LINE_BAND = 0.1
 DIVIDER_SHARE = 0.9
 
 
-class RunFailed(Exception):
-    pass
-
-
 def progress(text):
     print(f"model_bench.py: {text}", flush=True)
-
-
-# Run one deck
-def simulate(deck, folder, header, netlist, **parameters):
-    """Write a run deck from a bench deck, with the corner's header and cells in place of its own, and run ngspice."""
-    os.makedirs(folder, exist_ok=True)
-    with open(deck) as handle:
-        lines = handle.readlines()
-    values = "".join(f".param {name}={value}\n" for name, value in parameters.items())
-    body = []
-    for line in lines[1:]:
-        include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if include and include.group(1).startswith("build/netlist/"):
-            continue
-        if include:
-            line = f".include {os.path.join(ROOT, include.group(1))}\n"
-        if line.strip().lower() == ".end":
-            continue
-        body.append(line)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(lines[0])
-        handle.write(f".include {header}\n.include {netlist}\n")
-        handle.write(values)
-        handle.writelines(body)
-        handle.write(values + ".end\n")
-    shutil.copy(os.path.join(ROOT, ".spiceinit"), folder)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, "run.log"), errors="replace") as log:
-        text = log.read()
-    stopped = [marker for marker in ("simulation(s) aborted", "Timestep too small", "Error") if marker in text]
-    if result.returncode != 0 or stopped:
-        raise RunFailed(f"ngspice stopped in {os.path.relpath(folder)} ({', '.join(stopped) or result.returncode})")
-    return folder
 
 
 def settings(folder, name, keys):

@@ -445,18 +445,32 @@ class SafeOperatingArea(unittest.TestCase):
         vectors = {"time": time, "i(vcc)": np.where(time > 4e-9, -19e-3, -1e-6), "outp": output / 2, "outn": -output / 2,
                    "xdut.xa.c1": np.full(len(time), 3.6), "xdut.xa.b1": np.full(len(time), 2.9),
                    "xdut.xa.e1": np.full(len(time), 2.1), "xdut.xa.c2": np.full(len(time), 2.1),
-                   "xdut.xa.b2": np.full(len(time), 1.2), "c3": np.full(len(time), 3.6),
+                   "xdut.xa.b2": np.full(len(time), 1.2), "c3": np.full(len(time), 4.5),
                    "b3": np.full(len(time), 2.9), "e3": np.full(len(time), 2.1)}
-        shutil.copy(self.raw(vectors), os.path.join(folder, "soa_tran.raw"))
-        with open(os.path.join(folder, "soa_listing.txt"), "w") as handle:
-            handle.write(self.listing)
-        with open(os.path.join(folder, "soa_settings.txt"), "w") as handle:
-            handle.write("fin = 17e9\nbias_on = 4e-9\nout_on = 20e-9\nall_off = 36e-9\noperate = 30e-9\nsweep_from = 5e-9\n")
+        macro, sweep = os.path.join(folder, "macro"), os.path.join(folder, "sweep")
+        os.makedirs(macro)
+        os.makedirs(sweep)
+        shutil.copy(self.raw(vectors), os.path.join(macro, "soa_tran.raw"))
+        shutil.copy(self.raw(vectors), os.path.join(sweep, "sweep_tran.raw"))
+        for name in ("soa_listing.txt", "sweep_listing.txt"):
+            with open(os.path.join(macro if name.startswith("soa") else sweep, name), "w") as handle:
+                handle.write(self.listing)
+        with open(os.path.join(macro, "soa_settings.txt"), "w") as handle:
+            handle.write("fin = 17e9\nbias_on = 4e-9\nout_on = 20e-9\nall_off = 36e-9\noperate = 30e-9\nperiods = 12\n")
+        with open(os.path.join(sweep, "sweep_settings.txt"), "w") as handle:
+            handle.write("sweep_from = 5e-9\n")
         os.environ["SIGNOFF_DIR"] = folder
         self.assertEqual(measure.main(["soa"]), 1)
         vectors["i(vcc)"] = np.where((time > 4e-9) & (time < 40e-9), -19e-3, -1e-6)
-        shutil.copy(self.raw(vectors), os.path.join(folder, "soa_tran.raw"))
-        self.assertEqual(measure.main(["soa"]), 0)
+        shutil.copy(self.raw(vectors), os.path.join(macro, "soa_tran.raw"))
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            self.assertEqual(measure.main(["soa"]), 0)
+        self.assertIn("vce_max_v = 2.4000", output.getvalue())  # the swept stage, over the macro's 2.1 V
+        self.assertIn("vcb_max_v = 1.6000", output.getvalue())
+        # the swept stage's run missing must fail, not read as no stress
+        os.unlink(os.path.join(sweep, "sweep_tran.raw"))
+        self.assertEqual(measure.main(["soa"]), 1)
 
     def test_run_shorter_than_the_window_fails(self):
         time = np.arange(0, 55e-9, 0.1e-9)
