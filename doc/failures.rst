@@ -51,7 +51,7 @@ Each entry is a failure met while the circuits and benches were built, with its 
      - The benches print bare names (errors, swing_mv).
    * - The soa bench's operating point did not converge with the swept output stage present.
      - The power-down state together with a second biased output stage defeated gmin and source stepping.
-     - The soa bench powers up VCC from zero with ``uic`` and sweeps the output tail slowly within the transient.
+     - The soa bench powers up VCC from zero with ``uic`` and sweeps the output tail slowly within the transient. (Since 78776d9 the swept stage runs in a deck of its own, bench/soa_sweep.sp, beside the macro's.)
    * - The sim and sleep benches stopped with NaN at every node when they started from the enabled operating point.
      - Every homotopy of ngspice (gmin and source stepping) stalled in the self-heating HBTs of the bias core, with the latches balanced and the switched tails at zero current. The power-down operating point converges.
      - The benches start from power-down. en_bias rises at 0.5 ns with the divider and output tails steered to their dumps and the input silent, so the solver takes long steps, and the groups and the input start together at 25 ns.
@@ -185,7 +185,7 @@ Each entry is a failure met while the circuits and benches were built, with its 
      - The same solver failure as above, met on the path that the longer allowed step gave the run. The 10 ps step had held at every corner before.
      - The input runs from the start to 5 ns after the drop and again from 5 ns before the window, and the longest step stays 10 ps. Every corner then finishes, and the power-down figures read 1.5 to 1.8% above those of 4729feb with the input running throughout (typical 0.722 against 0.709 uA, own runs).
    * - sim's swing and supply current still move for about 8 ns after the tails switch on (about 2 ns after en_div, behind the level shifter), so its window cannot open sooner than 6 ns after en_div without reading the swing low (entry above).
-     - The tails' mirror drains fall by about 0.4 V when their switches close, and their gate-drain charge pulls vg_div down by 19 mV. The line driver restores the line within about 2 ns, but the same step moves its reference vb_div (through M1's gate-source capacitance) and the core's nb by a few millivolts, these come back over about 8 ns, and the line follows them; vg_out moves the same way once the output stage switches. Own runs at typical, 14 GHz, from a copy of the sim deck with the window from 1 ns after en_div: with both gate lines held by ideal sources at their settled levels the swing stays within 0.5 mV of its final value from 2 ns after the tails switch; with vb_div and vb_out held instead, from 4 ns; with every transistor of both line drivers four times as wide (crossover 133 to 210 MHz, margin 56 degrees) it still drifts by 2 mV from 4 to 9 ns; a capacitor of 30 to 120 fF from div_on to vg_div changed the shape of the dip, not its length; 1 pF on vb_div and vb_out, or 20 pF on nb, kept the bias from starting before en_div.
+     - The tails' mirror drains fall by about 0.4 V when their switches close, and their gate-drain charge pulls vg_div down by 19 mV. The line driver restores the line within about 2 ns, but the same step moves its reference vb_div (through M1's gate-source capacitance) and the core's nb by a few millivolts, these come back over about 8 ns, and the line follows them; vg_out moves the same way once the output stage switches. Own runs at typical, 14 GHz, from a copy of the sim deck with the window from 1 ns after en_div: with both gate lines held by ideal sources at their settled levels the swing stays within 0.5 mV of its final value from 2 ns after the tails switch; with vb_div and vb_out held instead, from 4 ns; with every transistor of both line drivers four times as wide (crossover 133 to 210 MHz, margin 56 degrees) it still drifts by 2 mV from 4 to 9 ns; with their replicas four times as wide too (340 MHz, 57 degrees) the lines had not settled by en_div, and the swing still rose by 30 mV over the 10 ns after it; a capacitor of 30 to 120 fF from div_on to vg_div changed the shape of the dip, not its length; 1 pF on vb_div and vb_out, or 20 pF on nb, kept the bias from starting before en_div.
      - None yet. A line driver whose reference does not move with its line (a stiffer replica, or a buffered reference) would let sim's window open about 2 ns sooner, about a fifth of a sim run. It changes the bias, and every row with it, so it is left to the next work on the two-core sign-off (README, Run time).
    * - With its input faded in 5 ns before the groups and the 10 ps longest step, and with the input from the start and a 50 ps longest step, sleep at fast_hot stopped at "timestep too small" 23.0 and 23.2 ns into the run, 3 ns after the groups rose (inbuf's input pair, the bias core's Q1_1); the other corners finished.
      - The same solver failure as above, on the paths that these runs took through the groups' start at fast_hot.

@@ -117,7 +117,7 @@ Agreement with the transistors
 
 The figure model.wake_error_pct compares the model's wake-up with a transistor run of the whole macro in which all three enables rise together (bench/model/wake_all.sp, 11 GHz, 250 mV). The time to a valid output is read from both waveforms with the same definition as the wake bench. The settle times come from the block runs above and never from this wake-up run, so the comparison can fail. The figure model.delay_error_ps compares the model's delay with the transistors' at the staged run's frequency. Both are measured as sim.delay_ps is, from each rising output crossing back to the last rising input crossing, over the staged run's window and over the second half of a model run with all enables together, and both are averaged and compared modulo one input period, because an edge that lands just after an input crossing reads a delay near zero rather than near a whole period. A model that switched on the wrong input edge would be off by half an input period, 45 ps at 11 GHz. The model bench also runs the sequencer's testbench (bench/logic/sequencer_tb.sv) on the parameters it has just made and prints model.sequencer_failures.
 
-The figures below come from the model bench in the CI run of commit 60a1b82 (schematic leaf cells with the extracted ecl_div2), which also wrote the committed parameter files.
+The figures below come from the model bench in the CI run of commit 60a1b82 (schematic leaf cells with the extracted ecl_div2), which also wrote the committed parameter files; the CI runs of commit 78776d9 wrote the same files.
 
 .. list-table:: Model parameters and wake-up by corner
    :header-rows: 1

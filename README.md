@@ -41,10 +41,10 @@ Both dividers are simulated from the extracted ecl_div2, with its parallel MOS f
 | Division errors, 11, 14 and 17 GHz, 250 mV | at most 0 | 0 | 0 | 0 | 0 | periods |
 | Output swing at 17 GHz, peak differential | at least 300 | 428 | 335 | 444 | 546 | mV |
 | Output edge modulation, 30 mV 50 MHz on VCC, 14 GHz | at most 0.5 | 0.084 | 0.294 | 0.223 | 0.055 | ps |
-| Highest npn13G2 Vce while enabled, at 3.6 V | at most 1.6 | 1.400 | 1.512 | 1.473 | 1.499 | V |
+| Highest npn13G2 Vce while enabled, at 3.6 V | at most 1.6 | 1.400 | 1.512 | 1.472 | 1.499 | V |
 | Highest npn13G2 Vcb in any state, at 3.6 V | at most 4.0 | 3.17 | 3.25 | 3.25 | 3.07 | V |
 | Supply current, 14 GHz | at most 80 | 34.8 |  |  |  | mA |
-| Power-down current of the transistors, 100 ns after a wake | at most 20 | 0.72 | 0.65 | 0.94 | 0.81 | uA |
+| Power-down current of the transistors, 100 ns after a wake | at most 20 | 0.70 | 0.63 | 0.92 | 0.83 | uA |
 | Enable to ready with a correct output, 11 GHz | at most 40 | 34.5 | 34.5 | 34.5 | 34.5 | ns |
 | Bias start-up, worst of enable, step and ramp | at most 40 | 19.7 | 18.0 | 29.7 | 22.0 | ns |
 | Bias loop return ratio, largest over frequency | at most -6 | -9.62 | -9.60 | -9.60 | -9.64 | dB |
@@ -57,7 +57,7 @@ Both dividers are simulated from the extracted ecl_div2, with its parallel MOS f
 | Highest npn13G2 Vcb while VCC ramps with VDIG absent, at 3.6 V (project row) | at most 4.0 | 1.12 | 1.29 | 1.31 | 0.94 | V |
 | Smallest parked output differential, clock period before en_out (project row) | at least 100 | 349 | 289 | 117 | 419 | mV |
 
-The macro's power-down current is the transistors' figure above plus the sequencer's idle VDIG current of 10.48 uA (flow bench, fast Liberty corner), 11.42 uA at worst (slow_hot). The power-down limit of 20 uA is the specification's for the macro, and the project row on the sequencer holds its share to 19 uA.
+The macro's power-down current is the transistors' figure above plus the sequencer's idle VDIG current of 10.48 uA (flow bench, fast Liberty corner), 11.40 uA at worst (slow_hot). The power-down limit of 20 uA is the specification's for the macro, and the project row on the sequencer holds its share to 19 uA.
 
 The real-number model (rtl/misard_model.sv, described in the document Real-number model) takes its parameters from block runs at each corner and is compared with a transistor wake-up of the whole macro in which the three enables rise together, and with the transistors' delay. Its sensitivity table spans 8 to 24 GHz at every corner. The figures below come from the model bench in the same CI run, which also wrote the committed parameter files.
 
@@ -79,7 +79,7 @@ The sequencer has its own rows, which stand at one corner because no transistor 
 | Worst hold slack, slow and fast corners | at least 0 | 0.102 | ns |
 | VDIG current of the routed sequencer while idle, 200 MHz clock (project row) | at most 19 | 10.48 | uA |
 
-Every figure in the three tables above comes from `signoff run signoff/misard.toml` in the CI run of commit 60a1b82, a fresh clone with an empty HOME on 8 cores (extracted ecl_div2, schematic leaf cells). No schematic-only run of ecl_div2 was repeated on this commit. The setup slack fell from 3.35 ns to 1.04 ns and the hold slack from 0.125 ns to 0.102 ns with the clock gate, whose AND gate the flow times as a gating check. The additive noise floor at 1 MHz offset is estimated at -154.0 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. Every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.512 V at slow_cold while the bias starts, and one slow_hot mismatch sample puts the output pair at 1.550 V, short of the 1.5 V design target. With the level shifter's pulls and the output park of this commit, that sample rose from 1.502 V, and the ripple figures at slow_cold and slow_hot rose from 0.123 and 0.146 ps to 0.294 and 0.223 ps. Which of the two changes moved them was not examined.
+Every figure in the three tables above comes from `signoff run signoff/misard.toml` in the CI run of commit 78776d9 pinned to two cores, a fresh clone with an empty HOME (extracted ecl_div2, schematic leaf cells); the 8-core run of the same commit gave the same figures. No schematic-only run of ecl_div2 was repeated on this commit. The setup slack fell from 3.35 ns to 1.04 ns and the hold slack from 0.125 ns to 0.102 ns with the clock gate, whose AND gate the flow times as a gating check. The additive noise floor at 1 MHz offset is estimated at -154.0 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. Every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.512 V at slow_cold while the bias starts, and the worst of the 8 slow_cold mismatch samples 1.517 V, short of the 1.5 V design target. (Until design review V4 the samples ran at slow_hot, where one put the output pair at 1.550 V in the CI run of 4729feb.) With the level shifter's pulls and the output park of commit 7dadf48, that slow_hot sample rose from 1.502 V, and the ripple figures at slow_cold and slow_hot rose from 0.123 and 0.146 ps to 0.294 and 0.223 ps. Which of the two changes moved them was not examined.
 
 Note that with no LO and the macro enabled, the chain free-runs. At typical the output then carries about 9.0 GHz at 456 mV peak differential (sim with amp=0 on the extracted divider, commit 484a1a0), which the PLL will see. The schematic divider of the zero_input case stays balanced instead, because nothing breaks its symmetry in simulation.
 
@@ -104,46 +104,53 @@ Every figure here is from a clean-clone CI run with an empty HOME on this machin
 | 4729feb | 8 | 3326 s (55 minutes) | 2034 s | 550 s | 256.2 + 11.2 = 267.4 |
 | a098ddb | 2, `taskset -c 0,1` | 7288 s (121 minutes), SIGNOFF FAIL | 6118 s | 569 s | 203.6 + 10.8 = 214.4 |
 | 60a1b82 | 8 | 3087 s (51 minutes) | 1963 s | 480 s | 247.1 + 10.2 = 257.2 |
+| 78776d9 | 2, `taskset -c 0,1` | 6259 s (104 minutes) | 5054 s | 604 s | 168.4 + 11.5 = 179.9 |
+| 78776d9 | 8 | 2839 s (47 minutes) | 1647 s | 509 s | 211.7 + 10.4 = 222.2 |
 
-The run of d0f8376 shared the machine with own runs of this work while its sleep and wake benches ran, which read 440 and 292 s a run against 319 and 212 s for 4729feb, so its sum is high by about 13 CPU-minutes; the power-states work of 4729feb did not raise the sum against d0f8376. The budget is not met. 60a1b82's sign-off sums to 257 CPU-minutes on 8 cores, and a098ddb's to 214 on 2 cores, against 150. a098ddb's 2-core CI took 7288 s, over the 120 minutes that a 2-core machine allows and the 90 aimed at. One of its sleep runs, fast_hot, stopped at the drop (Design failures), and the sign-off failed. 60a1b82 is a098ddb with that run mended. It costs about 5 CPU-minutes more in sleep: own runs of its deck took 172 to 192 s a corner, against 88 s for a098ddb's deck. The 2-core CI of 60a1b82 was not run, for lack of time in the session. The 8-core sums move by up to 15% between runs of the same deck: ripple's deck did not change, and it read 382 s a run for 4729feb and 437 s for 60a1b82. So the comparison with d0f8376 holds only to that precision. soa's 8 mismatch samples cost about a fifth more at slow_cold than at slow_hot.
+The budget is not met. The 2-core CI of 78776d9 took 104 minutes, within the 120 minutes that a 2-core machine allows on this machine but over the 90 aimed at, so a 2-core machine more than 15% slower than this one would not land it. Its sign-off sums to 180 CPU-minutes on 2 cores and 222 on 8, against 150; the 8-core run took 47 minutes, and both gave the same figures. Both 78776d9 runs ended SIGNOFF PASS for ecl_div2 and for the macro, with 28 of 28 rows and 4 of 4 faults.
 
-| Bench | Runs | 4729feb, 8 cores | 60a1b82, 8 cores | a098ddb, 2 cores |
-|---|---|---|---|---|
-| sim | 73 | 102.5 (84 s a run) | 84.4 (69 s) | 71.8 (59 s) |
-| soa | 12 | 56.4 (282 s) | 64.3 (321 s) | 51.4 (257 s) |
-| model | 4 | 29.7 (446 s) | 30.1 (451 s) | 27.8 (417 s) |
-| ripple | 4 | 25.4 (382 s) | 29.1 (437 s) | 23.7 (355 s) |
-| sleep | 4 | 21.2 (319 s) | 14.1 (212 s) | 5.8 (88 s), a098ddb's deck, fast_hot stopped |
-| wake | 4 | 14.1 (212 s) | 17.2 (259 s) | 16.4 (246 s) |
-| flow | 1 | 2.6 | 3.4 | 2.9 |
-| no_vdig | 4 | 2.2 | 2.1 | 1.5 |
-| startup, loop, noise, logic | 10 | 2.1 | 2.4 | 2.1 |
-| faults | 4 | 11.1 | 10.2 | 10.8 |
-| sum | | 267.3 | 257.2 | 214.4 |
+The sums compare only roughly. sim, ripple and wake did not change between a098ddb and 78776d9, and in the 2-core run of 78776d9 they read 10 to 23% less than in that of a098ddb (sim 53 against 59 s a run, ripple 280 against 355 s, wake 189 against 246 s); on eight cores they read 70, 376 and 265 s a run in 78776d9 against 69, 437 and 259 s in 60a1b82. The 8-core sums of one deck moved by up to 15% between the runs of 4729feb and 60a1b82 (ripple 382 against 437 s a run). The run of d0f8376 shared the machine with own runs of this work while its sleep and wake benches ran (440 and 292 s a run against 319 and 212 s for 4729feb), so its sum is high by about 13 CPU-minutes.
 
-What changed in a098ddb and 60a1b82, with no row, sample, corner, frequency or condition dropped:
+| Bench | Runs | 60a1b82, 8 cores | 78776d9, 8 cores | a098ddb, 2 cores | 78776d9, 2 cores |
+|---|---|---|---|---|---|
+| sim | 73 | 84.4 (69 s a run) | 84.6 (70 s) | 71.8 (59 s) | 64.8 (53 s) |
+| soa | 12 | 64.3 (321 s) | 32.7 (163 s) | 51.4 (257 s) | 30.3 (152 s) |
+| model | 4 | 30.1 (451 s) | 30.8 (462 s) | 27.8 (417 s) | 26.7 (400 s) |
+| ripple | 4 | 29.1 (437 s) | 25.0 (376 s) | 23.7 (355 s) | 18.7 (280 s) |
+| sleep | 4 | 14.1 (212 s) | 13.1 (197 s) | 5.8 (88 s), a098ddb's deck, fast_hot stopped | 8.5 (127 s) |
+| wake | 4 | 17.2 (259 s) | 17.6 (265 s) | 16.4 (246 s) | 12.6 (189 s) |
+| flow | 1 | 3.4 | 3.1 | 2.9 | 3.2 |
+| no_vdig | 4 | 2.1 | 2.2 | 1.5 | 2.1 |
+| startup, loop, noise, logic | 10 | 2.4 | 2.6 | 2.1 | 1.7 |
+| faults | 4 | 10.2 | 10.4 | 10.8 | 11.5 |
+| sum | | 257.2 | 222.2 | 214.4 | 179.9 |
 
-- sim takes its figures over 12 output periods instead of 24, still from 6 ns after en_div.
-- sleep runs its 17 GHz input from the start to 5 ns after the drop and from 5 ns before the window to its end, and fades it out in between, with its 10 ps longest step. (a098ddb faded it in only 5 ns before the groups and let the step grow to 100 ps; its fast_hot run stopped at the drop, Design failures.) wake fades its input in 5 ns before enable rises, and the model bench's staged run 5 ns before the dividers start.
-- npn_vce_mismatch runs its 8 samples at slow_cold instead of slow_hot (design review V4), which costs about the same.
+What changed, with no row, sample, corner, frequency or condition dropped:
 
-The figures at typical of each bench whose window or input changed, from the sign-off runs (schematic leaf cells, extracted ecl_div2). d0f8376 differs from 4729feb by the circuits of the power-states work (the output park, DM3 and the shifters' pulls); 4729feb differs from 60a1b82 by the windows and inputs alone:
+- a098ddb: sim takes its figures over 12 output periods instead of 24, still from 6 ns after en_div. wake fades its input in 5 ns before enable rises, and the model bench's staged run 5 ns before the dividers start. npn_vce_mismatch runs its 8 samples at slow_cold instead of slow_hot (design review V4), which costs about the same.
+- 60a1b82: sleep runs its 17 GHz input from the start to 5 ns after the drop and from 5 ns before the window to its end, and fades it out in between, with a 10 ps longest step. (a098ddb faded it in only 5 ns before the groups and let the step grow to 100 ps; its fast_hot run stopped at the drop, Design failures.)
+- 78776d9: soa runs the separate output stage whose tail it sweeps in a deck of its own (bench/soa_sweep.sp), beside the macro's deck, instead of in the macro's transient, where its static devices took the running dividers' small steps; the stage shares nothing with the macro but grounded supplies. soa checks the division over 12 output periods instead of 24, so its enables fall at 32 ns instead of 35 ns. sleep's longest step is 20 ps instead of 10 ps (50 ps, and a fade-in 5 ns before the groups, stopped at fast_hot: Design failures).
 
-| Figure at typical | d0f8376 | 4729feb | 60a1b82 | Resolution |
-|---|---|---|---|---|
-| sim, 14 GHz: swing (mV) | 428.42 | 425.87 | 426.74 | about 1 mV |
-| sim, 14 GHz: delay (ps) | 16.916 | 17.086 | 17.059 | |
-| sim, 14 GHz: supply current (mA) | 34.587 | 34.677 | 34.750 | about 0.1 mA |
-| sim, 17 GHz: swing (mV) | 429.56 | 427.50 | 428.45 | about 1 mV |
-| sleep: power-down current (uA) | 0.688 | 0.709 | 0.722 | about 2% |
-| wake: ready, valid (ns) | 34.547, 26.911 | 34.547, 27.003 | 34.547, 27.003 | |
-| wake: parked differential (mV) | | 348.94 | 348.94 | |
-| model, staged run: delay (ps), swing (mV), free-running (GHz) | 52.786, 419.09, 8.959 | 52.856, 415.84, 8.959 | 52.855, 415.84, 8.960 | |
-| model: wake_error_pct, delay_error_ps | 2.40, none | 1.95, 0.197 | 1.95, 0.197 | |
+The figures at typical of each bench whose window, input or step changed, from the sign-off runs (schematic leaf cells, extracted ecl_div2). d0f8376 differs from 4729feb by the circuits of the power-states work (the output park, DM3 and the shifters' pulls); from 4729feb on, only the benches changed:
 
-The resolution of the swing is the spread of its half-period peaks over the old window, which wander by about 1 mV (0.9 mV standard deviation over 48 half periods at 14 GHz, 4729feb); the supply current moves by as much as 0.1 mA over the same window. For sleep it is about 2%, the change that the longest step alone makes with the same input (0.722 against 0.704 uA with 10 and 100 ps, own runs at typical); the faded input reads 1.5 to 1.8% higher at every corner. wake and the staged run are unchanged at the printed precision.
+| Figure at typical | d0f8376 | 4729feb | 60a1b82 | 78776d9 | Resolution |
+|---|---|---|---|---|---|
+| sim, 14 GHz: swing (mV) | 428.42 | 425.87 | 426.74 | 426.74 | about 1 mV |
+| sim, 14 GHz: delay (ps) | 16.916 | 17.086 | 17.059 | 17.059 | |
+| sim, 14 GHz: supply current (mA) | 34.587 | 34.677 | 34.750 | 34.750 | about 0.1 mA |
+| sim, 17 GHz: swing (mV) | 429.56 | 427.50 | 428.45 | 428.45 | about 1 mV |
+| soa, 3.6 V: Vce, Vcb (V) | 1.3965, 3.1672 | 1.4001, 3.1733 | 1.4001, 3.1733 | 1.4001, 3.1724 | about 1 mV, about 5 mV |
+| sleep: power-down current (uA) | 0.688 | 0.709 | 0.722 | 0.704 | about 2.5% |
+| wake: ready, valid (ns) | 34.547, 26.911 | 34.547, 27.003 | 34.547, 27.003 | 34.547, 27.003 | |
+| wake: parked differential (mV) | | 348.94 | 348.94 | 348.94 | |
+| model, staged run: delay (ps), swing (mV), free-running (GHz) | 52.786, 419.09, 8.959 | 52.856, 415.84, 8.959 | 52.855, 415.84, 8.960 | 52.855, 415.84, 8.960 | |
+| model: wake_error_pct, delay_error_ps | 2.40, none | 1.95, 0.197 | 1.95, 0.197 | 1.95, 0.197 | |
 
-Left as it was: the solver. Looser steps stop in the first divider's start (reltol 1e-3, or trtol 20 to 50), and the NaN that named outbuf's output pair is a symptom of that (Design failures), so every run stays at reltol 1e-4 with gmin 1e-10. sim keeps its 6 ns of settling, because vg_div takes about 10 ns after en_div to settle and the swing reads 3.5 to 3.8 mV low with 3 or 4 ns. soa and ripple keep their windows (Design failures).
+The resolution of the swing is the spread of its half-period peaks over the old window, which wander by about 1 mV (0.9 mV standard deviation over 48 half periods at 14 GHz, 4729feb); the supply current moves by as much as 0.1 mA over the same window. For soa's Vce it is about 1 mV. Its Vcb peaks in a spike about 30 ps wide at the end of the 1 ns VCC ramp, which the solver samples 5 to 7 ps apart and 20 to 40 mV apart near the top, so it resolves about 5 mV: the split moved Vcb by -0.9 mV at typical and +4.0 mV at slow_cold, and Vce by -0.4 mV at slow_hot, and left the other figures unchanged at four digits (against 4729feb, whose soa deck and circuits 60a1b82 shares; 60a1b82's run folders were not kept). For sleep it is about 2.5%, the change that the longest step alone makes with the same input: 0.722, 0.704 and 0.704 uA at typical with 10, 20 and 100 ps (the CI runs of 60a1b82 and 78776d9, and own runs). wake and the staged run are unchanged at the printed precision.
+
+Where the time goes now: a run of the whole macro evaluates 213 devices at every time point (own count of the sim deck's cells): the bias holds 37 npn13G2 and 38 MOS, and the three level shifters 54 MOS, so 129 of them, 61%, sit static while the dividers run, against 52 in the two dividers. Adding 100 idle MOS or 100 idle npn13G2 to a copy of the sim deck made it 42 and 43% slower (own runs at typical, 14 GHz), so every device costs about the same and the static blocks take about half of each whole-macro run. The next levers are sim's settle, which waits on the gate-line drivers (Design failures: with both lines held ideal the swing is steady 2 ns after the tails switch, against about 8 ns now), and fewer static devices.
+
+Left as it was: the solver. Looser steps stop in the first divider's start (reltol 1e-3, or trtol 20 to 50), and the NaN that named outbuf's output pair is a symptom of that (Design failures), so every run stays at reltol 1e-4 with gmin 1e-10. sim keeps its 6 ns of settling, and ripple its window (Design failures).
 
 ## Set-up
 
@@ -154,7 +161,7 @@ make            # netlists from xschem, the sequencer library for d_cosim, and t
 make test       # measurement tests, co-simulation and bench cases, then signoff run
 ```
 
-CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI run of commit 60a1b82 on 8 cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF PASS for the macro, with every row met and the four faults of the macro caught. On two cores the CI takes longer than the 120 minutes that a 2-core machine allows (see Run time).
+CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI runs of commit 78776d9 on two and on eight cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF PASS for the macro, with every row met and the four faults of the macro caught. On two cores the CI took 104 minutes here, within the 120 minutes that a 2-core machine allows but over the 90 aimed at (see Run time).
 
 ## Make targets
 
@@ -195,14 +202,14 @@ The macro has four power states. In sleep both outputs sit at VCC with no differ
 
 ## Benches
 
-Every bench is a plain ngspice deck under bench/ and prints `name = value` lines. Measurements that need more than a `.meas` are in scripts/measure.py, which signoff runs after the deck. To run one bench at one corner yourself, use `signoff sim signoff/misard.toml BENCH --corner typ --samples 0`, or `scripts/run_bench.py BENCH --extracted` with `--process`, `--vcc`, `--temp` and deck parameters as name=value.
+Every bench is a plain ngspice deck under bench/, or a command that runs such decks (model, soa, noise), and prints `name = value` lines. Measurements that need more than a `.meas` are in scripts/measure.py, which signoff runs after the deck. To run one bench at one corner yourself, use `signoff sim signoff/misard.toml BENCH --corner typ --samples 0`, or `scripts/run_bench.py BENCH --extracted` with `--process`, `--vcc`, `--temp` and deck parameters as name=value.
 
 | bench | what it runs | figures |
 |---|---|---|
 | sim | whole macro, VCC from zero in 1 ns, bias from 2 ns, output group from 12 ns, divider group from 25 ns and the sine at fin from 26 ns (100 ohm differential source), 100 ohm and 200 fF per side load, 12 output periods from 31 ns | errors, swing_mv, icc_ma, delay_ps |
 | ripple | two copies of the whole macro in one transient at 14 GHz, one quiet and one with 30 mV at 50 MHz on its VCC from 25 ns, one ripple period from 29 ns, once the dividers run at slow_hot | edge_mod_ps |
-| soa | power-up, sequenced wake-up, 17 GHz operation, power-down, and a slow sweep of a separate output stage's tail fed from its own bias, at 3.6 V; the input fades out 5 ns after the enables fall | vce_max_v, vcb_max_v, errors |
-| sleep | a wake in the sequencer's order (bias, dividers at 20 ns, buffer 2 ns later), every enable dropped at 25 ns, VCC plus VDIG current over 20 ns from 100 ns after the drop; the 17 GHz input runs from the start to 5 ns after the drop and from 5 ns before the window, and is faded out in between | icc_ua, awake_ma |
+| soa | command (scripts/soa_bench.py), two decks one after the other at 3.6 V: the whole macro through power-up, sequenced wake-up, 17 GHz operation checked over 12 output periods, and power-down, with the input faded out 5 ns after the enables fall (bench/soa.sp); and a separate output stage fed from its own bias with its tail swept slowly (bench/soa_sweep.sp). It prints the highest Vce and Vcb of both | vce_max_v, vcb_max_v, errors |
+| sleep | a wake in the sequencer's order (bias, dividers at 20 ns, buffer 2 ns later), every enable dropped at 25 ns, VCC plus VDIG current over 20 ns from 100 ns after the drop; the 17 GHz input runs from the start to 5 ns after the drop and from 5 ns before the window, and is faded out in between; the longest step is 20 ps | icc_ua, awake_ma |
 | wake | misard_seq in d_cosim, enable just after the 11 ns clock edge, 11 GHz input; parked_mv is the smallest of outp - outn over the clock period before en_out rises | ready_ns, valid_ns, parked_mv |
 | no_vdig | whole macro at 3.6 V with no LO: VCC from zero in 10 ns and in 1 us with VDIG absent, then VDIG present, the groups woken, and VDIG lost twice (div and out on, then bias and out on, so the chain never free-runs); scripts/no_vdig.py reads the stress over both ramps and the release time | icc_ua, release_ns, vcb_max_v |
 | startup | bias with its real gate-line loads, from en_bias, a 10 ns VCC step and a 1 us VCC ramp | settle_ns |
