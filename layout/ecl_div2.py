@@ -195,7 +195,7 @@ for offset, net in RESISTORS:
     riser(x + 1.0, Y_RES - 0.28, Y_BUS[net])
 
 # supply rails
-x_end = slot(17) + 5.5
+x_end = slot(17) + 9.0
 rect("m1", X_VCC - 0.5, Y_RES + 1.03, x_end, Y_RES + 2.3)
 label("m1", "vcc", X_VCC, Y_RES + 1.7)
 via(X_VCC, Y_RES + 1.7, 1, 3)
@@ -299,6 +299,25 @@ group(master_centre, 4, 8, master_centre, ring=True)
 group(slave_centre, 4, 8, slave_centre, ring=True)
 group(slot(16) - 4.0, 2, 4, slot(16) - 0.5, ring=False)
 group(slot(17) + 1.0, 2, 4, slot(17) - 0.5, ring=False)
+
+
+# keep-alives: one narrow hv NMOS from vg on each switched node, its source to the rail and its drain up to the node line
+def keep_alive(x, width, node_x):
+    mos(x, Y_TAIL, width, 1, 1.0)
+    gate_bar(x, 1, 1.0, Y_TAIL, width, Y_VG)
+    source, drain = strips(x, 1, 1.0)
+    extend([source], RAIL[1] - 0.1, Y_TAIL + 0.1)
+    extend([drain], Y_TAIL + width - 0.1, Y_NODE + 0.2)
+    hline("m1", min(drain, node_x) - 0.08, max(drain, node_x) + 0.08, Y_NODE, 0.4)
+    rect("tgo", x - 1.7, Y_VG - 0.45, x + span(1, 1.0) + 0.3, Y_TAIL + width + 0.45)
+
+
+# Each sits 1.8 um right of its tail mirror, clear of the mirror's last source
+# strip. outp's sits left of its group's substrate column, where there is room.
+keep_alive(master_centre + span(8, 1.0) / 2 + 1.8, 4, master_centre)
+keep_alive(slave_centre + span(8, 1.0) / 2 + 1.8, 4, slave_centre)
+keep_alive(slot(14) - 2.2, 2, slot(16) - 4.0)
+keep_alive(slot(17) + 1.0 + span(4, 1.0) / 2 + 1.8, 2, slot(17) - 0.5)
 
 # tail nodes up to the clock pairs' emitters
 via(master_centre, Y_NODE, 1, 3)

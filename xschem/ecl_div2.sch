@@ -175,3 +175,27 @@ C {lab_pin.sym} 880 30 0 0 {name=l94 lab=vg}
 C {lab_pin.sym} 920 60 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 920 30 0 1 {name=l96 lab=vss}
 T {ECL master-slave divide-by-2, inverting feedback from slave to master} -800 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -350 300 0 0 {name=MKA1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -330 270 0 1 {name=lMKA1_d lab=master_tail}
+C {lab_pin.sym} -370 300 0 0 {name=lMKA1_g lab=vg}
+C {lab_pin.sym} -330 330 0 1 {name=lMKA1_s lab=vss}
+C {lab_pin.sym} -330 300 0 1 {name=lMKA1_b lab=vss}
+T {keep-alive, holds the emitters while the switch is open} -310 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 300 0 0 {name=MKA3 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 270 0 1 {name=lMKA3_d lab=slave_tail}
+C {lab_pin.sym} 230 300 0 0 {name=lMKA3_g lab=vg}
+C {lab_pin.sym} 270 330 0 1 {name=lMKA3_s lab=vss}
+C {lab_pin.sym} 270 300 0 1 {name=lMKA3_b lab=vss}
+T {keep-alive, holds the emitters while the switch is open} 290 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 150 0 0 {name=MKA5 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 120 0 1 {name=lMKA5_d lab=outp}
+C {lab_pin.sym} 680 150 0 0 {name=lMKA5_g lab=vg}
+C {lab_pin.sym} 720 180 0 1 {name=lMKA5_s lab=vss}
+C {lab_pin.sym} 720 150 0 1 {name=lMKA5_b lab=vss}
+T {keep-alive, holds the follower while the switch is open} 740 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 150 0 0 {name=MKA7 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 120 0 1 {name=lMKA7_d lab=outn}
+C {lab_pin.sym} 880 150 0 0 {name=lMKA7_g lab=vg}
+C {lab_pin.sym} 920 180 0 1 {name=lMKA7_s lab=vss}
+C {lab_pin.sym} 920 150 0 1 {name=lMKA7_b lab=vss}
+T {keep-alive, holds the follower while the switch is open} 940 140 0 0 0.2 0.2 {}

@@ -137,3 +137,21 @@ T {clock net wire} 1140 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1100 170 0 1 {name=l65 lab=outn}
 C {lab_pin.sym} 1100 230 0 1 {name=l66 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 520 0 0 {name=MKA3 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 490 0 1 {name=lMKA3_d lab=tail}
+C {lab_pin.sym} 380 520 0 0 {name=lMKA3_g lab=vg}
+C {lab_pin.sym} 420 550 0 1 {name=lMKA3_s lab=vss}
+C {lab_pin.sym} 420 520 0 1 {name=lMKA3_b lab=vss}
+T {keep-alive, holds the emitters while the switch is open} 440 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 520 0 0 {name=MKA5 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 490 0 1 {name=lMKA5_d lab=outp}
+C {lab_pin.sym} 680 520 0 0 {name=lMKA5_g lab=vg}
+C {lab_pin.sym} 720 550 0 1 {name=lMKA5_s lab=vss}
+C {lab_pin.sym} 720 520 0 1 {name=lMKA5_b lab=vss}
+T {keep-alive, holds the follower while the switch is open} 740 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 520 0 0 {name=MKA7 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 490 0 1 {name=lMKA7_d lab=outn}
+C {lab_pin.sym} 880 520 0 0 {name=lMKA7_g lab=vg}
+C {lab_pin.sym} 920 550 0 1 {name=lMKA7_s lab=vss}
+C {lab_pin.sym} 920 520 0 1 {name=lMKA7_b lab=vss}
+T {keep-alive, holds the follower while the switch is open} 940 510 0 0 0.2 0.2 {}
