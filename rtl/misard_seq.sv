@@ -28,12 +28,15 @@ module misard_seq #(
   logic gate_open;
   logic gated_clock;
 
-  // Gate the clock while idle
+  // Gate the clock while idle or in reset
   // Idle needs every flop at its reset value, not the outputs alone.
   // Otherwise the synchroniser stops after a reset release, and a stale step
-  // count survives sleep when VDIG returns with rst_n high.
-  assign idle = !enable && reset_sync == 2'b11 && step == '0
-                && !en_bias && !en_div && !en_out && !ready;
+  // count survives sleep when VDIG returns with rst_n high. rst_n low clears
+  // every flop without the clock, so the gate stays closed until release.
+  // A release just before a rising edge can upset the latch for that edge,
+  // which only the synchroniser sees, because reset_n still holds the rest.
+  assign idle = !rst_n || (!enable && reset_sync == 2'b11 && step == '0
+                           && !en_bias && !en_div && !en_out && !ready);
 
   // Latch the request while clk is low
   // The assignment is blocking because Verilator stops on <= in a latch.

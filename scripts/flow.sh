@@ -22,6 +22,7 @@ echo "flow.sh: idle power of the routed sequencer"
 
 # Read violations, slack and idle current
 # The current is the idle power at the flow's fast Liberty corner divided
-# by the nominal supply of that Liberty file.
+# by the nominal supply of that Liberty file, the worse of the two runs.
 echo "flow.sh: reading the metrics"
-python3 "$root/scripts/flow_figures.py" "$work/logs/ihp-sg13g2/misard_seq/base" --power "$work/idle_power/idle_power.rpt"
+python3 "$root/scripts/flow_figures.py" "$work/logs/ihp-sg13g2/misard_seq/base" \
+  --power "$work/idle_power/rst_n_high/idle_power.rpt" --reset-power "$work/idle_power/rst_n_low/idle_power.rpt"

@@ -151,13 +151,21 @@ def sleep_current(report):
 def main(arguments):
     parser = argparse.ArgumentParser(description="Print the flow's figures.")
     parser.add_argument("log_folder", nargs="?", help="the flow's log folder, for violations and slack")
-    parser.add_argument("--power", help="idle power report of the routed design")
+    parser.add_argument("--power", help="idle power report of the routed design with rst_n high")
+    parser.add_argument("--reset-power", help="idle power report with rst_n held low; needs --power")
     options = parser.parse_args(arguments)
     if not options.log_folder and not options.power:
         parser.error("give a log folder, a power report or both")
+    if options.reset_power and not options.power:
+        parser.error("--reset-power needs --power")
     try:
         lines = figures(options.log_folder) if options.log_folder else []
-        if options.power:
+        if options.reset_power:
+            high, low = sleep_current(options.power), sleep_current(options.reset_power)
+            lines.append(f"sleep_current_rst_n_high_ua = {high:.2f}")
+            lines.append(f"sleep_current_rst_n_low_ua = {low:.2f}")
+            lines.append(f"sleep_current_ua = {max(high, low):.2f}")
+        elif options.power:
             lines.append(f"sleep_current_ua = {sleep_current(options.power):.2f}")
         print("\n".join(lines))
     except FlowError as error:

@@ -26,10 +26,12 @@ iverilog -g2012 -Wall -o "$work/reset_tb.vvp" "$rtl" "$root/bench/logic/reset_tb
 echo "logic_bench.sh: running the reset test"
 vvp -n "$work/reset_tb.vvp" | tee "$work/reset_tb.log"
 grep -Eq '^reset_unknowns = [0-9]+$' "$work/reset_tb.log" || { echo "logic_bench.sh: the reset test printed no reset_unknowns" >&2; exit 1; }
+total=$(sed -n 's/^reset_failures = \([0-9][0-9]*\)$/\1/p' "$work/reset_tb.log")
+[[ -n "$total" ]] || { echo "logic_bench.sh: the reset test printed no failure count" >&2; exit 1; }
+echo "logic_bench.sh: $total failed checks in the reset test"
 
 # Run the sequencer testbench once for each parameter file
 # The file name is a parameter of the model, so each file needs its own compile.
-total=0
 for file in "${files[@]}"; do
   corner=$(basename "$file" .params)
   corner=${corner#misard_model_}

@@ -71,8 +71,15 @@ module misard_seq_smoke_tb;
     enable = 1'b1;
     #0.1;
     check("reset asserted", 4'b0000);
+    gated_edges = 0;
     repeat (3) step_edge();
     check("reset held with enable high", 4'b0000);
+    if (gated_edges == 0) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %0d flop clock edges in 3 periods with rst_n low at %0t", gated_edges, $time);
+    end
     enable = 1'b0;
     step_edge();
     rst_n = 1'b1;

@@ -93,6 +93,44 @@ class SleepCurrent(unittest.TestCase):
         self.assertEqual(status, 0)
         self.assertEqual(output.getvalue(), "sleep_current_ua = 20.00\n")
 
+    def both(self, power, reset_power):
+        """Run main on two reports and return its status and output."""
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            status = flow_figures.main(["--power", power, "--reset-power", reset_power])
+        return status, output.getvalue()
+
+    def half_supply_report(self):
+        """A copy of the known report at half its Liberty supply, so 40 uA."""
+        with open(os.path.join(CASES, "flow_supply.lib")) as handle:
+            liberty = handle.read().replace("nom_voltage : 1.40;", "nom_voltage : 0.70;")
+        self.write(liberty, "half_supply.lib")
+        return self.write(self.known.replace("liberty flow_supply.lib", "liberty half_supply.lib"), "half_supply.rpt")
+
+    def test_reset_run_takes_the_worst(self):
+        # 20 uA with rst_n high and 40 uA with rst_n low, then swapped
+        known = self.write(self.known)
+        half = self.half_supply_report()
+        self.assertEqual(self.both(known, half), (0, "sleep_current_rst_n_high_ua = 20.00\n"
+                                                     "sleep_current_rst_n_low_ua = 40.00\n"
+                                                     "sleep_current_ua = 40.00\n"))
+        self.assertEqual(self.both(half, known), (0, "sleep_current_rst_n_high_ua = 40.00\n"
+                                                     "sleep_current_rst_n_low_ua = 20.00\n"
+                                                     "sleep_current_ua = 40.00\n"))
+
+    def test_garbled_reset_report_fails(self):
+        known = self.write(self.known)
+        garbled = self.write(self.known.replace("2.800000e-05 100.0%", "nan 100.0%"), "garbled.rpt")
+        self.assertEqual(self.both(known, garbled), (1, ""))
+
+    def test_missing_reset_report_fails(self):
+        known = self.write(self.known)
+        self.assertEqual(self.both(known, os.path.join(self.folder, "no_such.rpt")), (1, ""))
+
+    def test_reset_report_alone_is_refused(self):
+        with contextlib.redirect_stderr(io.StringIO()), self.assertRaises(SystemExit):
+            flow_figures.main(["--reset-power", os.path.join(CASES, "flow_idle_power.rpt")])
+
     def test_unannotated_pins_fail(self):
         with self.assertRaisesRegex(flow_figures.FlowError, "2 pins without activity"):
             flow_figures.sleep_current(os.path.join(CASES, "flow_idle_unannotated.rpt"))

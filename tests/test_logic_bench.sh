@@ -56,6 +56,10 @@ sed -e '/en_bias <= 1.b0;/d; /en_div  <= 1.b0;/d; /en_out  <= 1.b0;/d; /ready   
 [[ $(wc -l < "$work/ready_not_reset.sv") -eq $(( $(wc -l < "$root/rtl/misard_seq.sv") - 1 )) ]] || { echo "test_logic_bench.sh: could not remove ready's reset"; exit 1; }
 [[ $(wc -l < "$work/none_reset.sv") -eq $(( $(wc -l < "$root/rtl/misard_seq.sv") - 4 )) ]] || { echo "test_logic_bench.sh: could not remove the output resets"; exit 1; }
 
+# Write a copy whose step count is not reset
+sed -e "/step    <= '0;/d" "$root/rtl/misard_seq.sv" > "$work/step_not_reset.sv"
+[[ $(wc -l < "$work/step_not_reset.sv") -eq $(( $(wc -l < "$root/rtl/misard_seq.sv") - 1 )) ]] || { echo "test_logic_bench.sh: could not remove the step count's reset"; exit 1; }
+
 # Apply the planted ready fault to a copy
 mkdir -p "$work/ready_early_tree/rtl"
 cp "$root/rtl/misard_seq.sv" "$work/ready_early_tree/rtl/"
@@ -74,6 +78,11 @@ grep -q 'assign idle = !enable && !en_bias' "$work/outputs_gate.sv" || { echo "t
 sed -e 's/gate_open = !idle;/gate_open = 1'"'"'b1;/' "$root/rtl/misard_seq.sv" > "$work/gate_open.sv"
 grep -q 'gate_open = 1' "$work/gate_open.sv" || { echo "test_logic_bench.sh: could not hold the clock gate open"; exit 1; }
 
+# Apply the case whose clock gate opens while rst_n is low to a copy
+mkdir -p "$work/reset_gate_open_tree/rtl"
+cp "$root/rtl/misard_seq.sv" "$work/reset_gate_open_tree/rtl/"
+patch -s -p1 -d "$work/reset_gate_open_tree" < "$root/tests/cases/reset_gate_open.patch" || { echo "test_logic_bench.sh: the reset_gate_open patch does not apply"; exit 1; }
+
 # Write an empty parameter directory and one with a garbled line
 mkdir -p "$work/no_parameters" "$work/garbled_parameters"
 cp "$parameters"/*.params "$work/garbled_parameters/" || { echo "test_logic_bench.sh: no parameter file in $parameters"; exit 1; }
@@ -83,11 +92,16 @@ grep -q '^settle_div_ns fast$' "$garbled" || { echo "test_logic_bench.sh: could 
 
 run sequencer "$root/rtl/misard_seq.sv" "$parameters"
 expect sequencer reset_unknowns 0
-expect sequencer failures 0
+expect sequencer failures 0 "58 edges with rst_n held low, 42 of them with enable low, 0 reached the flops"
+expect sequencer reset_unknowns 0 "reset_tb: 0 power-up states failed, 0 failed checks"
 run ready_not_reset "$work/ready_not_reset.sv" "$parameters"
 expect ready_not_reset reset_unknowns 1
 run none_reset "$work/none_reset.sv" "$parameters"
 expect none_reset reset_unknowns 4
+expect none_reset failures some "reset_tb: FAIL from"
+run step_not_reset "$work/step_not_reset.sv" "$parameters"
+expect step_not_reset reset_unknowns 0
+expect step_not_reset failures some "reset_tb: 448 power-up states failed"
 run ready_early "$work/ready_early_tree/rtl/misard_seq.sv" "$parameters"
 expect ready_early failures some
 run out_never "$work/out_never.sv" "$parameters"
@@ -97,6 +111,9 @@ expect outputs_gate failures some "en_bias rose on edge 3 after enable, expected
 expect outputs_gate failures some "ready rose on edge 1 after enable, expected 7"
 run gate_open "$work/gate_open.sv" "$parameters"
 expect gate_open failures some "the flops' clock ran while the sequencer was idle"
+run reset_gate_open "$work/reset_gate_open_tree/rtl/misard_seq.sv" "$parameters"
+expect reset_gate_open failures some "the flops' clock ran with rst_n held low and enable low"
+expect reset_gate_open failures some "58 edges with rst_n held low, 42 of them with enable low, 58 reached the flops"
 run missing_rtl "$work/no_such_file.sv" "$parameters"
 expect missing_rtl failures failed "No such file or directory"
 run missing_parameters "$root/rtl/misard_seq.sv" "$work/no_such_directory"

@@ -12,6 +12,7 @@ module sequencer_tb #(
   localparam int OUT_STEP = 5;
   localparam int READY_STEP = 7;
   localparam int RELEASE_EDGES = 2;
+  localparam int RESET_SLEEP_EDGES = 40;
   localparam real AMPLITUDE_V = 0.25;
   localparam real SAMPLE_NS = 0.004;
   localparam real TWO_PI = 2.0 * 3.14159265358979;
@@ -37,6 +38,11 @@ module sequencer_tb #(
   int      settling_edges = 0;
   bit      idle_before_edge = 1'b0;
   realtime gated_edge_time = -1.0;
+
+  int      reset_edges = 0;
+  int      reset_sleep_edges = 0;
+  int      gated_reset_edges = 0;
+  realtime reset_fall_time = 0.0;
 
   misard_seq sequencer (
     .clk     (clk),
@@ -161,6 +167,35 @@ module sequencer_tb #(
     end
   end
 
+  // Check that no flop clock runs while rst_n is held low
+  // rst_n clears every flop without the clock, so the gate must stay closed
+  // from the first edge that finds rst_n already low, whatever enable does.
+  always @(negedge rst_n)
+    reset_fall_time = $realtime;
+
+  always @(posedge clk) begin
+    bit reset_edge;
+    bit sleeping;
+    realtime edge_time;
+    edge_time = $realtime;
+    reset_edge = rst_n === 1'b0 && edge_time - reset_fall_time >= 1.0;
+    sleeping = enable === 1'b0;
+    #0.5;
+    if (reset_edge) begin
+      reset_edges++;
+      if (sleeping)
+        reset_sleep_edges++;
+      checks++;
+      if (gated_edge_time == edge_time) begin
+        gated_reset_edges++;
+        if (sleeping)
+          fail("the flops' clock ran with rst_n held low and enable low");
+        else
+          fail("the flops' clock ran with rst_n held low and enable high");
+      end
+    end
+  end
+
   // Wait for a number of clock edges
   task automatic edges(input int count);
     repeat (count) @(posedge clk);
@@ -256,6 +291,16 @@ module sequencer_tb #(
     wake_from_state(2'b11, 3'd7, 4'b0000, "step 7 left with the outputs clear");
     wake_from_state(2'b10, 3'd7, 4'b0110, "the synchroniser, step and outputs left half set");
 
+    // Sleep with rst_n held low, then wake
+    scenario = "sleep with rst_n held low";
+    $display("sequencer_tb: %s", scenario);
+    @(posedge clk);
+    #2.5 rst_n = 1'b0;
+    edges(RESET_SLEEP_EDGES);
+    #2.5 rst_n = 1'b1;
+    edges(RELEASE_EDGES + 2);
+    timed_wake("first wake-up after sleep with rst_n held low");
+
     // Wake up at each frequency
     wake(11.0, 1'b0);
     wake(11.0, 1'b1);
@@ -324,6 +369,8 @@ module sequencer_tb #(
     end
 
     $display("sequencer_tb: %0d idle edges, %0d reached the flops", idle_edges, gated_idle_edges);
+    $display("sequencer_tb: %0d edges with rst_n held low, %0d of them with enable low, %0d reached the flops",
+             reset_edges, reset_sleep_edges, gated_reset_edges);
     $display("sequencer_tb: %0d checks, %0d failed", checks, failures);
     $display("failures = %0d", failures);
     $finish;

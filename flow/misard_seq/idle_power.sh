@@ -25,31 +25,39 @@ liberty=$(make -s -C "$flow_home" DESIGN_CONFIG="$root/flow/misard_seq/config.mk
             MISARD_ROOT="$root" print-FAST_LIB_FILES | sed -n 's/^FAST_LIB_FILES: *\([^ ]*\).*/\1/p')
 [[ -s "$liberty" ]] || { echo "idle_power.sh: no fast Liberty file from the flow" >&2; exit 1; }
 
-# Run the routed netlist through sleep in Icarus
-# Icarus answers the cell models' specify paths with "sorry" lines, so the
+# Run the routed netlist through sleep twice, with rst_n high and held low
+# Icarus answers the cell models' specify paths with "sorry" lines, so each
 # compile log is kept apart and shown only when the compile fails.
-echo "idle_power.sh: compiling the routed netlist with the kit's cell models"
-rm -f "$out/idle.vcd" "$out/idle_power.rpt"
-if ! iverilog -g2012 -o "$out/idle_tb.vvp" -P "idle_tb.VCD_FILE=\"$out/idle.vcd\"" \
-     "$results/6_final.v" "$models/sg13g2_stdcell.v" "$models/sg13g2_udp.v" \
-     "$root/flow/misard_seq/idle_tb.sv" "$@" > "$out/compile.log" 2>&1; then
-  grep -v 'sorry: ifnone' "$out/compile.log" >&2
-  echo "idle_power.sh: the routed netlist did not compile" >&2
-  exit 1
-fi
-echo "idle_power.sh: running the idle testbench"
-vvp -n "$out/idle_tb.vvp" > "$out/idle_tb.log" 2>&1 || { cat "$out/idle_tb.log" >&2; echo "idle_power.sh: the idle testbench stopped" >&2; exit 1; }
-cat "$out/idle_tb.log"
-grep -q '^idle_tb: passed$' "$out/idle_tb.log" || { echo "idle_power.sh: the idle testbench did not pass" >&2; exit 1; }
-[[ -s "$out/idle.vcd" ]] || { echo "idle_power.sh: no activity file" >&2; exit 1; }
+for run in rst_n_high rst_n_low; do
+  held=0
+  [[ $run == rst_n_low ]] && held=1
+  folder=$out/$run
+  mkdir -p "$folder"
+  rm -f "$folder/idle.vcd" "$folder/idle_power.rpt"
 
-# Report power with the run's activity
-echo "idle_power.sh: reporting power at $(basename "$liberty")"
-POWER_LIBERTY=$liberty POWER_ODB=$results/6_final.odb POWER_SDC=$results/6_final.sdc \
-POWER_SPEF=$results/6_final.spef POWER_VCD=$out/idle.vcd POWER_SCOPE=idle_tb/dut \
-  openroad -no_init -no_splash -exit "$root/flow/misard_seq/idle_power.tcl" > "$out/idle_power.rpt" 2>&1 || {
-  cat "$out/idle_power.rpt" >&2
-  echo "idle_power.sh: OpenROAD failed" >&2
-  exit 1
-}
-echo "idle_power.sh: report in $out/idle_power.rpt"
+  echo "idle_power.sh: compiling the routed netlist with the kit's cell models, $run"
+  if ! iverilog -g2012 -o "$folder/idle_tb.vvp" -P "idle_tb.VCD_FILE=\"$folder/idle.vcd\"" -P "idle_tb.RESET_HELD=$held" \
+       "$results/6_final.v" "$models/sg13g2_stdcell.v" "$models/sg13g2_udp.v" \
+       "$root/flow/misard_seq/idle_tb.sv" "$@" > "$folder/compile.log" 2>&1; then
+    grep -v 'sorry: ifnone' "$folder/compile.log" >&2
+    echo "idle_power.sh: the routed netlist did not compile" >&2
+    exit 1
+  fi
+
+  echo "idle_power.sh: running the idle testbench, $run"
+  vvp -n "$folder/idle_tb.vvp" > "$folder/idle_tb.log" 2>&1 || { cat "$folder/idle_tb.log" >&2; echo "idle_power.sh: the idle testbench stopped" >&2; exit 1; }
+  cat "$folder/idle_tb.log"
+  grep -q '^idle_tb: passed$' "$folder/idle_tb.log" || { echo "idle_power.sh: the idle testbench did not pass" >&2; exit 1; }
+  [[ -s "$folder/idle.vcd" ]] || { echo "idle_power.sh: no activity file" >&2; exit 1; }
+
+  # Report power with the run's activity
+  echo "idle_power.sh: reporting power at $(basename "$liberty"), $run"
+  POWER_LIBERTY=$liberty POWER_ODB=$results/6_final.odb POWER_SDC=$results/6_final.sdc \
+  POWER_SPEF=$results/6_final.spef POWER_VCD=$folder/idle.vcd POWER_SCOPE=idle_tb/dut \
+    openroad -no_init -no_splash -exit "$root/flow/misard_seq/idle_power.tcl" > "$folder/idle_power.rpt" 2>&1 || {
+    cat "$folder/idle_power.rpt" >&2
+    echo "idle_power.sh: OpenROAD failed" >&2
+    exit 1
+  }
+  echo "idle_power.sh: report in $folder/idle_power.rpt"
+done

@@ -3,7 +3,8 @@
 
 module idle_tb #(
   parameter string VCD_FILE = "idle.vcd",
-  parameter int IDLE_CYCLES = 200
+  parameter int IDLE_CYCLES = 200,
+  parameter bit RESET_HELD = 1'b0
 );
 
   localparam real PERIOD_NS = 5.0;
@@ -40,21 +41,13 @@ module idle_tb #(
                      moment, {ready, en_out, en_div, en_bias}, expected));
   endtask
 
-  initial begin
+  // Wake once and count the edges to en_bias and to ready
+  task automatic wake(input string name);
     int bias_edge;
     int ready_edge;
     bias_edge = 0;
     ready_edge = 0;
-
-    // Reset and release with enable low
-    $display("idle_tb: reset");
-    repeat (2) @(posedge clk);
-    #1 rst_n = 1'b1;
-    repeat (4) @(posedge clk);
-    expect_outputs(4'b0000, "after the reset release");
-
-    // Wake once, so that a netlist whose clock never reaches the flops fails
-    $display("idle_tb: wake-up");
+    $display("idle_tb: %s", name);
     #1 enable = 1'b1;
     for (int count = 1; count <= READY_EDGE + 2; count++) begin
       @(posedge clk);
@@ -65,14 +58,35 @@ module idle_tb #(
         ready_edge = count;
     end
     if (bias_edge != 1 || ready_edge != READY_EDGE)
-      fail($sformatf("en_bias on edge %0d and ready on edge %0d, expected 1 and %0d", bias_edge, ready_edge, READY_EDGE));
+      fail($sformatf("%s, en_bias on edge %0d and ready on edge %0d, expected 1 and %0d",
+                     name, bias_edge, ready_edge, READY_EDGE));
+  endtask
+
+  initial begin
+    // Reset and release with enable low
+    $display("idle_tb: reset");
+    repeat (2) @(posedge clk);
+    #1 rst_n = 1'b1;
+    repeat (4) @(posedge clk);
+    expect_outputs(4'b0000, "after the reset release");
+
+    // Wake once, so that a netlist whose clock never reaches the flops fails
+    wake("wake-up");
 
     // Sleep and record the idle activity
     enable = 1'b0;
     @(posedge clk);
     #1 expect_outputs(4'b0000, "one edge after enable fell");
+    if (RESET_HELD) begin
+      $display("idle_tb: holding rst_n low");
+      rst_n = 1'b0;
+      #1 expect_outputs(4'b0000, "as rst_n fell");
+    end
     repeat (4) @(posedge clk);
-    $display("idle_tb: recording %0d idle cycles in %s", IDLE_CYCLES, VCD_FILE);
+    if (RESET_HELD)
+      $display("idle_tb: recording %0d idle cycles with rst_n low in %s", IDLE_CYCLES, VCD_FILE);
+    else
+      $display("idle_tb: recording %0d idle cycles with rst_n high in %s", IDLE_CYCLES, VCD_FILE);
     $dumpfile(VCD_FILE);
     $dumpvars(0, dut);
     repeat (IDLE_CYCLES) begin
@@ -81,6 +95,14 @@ module idle_tb #(
     end
     #(PERIOD_NS - 1.0);
     $dumpoff;
+
+    // Release rst_n and wake again after a sleep in reset
+    if (RESET_HELD) begin
+      #1 rst_n = 1'b1;
+      repeat (4) @(posedge clk);
+      expect_outputs(4'b0000, "after the release from sleep");
+      wake("wake-up after the release from sleep");
+    end
 
     $display("idle_tb: %0d failed checks", failures);
     if (failures == 0)

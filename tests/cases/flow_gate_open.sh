@@ -27,8 +27,11 @@ VERILOG
 echo "flow_gate_open.sh: idle run with gate_open held high"
 "$root/flow/misard_seq/idle_power.sh" "$flow_work" "$out/power" "$out/force_gate_open.sv"
 
-# Compare with the sequencer's idle limit
-figure=$(python3 "$root/scripts/flow_figures.py" --power "$out/power/idle_power.rpt" | sed -n 's/^sleep_current_ua = //p')
+# Compare both runs with the sequencer's idle limit
+# Each forced run must be over the limit on its own, so that neither can
+# pass through the other.
+python3 "$root/scripts/flow_figures.py" --power "$out/power/rst_n_high/idle_power.rpt" \
+  --reset-power "$out/power/rst_n_low/idle_power.rpt" > "$out/figures.txt"
 limit=$(python3 - "$root/signoff/misard.toml" <<'PYTHON'
 import sys
 import tomllib
@@ -39,11 +42,17 @@ if len(rows) != 1 or "max" not in rows[0]:
 print(rows[0]["max"])
 PYTHON
 )
-[[ -n "$figure" ]] || { echo "flow_gate_open.sh: no sleep_current_ua from the forced run" >&2; exit 1; }
-echo "sleep_current_ua = $figure"
-if python3 -c "import sys; sys.exit(0 if float(sys.argv[1]) > float(sys.argv[2]) else 1)" "$figure" "$limit"; then
-  echo "flow_gate_open.sh: $figure uA with the gate open is over the $limit uA limit, as it must be"
-else
-  echo "flow_gate_open.sh: $figure uA with the gate open is not over the $limit uA limit" >&2
-  exit 1
-fi
+status=0
+for run in rst_n_high rst_n_low; do
+  figure=$(sed -n "s/^sleep_current_${run}_ua = //p" "$out/figures.txt")
+  [[ -n "$figure" ]] || { echo "flow_gate_open.sh: no idle current from the forced run with $run" >&2; exit 1; }
+  echo "sleep_current_${run}_ua = $figure"
+  if python3 -c "import sys; sys.exit(0 if float(sys.argv[1]) > float(sys.argv[2]) else 1)" "$figure" "$limit"; then
+    echo "flow_gate_open.sh: $figure uA with the gate open and $run is over the $limit uA limit, as it must be"
+  else
+    echo "flow_gate_open.sh: $figure uA with the gate open and $run is not over the $limit uA limit" >&2
+    status=1
+  fi
+done
+grep '^sleep_current_ua = ' "$out/figures.txt"
+exit $status
