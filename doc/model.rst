@@ -23,7 +23,7 @@ rtl/misard_model.sv is a timed, real-number SystemVerilog model of the whole mac
      - real output
      - supply current in amperes, VCC and, while every enable is low, the sequencer's idle VDIG current
 
-The parameter PARAMETERS names the file. The model stops at time zero if the file is missing, names a figure twice, lacks one, holds a line it cannot read or gives the sensitivity points out of frequency order, because a model with a default in place of a measured figure would pass for the macro.
+The parameter PARAMETERS names the file. The model stops at time zero if the file is missing, names a figure twice, lacks one, holds a line it cannot read, gives the sensitivity points out of frequency order or gives parked times out of order (a negative delay, a tail before the park or a negative time constant), because a model with a default in place of a measured figure would pass for the macro.
 
 How it works
 ------------
@@ -38,28 +38,33 @@ The three groups settle as follows, where t is the time an enable rises:
 
 A falling enable clears its group at once, and a falling bias clears the other two. The output is valid while the buffer and the divider group have settled and the model divides. With the dividers settled and no input above the sensitivity, the chain free-runs, and the output toggles at free_run_ghz, because the extracted divider does so and the PLL will see it.
 
-The output's levels follow the macro's power states:
+The output's levels follow the macro's power states. The parked output has two levels, because two parts of the output stage pull outn down while en_out is low. The park resistor switches on with the bias's level shifter, soon after en_bias. The output tail, which en_out low steers into outn, only carries current once the out gate line is up, which takes up to about 16 ns at slow_hot. In the sequencer's order, en_out rises 20 ns after en_bias, so the park resistor alone holds the output for about half of the parked interval at typical and for most of it at slow_hot.
 
-.. list-table:: Output levels by state
+.. list-table:: Output levels by state, with s the time since en_bias rose
    :header-rows: 1
-   :widths: 25 30 45
+   :widths: 22 33 45
 
    * - State
      - Condition in the model
-     - outp and outn
+     - outp - outn, and the common mode
    * - sleep
-     - bias not settled
-     - both at sleep_level_v (VCC), no differential
-   * - parked
-     - bias settled, divider group or buffer not settled
-     - parked_common_mode_v plus and minus half of parked_mv, a static differential
+     - en_bias low, or s below parked_delay_ns
+     - 0, both outputs at sleep_level_v (VCC)
+   * - parked by the resistor
+     - s from parked_delay_ns to parked_tail_ns
+     - parked_resistor_mv, about parked_resistor_common_mode_v
+   * - parked with the tail
+     - s above parked_tail_ns, divider group or buffer not settled
+     - parked_mv + (parked_resistor_mv - parked_mv) exp(-(s - parked_tail_ns) / parked_rise_ns), and the common mode in the same way from parked_resistor_common_mode_v to parked_common_mode_v
    * - running
-     - buffer and divider group settled
-     - common_mode_v plus and minus half of swing_mv, switching or free-running
+     - bias, buffer and divider group settled
+     - plus and minus swing_mv, switching or free-running, about common_mode_v
 
-A PLL that counts edges before ready would count the step from sleep to parked, so the radar chip must not count before ready.
+The model recomputes the tail's exponential every 20 ps for eight time constants, because a real output only changes on an event. A PLL that counts edges before ready would count the steps from sleep to parked, so the radar chip must not count before ready.
 
 The supply current is icc_off_ua plus the current of each group whose enable is high. While every enable is low, the sequencer's idle VDIG current icc_sequencer_ua is added, so icc reads the macro's whole power-down current. The running sequencer's own current is not modelled. Note that the tails are never switched off but steered between the signal path and a dump, so almost the whole current comes with en_bias, and en_div and en_out move it by less than 1 mA either way.
+
+The power-down current icc_off_ua is taken at the power-down operating point, which is the state that the macro settles to long after a wake. It reads 0.009 to 0.040 uA, against 0.63 to 0.92 uA in the sign-off's sleep row, which takes VCC plus VDIG current over 20 ns from 100 ns after every enable drops after a wake. The two differ because the macro is still settling 100 ns after the drop. When the tails are steered off, the tail and follower nodes of every stage are left well below VCC, and they charge up through the base-emitter junctions of their pairs and followers, whose current falls about as the inverse of the time. VDIG carries under 0.1 nA. Two copies of the sleep deck at typical were run on with the input off after the sleep window (commit 2e2f991, schematic leaf cells with the extracted ecl_div2, not sign-off runs). The VCC current read 0.70, 0.56, 0.36, 0.19 and 0.09 uA over 20 ns from 100, 125, 200, 400 and 900 ns after the drop. Between 100 and 300 ns after the drop, the output stage's tail (which carries a 26 by 26 um MIM capacitor) rose from 2.74 to 2.78 V and the first divider's tails from 2.27 to 2.33 V, while both gate lines lay below 0.1 mV and both outputs at VCC. The model therefore reads low for microseconds after a wake, and the sleep row, not the model, bounds the power-down current that the specification limits.
 
 Parameters
 ----------
@@ -97,6 +102,15 @@ The model bench (bench model, scripts/model_bench.py) makes the parameters at ea
    * - parked_mv, parked_common_mode_v
      - staged run, the last 3 ns before en_out
      - the mean of outp - outn, with its sign, and of (outp + outn) / 2
+   * - parked_resistor_mv, parked_resistor_common_mode_v
+     - staged run, from en_bias to en_div
+     - the mean of outp - outn and of (outp + outn) / 2 from 0.5 to 1.5 ns after outp - outn first reaches 10% of parked_mv
+   * - parked_delay_ns
+     - staged run, from en_bias to en_div
+     - from en_bias until outp - outn reaches half of parked_resistor_mv
+   * - parked_tail_ns, parked_rise_ns
+     - staged run, from en_bias to en_div
+     - the start and the time constant of the exponential through the points at which outp - outn has covered 10% and 63% of the step from parked_resistor_mv to parked_mv. If the two levels lie within 10% of parked_mv of each other, the model takes one level, with parked_tail_ns equal to parked_delay_ns and parked_rise_ns zero.
    * - free_run_ghz
      - staged run, after the input fades out
      - the output frequency with no input, zero if the chain does not oscillate
@@ -116,6 +130,44 @@ Agreement with the transistors
 ------------------------------
 
 The figure model.wake_error_pct compares the model's wake-up with a transistor run of the whole macro in which all three enables rise together (bench/model/wake_all.sp, 11 GHz, 250 mV). The time to a valid output is read from both waveforms with the same definition as the wake bench. The settle times come from the block runs above and never from this wake-up run, so the comparison can fail. The figure model.delay_error_ps compares the model's delay with the transistors' at the staged run's frequency. Both are measured as sim.delay_ps is, from each rising output crossing back to the last rising input crossing, over the staged run's window and over the second half of a model run with all enables together, and both are averaged and compared modulo one input period, because an edge that lands just after an input crossing reads a delay near zero rather than near a whole period. A model that switched on the wrong input edge would be off by half an input period, 45 ps at 11 GHz. The model bench also runs the sequencer's testbench (bench/logic/sequencer_tb.sv) on the parameters it has just made and prints model.sequencer_failures.
+
+The figure model.parked_error_mv compares the model's parked output with a transistor run of the whole macro in the sequencer's order (bench/model/parked.sp). That run starts at the power-down operating point, raises en_bias 1 ns later, and raises en_div and en_out 10 and 20 ns after en_bias, as misard_seq does on the first, third and fifth clock edge. The 11 GHz, 250 mV input fades in 2 ns before en_div, and the run stops 0.2 ns after en_out. The model runs with the same enable times, and both waveforms of outp - outn are aligned at en_bias and compared from en_bias to en_out. Each transistor value is compared with the range of the model's values within 0.25 ns of its time, so an edge that lands slightly early or late does not count as a level error, and the figure is the largest difference. model.parked_error_at_ns tells where it lies. The parked levels and times come from the staged run and never from this run, so the comparison can fail. It is a run of its own rather than the staged run with the sequencer's spacing, because the staged run must start the dividers from a settled bias for settle_div_ns and icc_bias_ma (the core current takes 21.8 ns to settle at slow_hot), and because the levels that it gives must not be judged against themselves. The parked run costs about 1 CPU-minute a corner, against about 8 for the whole model bench.
+
+.. list-table:: Parked output by corner (own runs of the model bench on the netlists of commit 2e2f991, schematic leaf cells with the extracted ecl_div2)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - parked_resistor_mv
+     - 140.7
+     - 124.6
+     - 117.3
+     - 156.9
+   * - parked_mv
+     - 366.6
+     - 299.1
+     - 360.3
+     - 448.5
+   * - parked_delay_ns / parked_tail_ns / parked_rise_ns
+     - 1.56 / 10.72 / 0.83
+     - 1.78 / 11.82 / 0.70
+     - 2.21 / 16.04 / 1.77
+     - 1.49 / 10.24 / 1.11
+   * - model.parked_error_mv (ns after en_bias)
+     - 46.7 (13.95)
+     - 49.9 (14.32)
+     - 27.4 (19.96)
+     - 33.1 (14.49)
+   * - the same against the model's former single level, asleep until the bias settles
+     - 225.9
+     - 174.6
+     - 243.1
+     - 291.6
+
+The largest differences lie just after the tail's rise, where the transistors' output rises more steeply than the exponential and then overshoots parked_mv by 20 to 30 mV for about 5 ns, with the running dividers' ripple on top, and at slow_hot, where the tail is still rising at en_out. The last row and the figures for a model that holds either level alone from the park (175 to 320 mV at every corner) were computed from the same runs with edited copies of the parameter files. tests/test_model_bench.py repeats the comparison on a recorded copy of the slow_hot run, where the two levels must read below the output_parked row's minimum and the former single level above it. The parked run took 50, 59 and 63 CPU-seconds at typ, slow_cold and fast_hot, with other runs on the machine.
 
 The figures below come from the model bench in the CI run of commit 60a1b82 (schematic leaf cells with the extracted ecl_div2), which also wrote the committed parameter files; the CI runs of commit 78776d9 wrote the same files.
 
@@ -210,7 +262,9 @@ Limits of the model
 
 * The delay and the swing are taken at 11 GHz only, and the delay is compared with the transistors' at that frequency only. The sign-off's sim bench shows the swing falling with frequency (430 mV at 17 GHz at typical).
 * The sensitivity refers the cell's own threshold to the input through the input buffer's small-signal gain, so it leaves out any limiting in the buffer near the threshold. The toggle bench feeds the cell's tails from a fixed 1 mA mirror, not the PTAT line.
-* The output steps between its two levels with no edge rate, and the model adds no noise or jitter.
+* The running output steps between plus and minus half the swing with no edge rate, and the model adds no noise or jitter.
+* The parked levels and times come from the staged run, whose bias starts 1 ns after VCC has risen from zero, and the tail's rise is one exponential. The transistors' rise is steeper, overshoots, and carries the running dividers' ripple.
+* icc_off_ua is the settled power-down current, and for a while after a wake the transistors draw more.
 * The free-running swing is taken as the dividing swing.
 * The input is read as inp - inn whenever either changes, so drive both from one process to avoid false crossings.
 * The enables must be synchronous to the sequencer's clock, as misard_seq drives them.

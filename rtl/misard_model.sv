@@ -17,6 +17,8 @@ module misard_model #(
   localparam int MAX_POINTS = 16;
   localparam real NEVER = 1.0e30;
   localparam real TIME_TOLERANCE = 1.0e-5;
+  localparam real RISE_STEP_NS = 0.02;
+  localparam int  FIGURES = 20;
 
   real sensitivity_ghz [MAX_POINTS];
   real sensitivity_v [MAX_POINTS];
@@ -33,9 +35,15 @@ module misard_model #(
   real sleep_level_v;
   real parked_v;
   real parked_common_mode_v;
+  real parked_resistor_v;
+  real parked_resistor_common_mode_v;
+  real parked_delay_ns;
+  real parked_tail_ns;
+  real parked_rise_ns;
   real settle_bias_ns;
   real settle_div_ns;
   real settle_out_ns;
+  logic parameters_read = 1'b0;
 
   // Accept a plain decimal or exponent number
   function automatic bit numeric(input string text);
@@ -53,7 +61,7 @@ module misard_model #(
     int file;
     int fields;
     int index;
-    bit [14:0] seen;
+    bit [FIGURES - 1:0] seen;
     string line;
     string name;
     string first_text;
@@ -129,6 +137,21 @@ module misard_model #(
         end else if (name == "parked_common_mode_v") begin
           parked_common_mode_v = value;
           index = 14;
+        end else if (name == "parked_resistor_mv") begin
+          parked_resistor_v = value / 1000.0;
+          index = 15;
+        end else if (name == "parked_resistor_common_mode_v") begin
+          parked_resistor_common_mode_v = value;
+          index = 16;
+        end else if (name == "parked_delay_ns") begin
+          parked_delay_ns = value;
+          index = 17;
+        end else if (name == "parked_tail_ns") begin
+          parked_tail_ns = value;
+          index = 18;
+        end else if (name == "parked_rise_ns") begin
+          parked_rise_ns = value;
+          index = 19;
         end else
           $fatal(1, "misard_model: unknown parameter in %s: %s", PARAMETERS, line);
         if (seen[index])
@@ -139,11 +162,15 @@ module misard_model #(
     end
     $fclose(file);
     if (!(&seen) || sensitivity_points < 2)
-      $fatal(1, "misard_model: %s needs 15 figures and two sensitivity points, has %b and %0d",
-             PARAMETERS, seen, sensitivity_points);
+      $fatal(1, "misard_model: %s needs %0d figures and two sensitivity points, has %b and %0d",
+             PARAMETERS, FIGURES, seen, sensitivity_points);
+    if (parked_delay_ns < 0.0 || parked_tail_ns < parked_delay_ns || parked_rise_ns < 0.0)
+      $fatal(1, "misard_model: %s must give 0 <= parked_delay_ns <= parked_tail_ns and parked_rise_ns >= 0",
+             PARAMETERS);
     for (int point = 1; point < sensitivity_points; point++)
       if (sensitivity_ghz[point] <= sensitivity_ghz[point - 1])
         $fatal(1, "misard_model: sensitivity points of %s must rise in frequency", PARAMETERS);
+    parameters_read = 1'b1;
   end
 
   // Interpolate the sensitivity table
@@ -313,22 +340,65 @@ module misard_model #(
       @(div_settled or dividing);
   end
 
-  // Drive the output and the supply current
+  // Park the output from en_bias
+  // The park resistor pulls outn down parked_delay_ns after en_bias rises. The
+  // output tail, which en_out low steers into outn, starts parked_tail_ns after
+  // en_bias and brings the output to parked_mv with the time constant
+  // parked_rise_ns. The level is recomputed every 20 ps for eight time
+  // constants, because a real output only changes on an event. Each wake-up
+  // carries the time of its own rise, so wake-ups of two pulses never cancel.
+  real  bias_rise_ns = NEVER;
+  real  park_wake = NEVER;
+  real  tail_wake = NEVER;
+  logic rise_tick = 1'b0;
+
+  always @(en_bias)
+    if (en_bias === 1'b1) begin
+      bias_rise_ns = $realtime;
+      park_wake <= #(parked_delay_ns) $realtime;
+      tail_wake <= #(parked_tail_ns) $realtime;
+    end else
+      bias_rise_ns = NEVER;
+
+  always @(tail_wake)
+    while (en_bias === 1'b1 && parked_rise_ns > 0.0
+           && $realtime >= bias_rise_ns + parked_tail_ns - TIME_TOLERANCE
+           && $realtime < bias_rise_ns + parked_tail_ns + 8.0 * parked_rise_ns) begin
+      #(RISE_STEP_NS);
+      rise_tick = !rise_tick;
+    end
+
+  // Move from the park resistor's level towards the tail's
+  function automatic real parked_at(input real since_ns, input real resistor, input real tail);
+    if (since_ns < parked_tail_ns - TIME_TOLERANCE)
+      parked_at = resistor;
+    else if (parked_rise_ns <= 0.0)
+      parked_at = tail;
+    else
+      parked_at = tail + (resistor - tail) * $exp(-(since_ns - parked_tail_ns) / parked_rise_ns);
+  endfunction
+
+  // Drive the output
   logic output_valid;
   assign output_valid = out_settled && div_settled && dividing;
 
-  // Both outputs sit at VCC until the bias has settled, hold the parked
-  // differential until the dividers and the buffer have, and then switch.
-  always @* begin
-    if (!bias_settled) begin
-      outp = sleep_level_v;
-      outn = sleep_level_v;
-    end else if (out_settled && div_settled) begin
+  always @(parameters_read or bias_settled or div_settled or out_settled or output_state or en_bias or park_wake
+           or tail_wake or rise_tick) begin : drive_output
+    real since_ns;
+    real differential;
+    real middle;
+    since_ns = $realtime - bias_rise_ns;
+    if (bias_settled && out_settled && div_settled) begin
       outp = common_mode_v + (output_state ? swing_v : -swing_v) / 2.0;
       outn = common_mode_v - (output_state ? swing_v : -swing_v) / 2.0;
+    end else if (en_bias !== 1'b1 || since_ns < parked_delay_ns - TIME_TOLERANCE) begin
+      outp = sleep_level_v;
+      outn = sleep_level_v;
     end else begin
-      outp = parked_common_mode_v + parked_v / 2.0;
-      outn = parked_common_mode_v - parked_v / 2.0;
+      differential = parked_at(since_ns, parked_resistor_v, parked_v);
+      middle = parked_at(since_ns, parked_resistor_common_mode_v, parked_common_mode_v);
+      outp = middle + differential / 2.0;
+      outn = middle - differential / 2.0;
     end
   end
 

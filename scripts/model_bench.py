@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -29,10 +30,24 @@ WAKE_FREQUENCY = 11e9
 SETTLE_BAND = 0.02
 LINE_BAND = 0.1
 DIVIDER_SHARE = 0.9
+PARK_GRID = 10e-12
+PARK_FOUND = 0.1
+PARK_PLATEAU = (0.5e-9, 1.5e-9)
+TAIL_STEP = 0.1
+TAIL_START = 0.1
+TAIL_CONSTANT = 1 - math.exp(-1)
+PARKED_TOLERANCE = 0.25e-9
 
 
 def progress(text):
     print(f"model_bench.py: {text}", flush=True)
+
+
+def cpu_since(start):
+    """CPU-seconds that the finished child processes have used since start, and the new start."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    now = usage.ru_utime + usage.ru_stime
+    return now - start, now
 
 
 def settings(folder, name, keys):
@@ -196,13 +211,101 @@ def bias_settle(folder):
     return lines, settle_time(time, core, origin)
 
 
+# Park the output
+def first_crossing(time, signal, level, start, upward=True):
+    """First time after start at which the signal passes level in the given direction, interpolated."""
+    after = time >= start
+    time, signal = time[after], signal[after] - level
+    if not upward:
+        signal = -signal
+    above = np.nonzero(signal >= 0)[0]
+    if len(above) == 0:
+        return None
+    index = above[0]
+    if index == 0:
+        return float(time[0])
+    return float(time[index - 1] + (time[index] - time[index - 1]) * -signal[index - 1] / (signal[index] - signal[index - 1]))
+
+
+def parked_phases(time, differential, common, bias_on, stop, final):
+    """The park resistor's level and common mode, and the times from en_bias to the park and to the tail.
+
+    The park is found where outp - outn first reaches 10 percent of the final
+    parked level, and its level is the mean from 0.5 to 1.5 ns after that. The
+    tail's rise is fitted with the exponential through its 10 and 63 percent
+    points, so parked_tail_ns is where that exponential leaves the park level
+    and parked_rise_ns is its time constant. Levels within 10 percent of the
+    final one count as one level, with no rise.
+    """
+    if abs(final) == 0:
+        raise MeasureError("the final parked level is zero")
+    sign = 1.0 if final > 0 else -1.0
+    grid = np.arange(bias_on, stop, PARK_GRID)
+    level = sign * np.interp(grid, time, differential)
+    middle = np.interp(grid, time, common)
+    final = abs(final)
+
+    # Find the park and read its level
+    found = first_crossing(grid, level, PARK_FOUND * final, bias_on)
+    if found is None:
+        raise MeasureError("the output never parks before en_div")
+    plateau = (grid >= found + PARK_PLATEAU[0]) & (grid <= found + PARK_PLATEAU[1])
+    if not plateau.any():
+        raise MeasureError("the park starts within 1.5 ns of en_div")
+    park = float(level[plateau].mean())
+    park_common = float(middle[plateau].mean())
+    park_at = first_crossing(grid, level, park / 2, bias_on)
+    if park <= 0 or park_at is None:
+        raise MeasureError(f"the park level reads {1e3 * sign * park:.1f} mV, against {1e3 * sign * final:.1f} mV later")
+    figures = {"parked_resistor_mv": 1e3 * sign * park, "parked_resistor_common_mode_v": park_common,
+               "parked_delay_ns": 1e9 * (park_at - bias_on)}
+
+    # Fit the tail's rise, or take one level
+    step = final - park
+    if abs(step) < TAIL_STEP * final:
+        figures.update(parked_tail_ns=figures["parked_delay_ns"], parked_rise_ns=0.0)
+        return figures
+    upward = step > 0
+    start = first_crossing(grid, level, park + TAIL_START * step, found + PARK_PLATEAU[0], upward)
+    constant = None if start is None else first_crossing(grid, level, park + TAIL_CONSTANT * step, start, upward)
+    if constant is None:
+        raise MeasureError("the output tail has not risen to 63 percent of its step by en_div")
+    rise = (constant - start) / (1 + math.log(1 - TAIL_START))
+    tail = max(constant - rise, park_at)
+    figures.update(parked_tail_ns=1e9 * (tail - bias_on), parked_rise_ns=1e9 * rise)
+    return figures
+
+
+def parked_error(transistor_time, transistor_output, transistor_start, model_time, model_output, model_start, length,
+                 tolerance=PARKED_TOLERANCE):
+    """Largest difference between the model's and the transistors' outp - outn over length from each one's en_bias.
+
+    Each transistor value is compared with the range of the model's values
+    within tolerance of its time, so an edge placed a little early or late is
+    not counted as a level error. Returns the difference and its time from en_bias.
+    """
+    for time, start in ((transistor_time, transistor_start), (model_time, model_start)):
+        if start < time[0] or start + length > time[-1]:
+            raise MeasureError("a run does not span the parked interval")
+    grid = np.arange(0.0, length, PARK_GRID)
+    transistor = np.interp(transistor_start + grid, transistor_time, transistor_output)
+    model = np.interp(model_start + grid, model_time, model_output)
+    reach = int(round(tolerance / PARK_GRID))
+    padded = np.concatenate([np.full(reach, model[0]), model, np.full(reach, model[-1])])
+    windows = np.lib.stride_tricks.sliding_window_view(padded, 2 * reach + 1)
+    error = np.maximum(np.maximum(transistor - windows.max(axis=1), windows.min(axis=1) - transistor), 0.0)
+    worst = int(np.argmax(error))
+    return float(error[worst]), float(grid[worst])
+
+
 def staged_figures(folder):
     """Divider and buffer settle times, delay, swing, currents and free-running frequency of the staged run."""
     values = settings(folder, "staged", ["fin", "vdig", "measure_from", "fade_at"])
-    time, signals = measure.read_wrdata(os.path.join(folder, "staged_wave.txt"), 9)
-    div_source, out_source, source, clock0, clock1, clock2, output, common_mode, supply = signals
+    time, signals = measure.read_wrdata(os.path.join(folder, "staged_wave.txt"), 10)
+    bias_source, div_source, out_source, source, clock0, clock1, clock2, output, common_mode, supply = signals
     supply = -supply
     fin, fade_at, measure_from = values["fin"], values["fade_at"], values["measure_from"]
+    bias_on = rising_edge(time, bias_source, values["vdig"])
     div_on = rising_edge(time, div_source, values["vdig"])
     out_on = rising_edge(time, out_source, values["vdig"])
     figures = {}
@@ -225,6 +328,7 @@ def staged_figures(folder):
     # Read the output's parked levels
     figures["parked_mv"] = 1e3 * average(time, output, out_on - 3e-9, out_on - 0.1e-9)
     figures["parked_common_mode_v"] = average(time, common_mode, out_on - 3e-9, out_on - 0.1e-9)
+    figures.update(parked_phases(time, output, common_mode, bias_on, div_on, 1e-3 * figures["parked_mv"]))
 
     # Measure the running macro
     figures["delay_ps"] = 1e12 * chain_delay(time, [source, clock0, clock1, clock2, output], measure_from, fade_at)
@@ -268,7 +372,8 @@ def transistor_wake(folder):
 # Write the parameters and wake the model
 NAMES = ("delay_ps", "swing_mv", "common_mode_v", "free_run_ghz", "icc_off_ua", "icc_bias_ma", "icc_div_ma",
          "icc_out_ma", "settle_bias_ns", "settle_div_ns", "settle_out_ns", "sleep_level_v", "parked_mv",
-         "parked_common_mode_v", "icc_sequencer_ua")
+         "parked_common_mode_v", "parked_resistor_mv", "parked_resistor_common_mode_v", "parked_delay_ns",
+         "parked_tail_ns", "parked_rise_ns", "icc_sequencer_ua")
 
 
 def sequencer_sleep(path=SEQUENCER):
@@ -337,12 +442,13 @@ def run_icarus(top, sources, overrides, work):
     return run.stdout
 
 
-def model_run(parameters, work, window_ns, frequency):
-    """Time, enable and differential output of the model in Icarus, all three enables together."""
+def model_run(parameters, work, window_ns, frequency, div_after_ns=0.0, out_after_ns=0.0):
+    """Time, en_bias and differential output of the model in Icarus, with en_div and en_out after en_bias as given."""
     wave = os.path.join(work, "model_wave.txt")
     printed = run_icarus("model_wake_tb", [os.path.join(ROOT, "rtl", "misard_model.sv"), os.path.join(DECKS, "model_wake_tb.sv")],
                          {"PARAMETERS": f'"{parameters}"', "WAVE": f'"{wave}"', "FREQUENCY_GHZ": f"{frequency / 1e9:g}",
-                          "WINDOW_NS": f"{window_ns:g}"}, work)
+                          "WINDOW_NS": f"{window_ns:g}", "DIV_AFTER_NS": f"{div_after_ns:.6g}",
+                          "OUT_AFTER_NS": f"{out_after_ns:.6g}"}, work)
     if "model_wake_tb: done" not in printed:
         raise RunFailed(f"the model testbench did not finish, see {work}/model_wake_tb.log")
     return read_model_wave(wave)
@@ -364,6 +470,23 @@ def model_phase_delay(parameters, work, window_ns, frequency):
     time, _, output = model_run(parameters, work, window_ns, frequency)
     source = np.sin(2 * np.pi * frequency * time)
     return circular_delay(time, source, output, time[-1] / 2, time[-1], frequency)
+
+
+def transistor_parked(folder):
+    """Time, differential output and the en_bias and en_out edges of the sequenced parked run."""
+    values = settings(folder, "parked", ["vdig"])
+    time, (bias_source, div_source, out_source, output, _) = measure.read_wrdata(os.path.join(folder, "parked_wave.txt"), 5)
+    edges = [rising_edge(time, source, values["vdig"]) for source in (bias_source, div_source, out_source)]
+    return time, output, edges
+
+
+def model_parked(parameters, work, transistor_folder):
+    """Largest difference of the model's parked output from the transistors', en_bias to en_out in the sequencer's order."""
+    time, output, (bias_on, div_on, out_on) = transistor_parked(transistor_folder)
+    model_time, enable, model_output = model_run(parameters, work, 1e9 * (out_on - bias_on) + 1.0, WAKE_FREQUENCY,
+                                                 1e9 * (div_on - bias_on), 1e9 * (out_on - bias_on))
+    model_start = model_time[np.nonzero(enable > 0.5)[0][0]]
+    return parked_error(time, output, bias_on, model_time, model_output, model_start, out_on - bias_on)
 
 
 def sequencer_failures(parameters, work):
@@ -390,6 +513,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     corner = os.environ["SIGNOFF_CORNER"]
 
+    clock = cpu_since(0.0)[1]
     try:
         # Bisect the divider's sensitivity and refer it to the input
         frequencies = sorted(BELOW + BAND + ABOVE)
@@ -402,11 +526,15 @@ def main():
             table.append((frequency, divider / gain))
             progress(f"{corner}: {frequency / 1e9:g} GHz: ecl_div2 divides from {1e3 * divider:.1f} mV, "
                      f"input buffer gain {gain:.2f}, {1e3 * divider / gain:.2f} mV at the input")
+        spent, clock = cpu_since(clock)
+        progress(f"{corner}: sensitivity runs took {spent:.0f} CPU-seconds")
 
         # Settle each group and measure the running macro
         progress(f"{corner}: bias alone from its enable")
         simulate(os.path.join(DECKS, "bias.sp"), os.path.join(work, "bias"), header, netlist)
         lines, core = bias_settle(os.path.join(work, "bias"))
+        spent, clock = cpu_since(clock)
+        progress(f"{corner}: bias run took {spent:.0f} CPU-seconds")
         figures = {"settle_bias_ns": 1e9 * lines}
         progress(f"{corner}: gate lines within {100 * LINE_BAND:.0f} percent after {1e9 * lines:.2f} ns, "
                  f"core current within {100 * SETTLE_BAND:.0f} percent after {1e9 * core:.2f} ns")
@@ -414,6 +542,8 @@ def main():
         simulate(os.path.join(DECKS, "staged.sp"), os.path.join(work, "staged"), header, netlist,
                  **staged_timing(1e9 * core))
         figures.update(staged_figures(os.path.join(work, "staged")))
+        spent, clock = cpu_since(clock)
+        progress(f"{corner}: staged run took {spent:.0f} CPU-seconds")
 
         # Wake the transistors with the three enables together
         progress(f"{corner}: transistor wake-up, three enables together")
@@ -421,6 +551,8 @@ def main():
                  window=f"{max(30.0, 1e9 * core + 20.0):.1f}n")
         transistor_ns, off_current, figures["sleep_level_v"] = transistor_wake(os.path.join(work, "wake_all"))
         figures["icc_off_ua"] = 1e6 * off_current
+        spent, clock = cpu_since(clock)
+        progress(f"{corner}: wake-up run took {spent:.0f} CPU-seconds")
         figures["icc_sequencer_ua"] = sequencer_sleep()
 
         # Write the parameters and wake the model
@@ -435,6 +567,15 @@ def main():
         progress(f"{corner}: model delay at {staged_fin / 1e9:g} GHz in Icarus")
         model_delay = model_phase_delay(parameters, work, window, staged_fin)
         delay_error = delay_difference(model_delay, 1e-12 * figures["phase_delay_ps"], staged_fin)
+
+        # Compare the parked output with the transistors' in the sequencer's order
+        progress(f"{corner}: transistor parked output, enables in the sequencer's order")
+        clock = cpu_since(clock)[1]
+        simulate(os.path.join(DECKS, "parked.sp"), os.path.join(work, "parked"), header, netlist)
+        spent, clock = cpu_since(clock)
+        progress(f"{corner}: parked run took {spent:.0f} CPU-seconds")
+        progress(f"{corner}: model parked output in Icarus")
+        parked_error, parked_error_at = model_parked(parameters, work, os.path.join(work, "parked"))
 
         # Run the sequencer's testbench on these parameters
         progress(f"{corner}: sequencer testbench around the model")
@@ -454,6 +595,8 @@ def main():
     print(f"transistor_wake_ns = {1e9 * transistor_ns:.3f}")
     print(f"wake_ns = {1e9 * model_ns:.3f}")
     print(f"wake_error_pct = {100 * abs(model_ns - transistor_ns) / transistor_ns:.2f}")
+    print(f"parked_error_at_ns = {1e9 * parked_error_at:.2f}")
+    print(f"parked_error_mv = {1e3 * parked_error:.2f}")
     print(f"sequencer_failures = {sequencer}")
 
 

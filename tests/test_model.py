@@ -2,6 +2,7 @@
 """Known answers of the real-number model."""
 
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -55,13 +56,37 @@ def main():
         wake = None if valid is None else 1e9 * valid - ENABLE_NS
         check("wake-up, buffer slowest", wake is not None and 7.0 <= wake <= 7.0 + 0.5 / 2.75, f"{wake} ns, 7.0 to 7.18 expected")
 
-        # Levels in sleep, while the bias settles, parked and running
-        for label, when_ns, differential, level in (("asleep", 0.5, 0.0, 3.3), ("bias settling", 5.5, 0.0, 3.3),
-                                                     ("parked", 6.5, -0.15, 3.0), ("running", 12.0, None, 2.9)):
+        # Levels in sleep, before the park, parked by the resistor alone, during the tail's rise and running
+        # The park starts 0.5 ns after enable, and the tail 2 ns after it with a 1 ns time constant. The
+        # model recomputes the rise every 20 ps, so a reading may lag by up to 2 mV there.
+        rising = lambda since_ns, start, final: final + (start - final) * np.exp(-(since_ns - 2.0))
+        for label, when_ns, differential, level, tolerance in (
+                ("asleep", 0.5, 0.0, 3.3, 1e-9),
+                ("before the park", 1.4, 0.0, 3.3, 1e-9),
+                ("park resistor alone", 2.0, -0.05, 3.2, 1e-9),
+                ("park resistor, just before the tail", 2.95, -0.05, 3.2, 1e-9),
+                ("one time constant into the tail", 4.0, rising(3.0, -0.05, -0.15), rising(3.0, 3.2, 3.0), 2e-3),
+                ("bias settled, groups settling", 6.5, rising(5.5, -0.05, -0.15), rising(5.5, 3.2, 3.0), 2e-3),
+                ("running", 12.0, None, 2.9, 1e-9)):
             found = at(time, output, when_ns), at(time, common_mode, when_ns)
             wanted = abs(found[0]) - 0.4 if differential is None else found[0] - differential
-            check(f"levels {label}", abs(wanted) < 1e-9 and abs(found[1] - level) < 1e-9,
-                  f"{found[0]:.4f} V differential about {found[1]:.4f} V, {differential if differential is not None else '+-0.4'} about {level} expected")
+            check(f"levels {label}", abs(wanted) < tolerance and abs(found[1] - level) < tolerance,
+                  f"{found[0]:.4f} V differential about {found[1]:.4f} V, "
+                  f"{f'{differential:.4f}' if differential is not None else '+-0.4'} about {level:.4f} expected")
+
+        # Park again after en_bias drops, with the first pulse's tail falling due at the second rise
+        program = os.path.join(work, "park.vvp")
+        subprocess.run(["iverilog", "-g2012", "-Wall", "-o", program,
+                        f'-Ppark_tb.PARAMETERS="{os.path.join(CASES, "known.params")}"',
+                        os.path.join(ROOT, "rtl", "misard_model.sv"), os.path.join(CASES, "park_tb.sv")],
+                       check=True)
+        printed = subprocess.run(["vvp", "-n", program], capture_output=True, text=True).stdout
+        found = {float(moment): float(value) for moment, value in re.findall(r"^at ([\d.]+) ns: (\S+)$", printed, re.MULTILINE)}
+        for when_ns, wanted in ((3.4, 0.0), (3.6, -0.05), (6.0, rising(3.0, -0.05, -0.15)), (6.5, rising(3.5, -0.05, -0.15)),
+                                (6.6, 0.0)):
+            value = found.get(when_ns)
+            check(f"park after a dropped en_bias, {when_ns} ns", value is not None and abs(value - wanted) < 1e-3,
+                  f"{value} V, {wanted:.4f} expected")
 
         # Sequencer idle current only while every enable is low
         check("sleep current", abs(at(time, supply, 0.5) - 4e-6) < 1e-12, f"{1e6 * at(time, supply, 0.5):.4f} uA, 4 expected")
@@ -124,7 +149,7 @@ def main():
 
         # Refuse missing, garbled and unsorted parameters
         for parameters in ("missing_figure.params", "duplicate.params", "garbled.params", "unsorted.params",
-                       "no_such_file.params"):
+                           "missing_parked.params", "garbled_parked.params", "parked_order.params", "no_such_file.params"):
             check(f"refuses {parameters}", run(work, parameters, window_ns=2.0) is None, "the run must stop")
 
     print(f"test_model.py: {failures} failed")

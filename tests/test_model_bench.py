@@ -4,6 +4,7 @@
 import os
 import sys
 import tempfile
+import tomllib
 
 import numpy as np
 
@@ -11,6 +12,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import model_bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "model")
 
 failures = 0
 
@@ -140,6 +143,78 @@ def main():
             handle.write("icc_sequencer_ua two\n")
         check("garbled sequencer current refused", raises(model_bench.sequencer_sleep, path), "a word in place of a number")
         check("missing sequencer current refused", raises(model_bench.sequencer_sleep, os.path.join(work, "none")), "no file")
+
+    # Park at 120 mV 1.5 ns after en_bias, then rise to 360 mV from 11 ns with a 1.5 ns time constant
+    bias_on, park_at, tail_at, rise = 1e-9, 2.5e-9, 12e-9, 1.5e-9
+    park = np.clip((time - park_at + 25e-12) / 50e-12, 0, 1)
+    tail = np.where(time < tail_at, 0.0, 1 - np.exp(-(time - tail_at) / rise))
+    for sign, low, high in ((1, 0.12, 0.36), (-1, 0.12, 0.36), (1, 0.30, 0.10)):
+        differential = sign * (low * park + (high - low) * park * tail)
+        common = 3.3 - 0.5 * park * (low + (high - low) * tail)
+        phases = model_bench.parked_phases(time, differential, common, bias_on, 20e-9, sign * high)
+        wanted = {"parked_resistor_mv": 1e3 * sign * low, "parked_resistor_common_mode_v": 3.3 - 0.5 * low,
+                  "parked_delay_ns": 1.5, "parked_tail_ns": 11.0, "parked_rise_ns": 1.5}
+        close = all(abs(phases[name] - value) < (0.05 if name.endswith("_ns") else 1e-3 * max(1.0, abs(value)))
+                    for name, value in wanted.items())
+        check(f"parked phases, {1e3 * sign * low:.0f} to {1e3 * sign * high:.0f} mV", close,
+              f"{ {name: round(value, 3) for name, value in phases.items()} }, {wanted} expected")
+    differential = 0.35 * park + 0.01 * park * tail
+    phases = model_bench.parked_phases(time, differential, differential, bias_on, 20e-9, 0.36)
+    check("one parked level", phases["parked_tail_ns"] == phases["parked_delay_ns"] and phases["parked_rise_ns"] == 0.0,
+          f"{phases}")
+    check("output that never parks refused",
+          raises(model_bench.parked_phases, time, np.zeros_like(time), np.zeros_like(time), bias_on, 20e-9, 0.36), "0 V")
+    differential = 0.12 * park + 0.24 * park * tail
+    check("tail that has not risen refused",
+          raises(model_bench.parked_phases, time, differential, differential, bias_on, 12.5e-9, 0.36), "en_div at 12.5 ns")
+
+    # Compare parked levels, an edge within the tolerance and a level error in both orders
+    step = np.where(time < 5e-9, 0.1, 0.3)
+    for label, transistor, wanted, where in (
+            ("same output", step, 0.0, None),
+            ("edge 0.2 ns late", np.where(time < 5.2e-9, 0.1, 0.3), 0.0, None),
+            ("edge 1 ns late", np.where(time < 6e-9, 0.1, 0.3), 0.2, (5.25e-9, 6e-9)),
+            ("transistors 50 mV above from 8 ns", step + np.where(time > 8e-9, 0.05, 0.0), 0.05, (8e-9, 19e-9)),
+            ("transistors 70 mV below until 3 ns", step - np.where(time < 3e-9, 0.07, 0.0), 0.07, (0.0, 3e-9))):
+        error, at = model_bench.parked_error(time, transistor, 0.0, time, step, 0.0, 19e-9)
+        placed = where is None or where[0] - 1e-11 <= at <= where[1]
+        check(f"parked error, {label}", abs(error - wanted) < 1e-9 and placed,
+              f"{1e3 * error:.2f} mV at {1e9 * at:.2f} ns, {1e3 * wanted:.0f} expected")
+    error, _ = model_bench.parked_error(time, step, 0.0, time, step + np.where(time > 8e-9, 0.05, 0.0), 0.0, 19e-9)
+    check("parked error, model above", abs(error - 0.05) < 1e-9, f"{1e3 * error:.2f} mV, 50 expected")
+    error, _ = model_bench.parked_error(time, step, 1e-9, time, np.roll(step, 1000), 2e-9, 17e-9)
+    check("parked error, runs aligned at en_bias", error < 1e-9, f"{1e3 * error:.2f} mV, 0 expected")
+    check("parked interval beyond the run refused", raises(model_bench.parked_error, time, step, 0.0, time, step, 0.0, 25e-9),
+          "25 ns of a 20 ns run")
+
+    # Fail the single parked level against the transistors at slow_hot
+    # The limit is the output_parked row's minimum, because a larger error could
+    # hide or invent a parked output of that size.
+    with open(os.path.join(ROOT, "signoff", "misard.toml"), "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    limit = rows["output_parked"]["min"] * 1e-3
+    recorded = np.loadtxt(os.path.join(CASES, "parked_slow_hot.txt"))
+    with tempfile.TemporaryDirectory() as work:
+        transistor = os.path.join(work, "parked")
+        os.makedirs(transistor)
+        with open(os.path.join(transistor, "parked_settings.txt"), "w") as handle:
+            handle.write("vdig = 1.2\n")
+        columns = [recorded[:, 1], recorded[:, 2], recorded[:, 3], recorded[:, 4], 3.0 - 0.5 * recorded[:, 4]]
+        np.savetxt(os.path.join(transistor, "parked_wave.txt"),
+                   np.column_stack([value for column in columns for value in (recorded[:, 0], column)]))
+        errors = {}
+        for parameters in ("parked_two_level.params", "parked_single_level.params"):
+            errors[parameters], at = model_bench.model_parked(os.path.join(CASES, parameters), work, transistor)
+            print(f"test_model_bench.py: {parameters}: {1e3 * errors[parameters]:.2f} mV at {1e9 * at:.2f} ns", flush=True)
+        check("two parked levels pass at slow_hot", errors["parked_two_level.params"] < limit,
+              f"{1e3 * errors['parked_two_level.params']:.2f} mV, under {1e3 * limit:.0f} expected")
+        check("single parked level fails at slow_hot", errors["parked_single_level.params"] > limit,
+              f"{1e3 * errors['parked_single_level.params']:.2f} mV, over {1e3 * limit:.0f} expected")
+        with open(os.path.join(transistor, "parked_wave.txt"), "a") as handle:
+            handle.write("garbled\n")
+        check("garbled parked wave refused",
+              raises(model_bench.model_parked, os.path.join(CASES, "parked_two_level.params"), work, transistor),
+              "a word in place of a row")
 
     # Build the sensitivity table from thresholds that fall with frequency, 20 GHz the last to divide
     thresholds = {8e9: 0.09, 11e9: 0.05, 14e9: 0.045, 17e9: 0.04, 20e9: 0.03}

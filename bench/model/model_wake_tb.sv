@@ -7,6 +7,8 @@ module model_wake_tb #(
   parameter real   FREQUENCY_GHZ = 11.0,
   parameter real   AMPLITUDE_V = 0.25,
   parameter real   ENABLE_NS = 1.0,
+  parameter real   DIV_AFTER_NS = 0.0,
+  parameter real   OUT_AFTER_NS = 0.0,
   parameter real   WINDOW_NS = 30.0
 );
 
@@ -16,10 +18,12 @@ module model_wake_tb #(
   real  outn;
   real  icc;
   logic enable = 1'b0;
+  logic enable_div = 1'b0;
+  logic enable_out = 1'b0;
   int   wave;
 
   misard_model #(.PARAMETERS(PARAMETERS)) model (
-    .inp(inp), .inn(inn), .en_bias(enable), .en_div(enable), .en_out(enable),
+    .inp(inp), .inn(inn), .en_bias(enable), .en_div(enable_div), .en_out(enable_out),
     .outp(outp), .outn(outn), .icc(icc)
   );
 
@@ -36,7 +40,18 @@ module model_wake_tb #(
     $fdisplay(wave, "%.6e %d %.6e %.6e %.6e", $realtime * 1.0e-9, enable, outp - outn, icc, (outp + outn) / 2.0);
   end
 
-  // Raise the three enables together and run the window
+  // Raise en_bias, then en_div and en_out after their delays
+  initial begin
+    #(ENABLE_NS + DIV_AFTER_NS);
+    enable_div = 1'b1;
+  end
+
+  initial begin
+    #(ENABLE_NS + OUT_AFTER_NS);
+    enable_out = 1'b1;
+  end
+
+  // Run the window from en_bias
   initial begin
     wave = $fopen(WAVE, "w");
     if (wave == 0)

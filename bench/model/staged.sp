@@ -52,7 +52,7 @@ cloadp outp 0 200f
 cloadn outn 0 200f
 
 * save the measured nodes
-.save v(div_source) v(out_source) v(source_p) v(source_n) v(xdut.clock0_p) v(xdut.clock0_n)
+.save v(bias_source) v(div_source) v(out_source) v(source_p) v(source_n) v(xdut.clock0_p) v(xdut.clock0_n)
 .save v(xdut.clock1_p) v(xdut.clock1_n) v(xdut.clock2_p) v(xdut.clock2_n) v(outp) v(outn) i(vcc)
 
 * run and write the results
@@ -65,7 +65,7 @@ echo "div_on = $&div_on" >> staged_settings.txt
 echo "out_on = $&out_on" >> staged_settings.txt
 echo "measure_from = $&measure_from" >> staged_settings.txt
 echo "fade_at = $&fade_at" >> staged_settings.txt
-wrdata staged_wave.txt v(div_source) v(out_source) v(source_p)-v(source_n) v(xdut.clock0_p)-v(xdut.clock0_n) v(xdut.clock1_p)-v(xdut.clock1_n) v(xdut.clock2_p)-v(xdut.clock2_n) v(outp)-v(outn) (v(outp)+v(outn))/2 i(vcc)
+wrdata staged_wave.txt v(bias_source) v(div_source) v(out_source) v(source_p)-v(source_n) v(xdut.clock0_p)-v(xdut.clock0_n) v(xdut.clock1_p)-v(xdut.clock1_n) v(xdut.clock2_p)-v(xdut.clock2_n) v(outp)-v(outn) (v(outp)+v(outn))/2 i(vcc)
 .endc
 
 .end
