@@ -25,7 +25,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 COSIM := $(BUILD)/cosim/misard_seq_cosim.so
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists cosim sim wake cells test unit smoke cases signoff layout pex sens model flow datasheet
+.PHONY: all netlists cosim sim wake cells test unit smoke cases commands signoff layout pex sens model flow datasheet
 
 all: netlists cosim $(BUILD)/extracted/ecl_div2_merged.spice
 
@@ -62,7 +62,7 @@ cells: netlists $(BUILD)/corner/tt_3.3_27_1.2.spice
 	@for deck in bench/cells/*.sp; do echo "cell bench $$deck"; ngspice -b $$deck 2>&1 | grep -E '^[a-z_0-9.]+ = ' || exit 1; done
 
 # tests, then sign-off
-test: all unit smoke cases signoff
+test: all unit smoke cases commands signoff
 
 unit:
 	python3 tests/test_measure.py
@@ -87,6 +87,24 @@ smoke: cosim
 cases: netlists
 	tests/cases/run_cases.sh
 	tests/cases/flow_gate_open.sh
+	tests/cases/flow_reset_gate.sh
+
+# the commands that the specification names, as a user types them, side by side
+COMMANDS := sim:'sim CORNER=ss VCC=3.0 TEMP=-20 FIN=17e9' wake:'wake CORNER=ff TEMP=85' layout_pex:'layout pex'
+
+commands: all
+	@mkdir -p $(BUILD)/commands
+	@status=0; jobs=(); \
+	for entry in $(COMMANDS); do \
+	  name=$${entry%%:*}; words=$${entry#*:}; \
+	  echo "commands: make $$words"; \
+	  $(MAKE) $$words > $(BUILD)/commands/$$name.log 2>&1 & jobs+=("$$name:$$!"); \
+	done; \
+	for job in "$${jobs[@]}"; do \
+	  wait $${job#*:} || { echo "commands: $${job%%:*} failed"; status=1; }; \
+	  grep -E '^[a-z_]+\.[a-z_]+ = |Number of DRC errors|failed|Error' $(BUILD)/commands/$${job%%:*}.log; \
+	done; \
+	exit $$status
 
 signoff: all
 	signoff run signoff/ecl_div2.toml

@@ -10,7 +10,8 @@ Misard output edges under supply ripple
 
 * set the parameters
 .param fin=14e9 amp=0.25 ripple=0.03 bias_on=2n groups_on=25n settle=4n max_step=100p
-.param start={groups_on + settle}
+.param ripple_on={groups_on + 3n} fade=1n
+.param start={ripple_on + settle}
 .param stop={start + 20n}
 .csparam fin={fin}
 .csparam start={start}
@@ -20,13 +21,20 @@ Misard output edges under supply ripple
 
 * power up and enable
 * Two copies of the macro share one transient: the quiet copy on a clean VCC,
-* the other with 30 mV of 50 MHz ripple in series with its VCC. Both see the
-* same time points, so their edges differ by the ripple alone and not by the
-* solver's step choice. Each copy would draw its own mismatch, so the bench
-* holds only without samples. VCC powers up from zero with uic, because the
-* power-down operating point fails under some mismatch samples.
+* the other with 30 mV of 50 MHz ripple in series with its VCC. Each copy would
+* draw its own mismatch, so the bench holds only without samples. VCC powers up
+* from zero with uic, because the power-down operating point fails under some
+* mismatch samples.
+* The ripple starts 3 ns after the groups, once both copies divide. Started
+* earlier, it can tip a copy into another of the four lock phases, and then the
+* shared time points fall at other places on each copy's edges and the solver's
+* error no longer cancels between them. It starts no later because fast_hot
+* stopped at "timestep too small" 4.2 ns after the groups in runs whose copies
+* were still alike then. The B source fades the ripple in over 1 ns, so its
+* start adds no breakpoint and no kink.
 vcc quiet_vcc 0 pwl(0 0 1n {vdd})
-vripple vcc quiet_vcc sin(0 {ripple} 50e6 {groups_on})
+bripple vcc quiet_vcc v = {ripple} * sin(2 * pi * 50e6 * (time - {ripple_on}))
++ * (time < {ripple_on} ? 0 : time < {ripple_on + fade} ? 0.5 - 0.5 * cos(pi * (time - {ripple_on}) / {fade}) : 1)
 vdig vdig 0 {vdig}
 ven_bias bias_source 0 pwl(0 0 {bias_on} 0 {bias_on + 0.1n} {vdig})
 ven_groups groups_source 0 pwl(0 0 {groups_on} 0 {groups_on + 0.1n} {vdig})

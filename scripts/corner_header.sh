@@ -35,5 +35,5 @@ cat <<HEADER
 .lib cornerCAP.lib $cap
 .param vdd=$vcc vdig=$vdig
 .temp $temp
-.options method=gear reltol=1e-4 gmin=1e-10
+.options method=gear reltol=1e-4 gmin=1e-10 trtol=3
 HEADER

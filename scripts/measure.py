@@ -148,6 +148,48 @@ def phase_delay(time, input_differential, output_differential, start, stop):
     return float(np.mean(phase_delays(time, input_differential, output_differential, start, stop)))
 
 
+# place crossings between time points
+def polynomial_zero(time, signal, edge, side=3):
+    """Zero of the polynomial through side points either side of the sign change at edge.
+
+    edge is a linear estimate that lies in the interval of the sign change. Where
+    fewer points are left at an end of the run, the polynomial is of lower order.
+    """
+    index = int(np.searchsorted(time, edge, side="right"))
+    for candidate in (index, index - 1, index + 1):
+        if 1 <= candidate < len(time) and (signal[candidate - 1] < 0) != (signal[candidate] < 0):
+            index = candidate
+            break
+    else:
+        return float(edge)
+    first = max(index - side, 0)
+    last = min(index + side, len(time))
+    left, right = time[index - 1], time[index]
+    scale = right - left
+
+    # fit in local time
+    local = (time[first:last] - left) / scale
+    coefficients = np.polyfit(local, signal[first:last], len(local) - 1)
+
+    # bisect on the bracket
+    low, high = 0.0, 1.0
+    low_value = np.polyval(coefficients, low)
+    for _ in range(50):
+        middle = (low + high) / 2
+        value = np.polyval(coefficients, middle)
+        if (value < 0) == (low_value < 0):
+            low, low_value = middle, value
+        else:
+            high = middle
+    return float(left + (low + high) / 2 * scale)
+
+
+def fine_crossings(time, signal, hysteresis=0.02, side=3):
+    """The crossings of crossings(), each placed by a polynomial through the points about it."""
+    rising, falling = crossings(time, signal, hysteresis)
+    return tuple(np.array([polynomial_zero(time, signal, edge, side) for edge in edges]) for edges in (rising, falling))
+
+
 def edge_modulation(time_quiet, quiet, time_ripple, ripple, start, stop, input_frequency):
     """Largest deviation from its mean of the edge time shift between two runs.
 
@@ -156,8 +198,8 @@ def edge_modulation(time_quiet, quiet, time_ripple, ripple, start, stop, input_f
     shift is taken modulo one input period.
     """
     input_period = 1 / input_frequency
-    quiet_edges = np.sort(np.concatenate(crossings(time_quiet, quiet)))
-    ripple_edges = np.sort(np.concatenate(crossings(time_ripple, ripple)))
+    quiet_edges = np.sort(np.concatenate(fine_crossings(time_quiet, quiet)))
+    ripple_edges = np.sort(np.concatenate(fine_crossings(time_ripple, ripple)))
     quiet_edges = quiet_edges[(quiet_edges >= start) & (quiet_edges <= stop)]
     if len(quiet_edges) < 2 or len(ripple_edges) == 0:
         raise MeasureError("fewer than two edges in the ripple window")
@@ -171,6 +213,18 @@ def edge_modulation(time_quiet, quiet, time_ripple, ripple, start, stop, input_f
     centre = circular_mean(shifts, input_period)
     deviations = wrapped(np.array(shifts) - centre, input_period)
     return float(np.abs(deviations - deviations.mean()).max())
+
+
+def lock_offset(time_quiet, quiet, time_ripple, ripple, start, stop, output_period):
+    """Mean offset of the ripple run's rising crossings from the quiet run's, folded into one output period about zero."""
+    quiet_rising, _ = crossings(time_quiet, quiet)
+    ripple_rising, _ = crossings(time_ripple, ripple)
+    quiet_rising = quiet_rising[(quiet_rising >= start) & (quiet_rising <= stop)]
+    ripple_rising = ripple_rising[(ripple_rising >= start) & (ripple_rising <= stop)]
+    if len(quiet_rising) == 0 or len(ripple_rising) == 0:
+        raise MeasureError("no rising edge in the ripple window")
+    offset = circular_mean(ripple_rising, output_period) - circular_mean(quiet_rising, output_period)
+    return float(wrapped(offset, output_period))
 
 
 # find the first edge of a lasting valid output
@@ -353,6 +407,118 @@ def stress_window(time, supply, bias_on, all_off):
     return (time >= bias_on) & (time <= end), end, idle
 
 
+# read the whole macro's stress from a listing and its saved nodes
+def listing_devices(path, prefix):
+    """Every device line under the instance prefix in `listing e`, as {device: (model, nodes)}."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    devices = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) < 5 or fields[1] != ":" or fields[2].startswith("."):
+                continue
+            name = fields[2].lower()
+            if not (name.startswith(f"{prefix}.") or name.partition(".")[2].startswith(f"{prefix}.")):
+                continue
+            # two-terminal devices name their model or value right after their nodes
+            if name[0] in "rcldvib":
+                model = 5
+            else:
+                model = next((index for index in range(3, len(fields)) if ":" in fields[index] or "=" in fields[index]), len(fields))
+            devices[name] = (fields[model].lower() if model < len(fields) and ":" in fields[model] else "",
+                             tuple(node.lower() for node in fields[3:model]))
+    if not devices:
+        raise MeasureError(f"{path}: no device under {prefix}")
+    return devices
+
+
+def circuit_nodes(devices, prefix):
+    """Nodes of the macro's own cells and ports, leaving out ground and the kit devices' inner nodes."""
+    nodes = set()
+    for _, terminals in devices.values():
+        for node in terminals:
+            inner = node.startswith(f"{prefix}.") and node.count(".") > 2
+            if node != "0" and "#" not in node and not inner:
+                nodes.add(node)
+    return sorted(nodes)
+
+
+def save_cards(vectors):
+    """.save cards for the vectors, a few to a line."""
+    lines = []
+    for index in range(0, len(vectors), 8):
+        lines.append((".save " if index == 0 else "+ ") + " ".join(vectors[index:index + 8]))
+    return "\n".join(lines) + "\n"
+
+
+def kind_of(model):
+    for kind in ("npn13g2", "hv_nmos", "hv_pmos"):
+        if kind in model:
+            return kind
+    return None
+
+
+def overstress(vectors, devices, prefix, mask, path):
+    """Highest node above VCC, highest hv MOS drain or source to bulk reverse voltage, and highest
+    npn13G2 emitter-base reverse voltage over the masked points, each with where it occurs."""
+    supply = node_voltage(vectors, "vcc", path)
+
+    # Judge nodes against VCC only once it is up, because VDIG and its own
+    # nodes sit above a VCC that is still ramping.
+    full = mask & (supply >= 0.99 * supply[mask].max())
+    above = (-math.inf, None)
+    for node in circuit_nodes(devices, prefix):
+        above = max(above, (float((node_voltage(vectors, node, path) - supply)[full].max()), node))
+    junction, reverse = (-math.inf, None), (-math.inf, None)
+    for device, (model, terminals) in devices.items():
+        kind = kind_of(model)
+        if kind == "npn13g2":
+            _, base, emitter = terminals[:3]
+            value = node_voltage(vectors, emitter, path) - node_voltage(vectors, base, path)
+            reverse = max(reverse, (float((value * np.ones(len(mask)))[mask].max()), device))
+        elif kind in ("hv_nmos", "hv_pmos"):
+            drain, _, source, bulk = terminals[:4]
+            sign = 1 if kind == "hv_nmos" else -1
+            for node in (drain, source):
+                value = sign * (node_voltage(vectors, node, path) - node_voltage(vectors, bulk, path))
+                junction = max(junction, (float((value * np.ones(len(mask)))[mask].max()), device))
+    if above[1] is None or junction[1] is None or reverse[1] is None:
+        raise MeasureError(f"{path}: the listing holds no node, hv MOS or npn13G2 to judge")
+    return above, junction, reverse
+
+
+def running_mean(time, signal, window):
+    """Mean of signal over the window about each time point, from the trapezoid integral. Near the
+    ends of the run the window keeps its length and moves inward."""
+    if time[-1] - time[0] < window:
+        raise MeasureError(f"the run is shorter than the {1e12 * window:.1f} ps averaging window")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)])
+    centre = np.clip(time, time[0] + window / 2, time[-1] - window / 2)
+    return (np.interp(centre + window / 2, time, charge) - np.interp(centre - window / 2, time, charge)) / window
+
+
+def biased_vce(vectors, devices, mask, minimum_current, window, path):
+    """Largest Vce of any npn13G2 over the masked points at which the current out of its emitter, averaged
+    over the window to cancel the charge currents of a running input, is at least minimum_current."""
+    time = vectors["time"]
+    worst = (-math.inf, None)
+    for device, (model, terminals) in devices.items():
+        if kind_of(model) != "npn13g2":
+            continue
+        collector, _, emitter = terminals[:3]
+        current = next((-vectors[name] for name in (f"i(@{device}[ie])", f"@{device}[ie]") if name in vectors), None)
+        if current is None:
+            raise MeasureError(f"{path}: no emitter current for {device}")
+        vce = node_voltage(vectors, collector, path) - node_voltage(vectors, emitter, path)
+        biased = mask & (running_mean(time, current, window) >= minimum_current)
+        if biased.any():
+            worst = max(worst, (float(vce[biased].max()), device))
+    if worst[1] is None:
+        raise MeasureError(f"{path}: no npn13G2 carries {1e6 * minimum_current:g} uA")
+    return worst
+
+
 # print the bench figures
 def parameters(path):
     """Read the name = value lines that a deck printed into a file."""
@@ -427,6 +593,13 @@ def ripple_figures(folder):
         errors = division_errors(times, signal, settings["start"], settings["fin"], periods)
         if errors:
             raise MeasureError(f"the {label} run shows {errors} division errors in the ripple window")
+
+    # Refuse copies locked to different input edges. Their edges then sit at other
+    # places between the shared time points, and the solver's error does not cancel.
+    offset = lock_offset(time_quiet, quiet, time_ripple, ripple, settings["start"], settings["stop"], 4 / settings["fin"])
+    print(f"note: the ripple copy's edges lie {1e12 * offset:.3f} ps from the quiet copy's")
+    if abs(offset) > 0.25 / settings["fin"]:
+        raise MeasureError(f"the copies lock {1e12 * offset:.1f} ps apart, on different input edges")
     modulation = edge_modulation(time_quiet, quiet, time_ripple, ripple, settings["start"], settings["stop"], settings["fin"])
     print(f"edge_mod_ps = {1e12 * modulation:.4f}")
 
@@ -488,6 +661,53 @@ def soa_figures(folder):
     print(f"note: parked (en_bias high, en_out low) worst Vce {parked_vce:.4f} V at {parked_device}")
     print(f"vce_max_v = {vce:.4f}")
     print(f"vcb_max_v = {vcb:.4f}")
+    print_overstress([macro_overstress(tran, os.path.join(macro_folder, "soa_listing.txt"), time >= 0, tran_path)])
+
+
+def macro_overstress(vectors, listing, mask, path):
+    """Overstress of one run of the macro, after checking that every node of the macro was saved."""
+    devices = listing_devices(listing, "xdut")
+    missing = [node for node in circuit_nodes(devices, "xdut") if f"v({node})" not in vectors and node not in vectors]
+    if missing:
+        raise MeasureError(f"{path}: {len(missing)} nodes of the macro were not saved, first {missing[0]}")
+    return overstress(vectors, devices, "xdut", mask, path)
+
+
+def print_overstress(runs):
+    """The worst of each overstress figure over the runs, with where it occurs."""
+    (above, node), (junction, mos), (reverse, npn) = (max(run[index] for run in runs) for index in range(3))
+    print(f"note: highest node above VCC {node}, highest hv junction {mos}, highest npn13G2 reverse Vbe {npn}")
+    print(f"node_above_vcc_v = {above:.4f}")
+    print(f"hv_junction_v = {junction:.4f}")
+    print(f"npn_veb_reverse_v = {reverse:.4f}")
+
+
+# An npn13G2 counts as biased while the current out of its emitter, averaged over
+# four input periods, is at least this. The emitter carries the collector current
+# of a conducting device, but not the charge current of the collector-base
+# junction, which leaves through the base: during a 1 ns VCC ramp the input pair's
+# terminal collector current reached 2 uA with its base-emitter junction off.
+BIASED_CURRENT = 1e-6
+
+
+def all_on_figures(folder, labels):
+    """Highest biased Vce and the overstress of the runs with every group enabled before VCC, and their division."""
+    worst, stresses = None, []
+    for label in labels:
+        run = os.path.join(folder, label)
+        settings_path = os.path.join(run, "all_on_settings.txt")
+        settings = parameters(settings_path)
+        require(settings, ["fin", "ramp"], settings_path)
+        tran_path = os.path.join(run, "all_on_tran.raw")
+        tran = read_raw(tran_path)
+        time = tran["time"]
+        devices = listing_devices(os.path.join(run, "all_on_listing.txt"), "xdut")
+        vce, device = biased_vce(tran, devices, time >= 0, BIASED_CURRENT, 4 / settings["fin"], tran_path)
+        print(f"note: {label} highest biased Vce {vce:.4f} V at {device}")
+        stresses.append(macro_overstress(tran, os.path.join(run, "all_on_listing.txt"), time >= 0, tran_path))
+        worst = vce if worst is None else max(worst, vce)
+    print(f"vce_max_v = {worst:.4f}")
+    print_overstress(stresses)
 
 
 def main(arguments):

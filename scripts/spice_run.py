@@ -12,8 +12,9 @@ class RunFailed(Exception):
     pass
 
 
-def simulate(deck, folder, header, netlist, **parameters):
-    """Write a run deck from a bench deck, with the corner's header and cells in place of its own, and run ngspice."""
+def simulate(deck, folder, header, netlist, extra="", **parameters):
+    """Write a run deck from a bench deck, with the corner's header and cells in place of its own, and run ngspice.
+    extra holds further card lines for the end of the deck, such as .save lines made from a listing."""
     os.makedirs(folder, exist_ok=True)
     with open(deck) as handle:
         lines = handle.readlines()
@@ -33,7 +34,7 @@ def simulate(deck, folder, header, netlist, **parameters):
         handle.write(f".include {header}\n.include {netlist}\n")
         handle.write(values)
         handle.writelines(body)
-        handle.write(values + ".end\n")
+        handle.write(extra + values + ".end\n")
     shutil.copy(os.path.join(ROOT, ".spiceinit"), folder)
     with open(os.path.join(folder, "run.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

@@ -33,6 +33,23 @@ def timeline(stop=12e-9):
     return np.arange(0, stop, STEP)
 
 
+def uneven_timeline(stop, seed=5):
+    """Time points 2 to 5 ps apart, as the solver takes them across the output edges."""
+    steps = np.random.default_rng(seed).uniform(2e-12, 5e-12, int(stop / 2e-12) + 1)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time < stop]
+
+
+def wrapped_offsets(times, period):
+    return (np.asarray(times) + period / 2) % period - period / 2
+
+
+def cml(time, delay=30e-12):
+    """Divided output with limited, unequal rising and falling edges, so that its crossings are curved."""
+    phase = 2 * math.pi * FIN / 4 * (time - delay)
+    return 0.35 * np.tanh(2 * (np.sin(phase) + 0.25 * np.cos(2 * phase) - 0.25))
+
+
 class Crossings(unittest.TestCase):
     def test_rising_and_falling_are_told_apart(self):
         time = timeline(1e-9)
@@ -159,6 +176,102 @@ class EdgeModulation(unittest.TestCase):
         time = timeline(24e-9)
         with self.assertRaises(measure.MeasureError):
             measure.edge_modulation(time, divided(time), time, np.zeros_like(time), 2e-9, 22e-9, FIN)
+
+    def test_known_modulation_between_uneven_steps(self):
+        time = uneven_timeline(24e-9)
+        quiet = cml(time)
+        ripple = cml(time, delay=32e-12 + 0.1e-12 * np.sin(2 * math.pi * 50e6 * time))
+        modulation = measure.edge_modulation(time, quiet, time, ripple, 2e-9, 22e-9, FIN)
+        print(f"0.1 ps of modulation between 2 to 5 ps steps reads {1e12 * modulation:.4f} ps")
+        self.assertAlmostEqual(modulation, 0.1e-12, delta=0.01e-12)
+
+    def test_crossing_between_uneven_steps(self):
+        time = uneven_timeline(4e-9)
+        rising, falling = measure.fine_crossings(time, cml(time))
+
+        # cml() crosses zero exactly where the sine does
+        output_period = 4 * TIN
+        self.assertGreater(len(rising), 10)
+        self.assertLess(np.abs(wrapped_offsets(rising - 30e-12, output_period)).max(), 0.005e-12)
+        self.assertLess(np.abs(wrapped_offsets(falling - 30e-12 - output_period / 2, output_period)).max(), 0.005e-12)
+
+    def test_largest_deviation_in_both_orders(self):
+        time = timeline(24e-9)
+        quiet = divided(time)
+        first, second = 30e-12 + 33 * 4 * TIN, 30e-12 + 54 * 4 * TIN
+        for early, late in ((0.3e-12, -0.2e-12), (-0.2e-12, 0.3e-12)):
+            bump = early * np.exp(-((time - first) / 0.1e-9) ** 2) + late * np.exp(-((time - second) / 0.1e-9) ** 2)
+            ripple = divided(time, delay=30e-12 + bump)
+            modulation = measure.edge_modulation(time, quiet, time, ripple, 2e-9, 22e-9, FIN)
+            self.assertAlmostEqual(modulation, 0.3e-12, delta=0.02e-12)
+
+    def test_crossing_at_the_ends_of_a_run(self):
+        time = np.array([0.0, 1e-12, 2e-12, 3e-12])
+        rising, _ = measure.fine_crossings(time, np.array([-0.1, -0.05, 0.05, 0.1]))
+        self.assertAlmostEqual(rising[0], 1.5e-12, delta=1e-16)
+
+
+class RippleBench(unittest.TestCase):
+    def folder(self, lock=0.0, ripple_stop=24e-9, settings="fin = 14e9\nstart = 2e-9\nstop = 22e-9\n"):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        with open(os.path.join(folder, "ripple_settings.txt"), "w") as handle:
+            handle.write(settings)
+        time = uneven_timeline(24e-9)
+        quiet = cml(time)
+        ripple = cml(time, delay=30e-12 + lock + 0.1e-12 * np.sin(2 * math.pi * 50e6 * time))
+        kept = time < ripple_stop
+        np.savetxt(os.path.join(folder, "ripple_quiet.txt"), np.column_stack([time, quiet]))
+        np.savetxt(os.path.join(folder, "ripple_supply.txt"), np.column_stack([time[kept], ripple[kept]]))
+        return folder
+
+    def run_bench(self, folder):
+        os.environ["SIGNOFF_DIR"] = folder
+        lines = io.StringIO()
+        with contextlib.redirect_stdout(lines):
+            status = measure.main(["ripple"])
+        return status, lines.getvalue()
+
+    def test_bench_prints_the_known_modulation(self):
+        status, printed = self.run_bench(self.folder())
+        self.assertEqual(status, 0)
+        figure = float(printed.split("edge_mod_ps =")[1])
+        print(f"ripple bench reads {figure:.4f} ps for 0.1 ps")
+        self.assertAlmostEqual(figure, 0.1, delta=0.01)
+
+    def test_copies_on_other_input_edges_fail(self):
+        for lock in (TIN, -TIN, 2 * TIN):
+            with self.subTest(lock=lock):
+                self.assertEqual(self.run_bench(self.folder(lock=lock))[0], 1)
+
+    def test_small_lock_offset_in_both_signs_passes(self):
+        for lock in (2e-12, -2e-12):
+            with self.subTest(lock=lock):
+                self.assertEqual(self.run_bench(self.folder(lock=lock))[0], 0)
+
+    def test_lock_offset_in_both_orders(self):
+        time = uneven_timeline(24e-9)
+        early, late = cml(time, delay=30e-12), cml(time, delay=30e-12 + TIN)
+        self.assertAlmostEqual(measure.lock_offset(time, early, time, late, 2e-9, 22e-9, 4 * TIN), TIN, delta=0.01e-12)
+        self.assertAlmostEqual(measure.lock_offset(time, late, time, early, 2e-9, 22e-9, 4 * TIN), -TIN, delta=0.01e-12)
+
+    def test_missing_ripple_copy_fails(self):
+        folder = self.folder()
+        os.unlink(os.path.join(folder, "ripple_supply.txt"))
+        self.assertEqual(self.run_bench(folder)[0], 1)
+
+    def test_garbled_quiet_copy_fails(self):
+        folder = self.folder()
+        with open(os.path.join(folder, "ripple_quiet.txt"), "a") as handle:
+            handle.write("2.4e-08 nan?\n")
+        self.assertEqual(self.run_bench(folder)[0], 1)
+
+    def test_garbled_settings_fail(self):
+        self.assertEqual(self.run_bench(self.folder(settings="fin = 14e9\nstart 2e-9\nstop = 22e-9\n"))[0], 1)
+        self.assertEqual(self.run_bench(self.folder(settings="fin = 14e9\nstop = 22e-9\n"))[0], 1)
+
+    def test_copy_ending_before_the_window_fails(self):
+        self.assertEqual(self.run_bench(self.folder(ripple_stop=20e-9))[0], 1)
 
 
 class Wake(unittest.TestCase):
@@ -354,7 +467,7 @@ class SafeOperatingArea(unittest.TestCase):
     listing = (
         "  1108 : q.xdut.xa.xq1.qnpn13g2 xdut.xa.c1 xdut.xa.b1 xdut.xa.e1 xdut.xa.xq1.s1 xdut.xa.xq1.t xdut.xa.xq1:npn13g2_nx_vbic dtemp=0 m=1\n"
         "  1108 : q.xdut.xa.xq2.qnpn13g2 xdut.xa.c2 xdut.xa.b2 0 xdut.xa.xq2.s1 xdut.xa.xq2.t xdut.xa.xq2:npn13g2_nx_vbic dtemp=0 m=1\n"
-        "  1110 : xdut.xa.xm1 xdut.xa.c1 g 0 0 sg13_hv_nmos w=1u\n"
+        "   822 : n.xdut.xa.xm1.nsg13_hv_nmos xdut.xa.c1 g 0 0 xdut.xa.xm1:sg13g2_hv_nmos_psp w=1e-06\n"
         "  1108 : q.xsweep.xq3.qnpn13g2 c3 b3 e3 xsweep.xq3.s1 xsweep.xq3.t xsweep.xq3:npn13g2_nx_vbic dtemp=0 m=1\n")
 
     def write(self, content, mode="w"):
@@ -443,6 +556,7 @@ class SafeOperatingArea(unittest.TestCase):
         time = np.arange(0, 60e-9, 1e-12)
         output = divided(time, frequency=17e9)
         vectors = {"time": time, "i(vcc)": np.where(time > 4e-9, -19e-3, -1e-6), "outp": output / 2, "outn": -output / 2,
+                   "vcc": np.full(len(time), 3.6), "g": np.zeros(len(time)),
                    "xdut.xa.c1": np.full(len(time), 3.6), "xdut.xa.b1": np.full(len(time), 2.9),
                    "xdut.xa.e1": np.full(len(time), 2.1), "xdut.xa.c2": np.full(len(time), 2.1),
                    "xdut.xa.b2": np.full(len(time), 1.2), "c3": np.full(len(time), 4.5),
@@ -477,6 +591,135 @@ class SafeOperatingArea(unittest.TestCase):
         supply = np.where((time > 5e-9) & (time < 45e-9), 20e-3, 1e-6)
         with self.assertRaises(measure.MeasureError):
             measure.stress_window(time, supply, 5e-9, 42e-9)
+
+
+class MacroOverstress(unittest.TestCase):
+    listing = (
+        "  1108 : q.xdut.xa.xq1.qnpn13g2 xdut.xa.c1 xdut.xa.b1 xdut.xa.e1 xdut.xa.xq1.s1 xdut.xa.xq1.t xdut.xa.xq1:npn13g2_nx_vbic dtemp=0 m=1\n"
+        "  1108 : q.xdut.xa.xq2.qnpn13g2 xdut.xa.c2 xdut.xa.b2 0 xdut.xa.xq2.s1 xdut.xa.xq2.t xdut.xa.xq2:npn13g2_nx_vbic dtemp=0 m=1\n"
+        "  1110 : r.xdut.xa.xq1.rt xdut.xa.xq1.t 0 r=1e9\n"
+        "   822 : n.xdut.xa.xm1.nsg13_hv_nmos xdut.xa.d1 xdut.xa.g1 0 0 xdut.xa.xm1:sg13g2_hv_nmos_psp w=1e-06\n"
+        "   823 : n.xdut.xa.xm2.nsg13_hv_pmos xdut.xa.d2 xdut.xa.g1 vcc vcc xdut.xa.xm2:sg13g2_hv_pmos_psp w=1e-06\n"
+        "  1472 : c.xdut.xa.xc1.c1 xdut.xa.xc1.1 vdig cmim_core l=1e-05 w=1e-05\n"
+        "  1110 : r.xother.r1 a 0 r=1\n")
+
+    def devices(self):
+        handle = tempfile.NamedTemporaryFile("w", delete=False)
+        handle.write(self.listing)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return measure.listing_devices(handle.name, "xdut")
+
+    def vectors(self, **values):
+        """Every node at a safe level, VCC ramping over the first two of five points, with the given overrides."""
+        vcc = np.array([0.0, 1.8, 3.6, 3.6, 3.6])
+        base = {"time": np.arange(5) * 1e-9, "vcc": vcc, "vdig": np.full(5, 1.2), "xdut.xa.c1": vcc - 0.5, "xdut.xa.b1": vcc - 1.0,
+                "xdut.xa.e1": vcc - 1.9, "xdut.xa.c2": np.full(5, 1.0), "xdut.xa.b2": np.full(5, 0.8),
+                "xdut.xa.d1": np.full(5, 1.0), "xdut.xa.g1": np.full(5, 1.0), "xdut.xa.d2": np.full(5, 3.0),
+                "@q.xdut.xa.xq1.qnpn13g2[ie]": np.full(5, -1e-3), "@q.xdut.xa.xq2.qnpn13g2[ie]": np.full(5, -1e-3)}
+        base.update({name.replace("__", "."): np.asarray(value, dtype=float) for name, value in values.items()})
+        return base
+
+    def test_nodes_leave_out_ground_and_kit_inner_nodes(self):
+        nodes = measure.circuit_nodes(self.devices(), "xdut")
+        self.assertIn("xdut.xa.c1", nodes)
+        self.assertIn("vcc", nodes)
+        for node in ("0", "xdut.xa.xq1.t", "xdut.xa.xq1.s1", "xdut.xa.xc1.1", "a", "cmim_core"):
+            self.assertNotIn(node, nodes)
+
+    def test_save_cards_hold_every_vector(self):
+        cards = measure.save_cards([f"v(n{index})" for index in range(20)])
+        self.assertTrue(cards.startswith(".save v(n0)"))
+        self.assertEqual(sum(line.count("v(") for line in cards.splitlines()), 20)
+        self.assertTrue(all(line.startswith(("+ ", ".save ")) for line in cards.splitlines()))
+
+    def test_node_above_vcc_in_both_orders(self):
+        for first, second in ((0.45, 0.2), (0.2, 0.45)):
+            vectors = self.vectors(xdut__xa__c1=[0, 1.8, 3.6 + first, 3.6, 3.6], xdut__xa__d2=[0, 0, 3.0, 3.6 + second, 3.0])
+            (above, node), _, _ = measure.overstress(vectors, self.devices(), "xdut", np.ones(5, dtype=bool), "test")
+            self.assertAlmostEqual(above, 0.45)
+            self.assertEqual(node, "xdut.xa.c1" if first > second else "xdut.xa.d2")
+
+    def test_vdig_above_a_ramping_vcc_is_not_counted(self):
+        (above, node), _, _ = measure.overstress(self.vectors(), self.devices(), "xdut", np.ones(5, dtype=bool), "test")
+        self.assertAlmostEqual(above, 0.0)
+        vectors = self.vectors(vdig=[1.2, 1.2, 1.2, 4.0, 1.2])
+        (above, node), _, _ = measure.overstress(vectors, self.devices(), "xdut", np.ones(5, dtype=bool), "test")
+        self.assertAlmostEqual(above, 0.4)
+        self.assertEqual(node, "vdig")
+
+    def test_hv_junction_of_nmos_and_pmos_in_both_orders(self):
+        for nmos, pmos in ((4.5, 3.0), (3.0, -0.5)):
+            vectors = self.vectors(xdut__xa__d1=[0, 0, nmos, 1.0, 1.0], xdut__xa__d2=[0, 0, pmos, 3.0, 3.0])
+            _, (junction, device), _ = measure.overstress(vectors, self.devices(), "xdut", np.ones(5, dtype=bool), "test")
+            if nmos == 4.5:
+                self.assertAlmostEqual(junction, 4.5)
+                self.assertIn("xm1", device)
+            else:
+                self.assertAlmostEqual(junction, 4.1)
+                self.assertIn("xm2", device)
+
+    def test_reverse_emitter_base(self):
+        vectors = self.vectors(xdut__xa__e1=[-1.9, -0.1, 3.5, 1.7, 1.7])
+        _, _, (reverse, device) = measure.overstress(vectors, self.devices(), "xdut", np.ones(5, dtype=bool), "test")
+        self.assertAlmostEqual(reverse, 0.9)
+        self.assertIn("xq1", device)
+
+    def test_biased_vce_skips_a_starved_device_in_both_orders(self):
+        for starved in ("xq1", "xq2"):
+            vectors = self.vectors(xdut__xa__c1=[0, 1.8, 3.6, 3.6, 3.6], xdut__xa__e1=[0, 0, 1.7, 1.7, 1.7],
+                                   xdut__xa__c2=[0, 1.8, 1.9, 1.9, 1.9])
+            vectors[f"@q.xdut.xa.{starved}.qnpn13g2[ie]"] = np.array([0, -1e-9, -1e-9, -1e-9, -1e-9])
+            vce, device = measure.biased_vce(vectors, self.devices(), np.ones(5, dtype=bool), 1e-6, 1e-12, "test")
+            self.assertAlmostEqual(vce, 1.9 if starved == "xq1" else 1.9)
+            self.assertNotIn(starved, device)
+            self.assertAlmostEqual(measure.biased_vce(vectors, self.devices(), np.ones(5, dtype=bool), 1e-12, 1e-12, "test")[0], 1.9)
+
+    def test_biased_vce_takes_the_higher_of_two_biased_devices(self):
+        vectors = self.vectors(xdut__xa__c1=[0, 1.8, 3.6, 3.6, 3.6], xdut__xa__e1=[0, 0, 1.7, 1.7, 1.7])
+        vce, device = measure.biased_vce(vectors, self.devices(), np.ones(5, dtype=bool), 1e-6, 1e-12, "test")
+        self.assertAlmostEqual(vce, 1.9)
+        self.assertIn("xq1", device)
+
+    def test_running_mean_cancels_a_whole_number_of_periods(self):
+        time = uneven_timeline(2e-9)
+        charge = 10e-6 * np.sin(2 * math.pi * 17e9 * time)
+        mean = measure.running_mean(time, charge + 3e-6, 4 / 17e9)
+        middle = (time > 0.3e-9) & (time < 1.7e-9)
+        self.assertLess(np.abs(mean[middle] - 3e-6).max(), 0.1e-6)
+        self.assertAlmostEqual(float(measure.running_mean(time, np.full(len(time), 2e-6), 1e-10)[len(time) // 2]), 2e-6)
+
+    def test_input_charge_current_does_not_bias_a_device(self):
+        time = uneven_timeline(2e-9)
+        vectors = {name: np.interp(time, np.arange(5) * 1e-9 * 0.5, value) for name, value in self.vectors().items() if name != "time"}
+        vectors["time"] = time
+        vectors["xdut.xa.c1"] = np.full(len(time), 3.6)
+        vectors["xdut.xa.e1"] = np.full(len(time), 1.0)
+        vectors["@q.xdut.xa.xq1.qnpn13g2[ie]"] = 10e-6 * np.sin(2 * math.pi * 17e9 * time)
+        vce, device = measure.biased_vce(vectors, self.devices(), time > 0.3e-9, 1e-6, 4 / 17e9, "test")
+        self.assertNotIn("xq1", device)
+        vectors["@q.xdut.xa.xq1.qnpn13g2[ie]"] -= 2e-6
+        vce, device = measure.biased_vce(vectors, self.devices(), time > 0.3e-9, 1e-6, 4 / 17e9, "test")
+        self.assertIn("xq1", device)
+        self.assertAlmostEqual(vce, 2.6)
+
+    def test_missing_current_or_node_fails(self):
+        vectors = self.vectors()
+        del vectors["@q.xdut.xa.xq2.qnpn13g2[ie]"]
+        with self.assertRaises(measure.MeasureError):
+            measure.biased_vce(vectors, self.devices(), np.ones(5, dtype=bool), 1e-6, 1e-12, "test")
+        vectors = self.vectors()
+        del vectors["xdut.xa.d2"]
+        with self.assertRaises(measure.MeasureError):
+            measure.overstress(vectors, self.devices(), "xdut", np.ones(5, dtype=bool), "test")
+
+    def test_listing_without_the_prefix_fails(self):
+        handle = tempfile.NamedTemporaryFile("w", delete=False)
+        handle.write("  1110 : r.xother.r1 a 0 r=1\n")
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        with self.assertRaises(measure.MeasureError):
+            measure.listing_devices(handle.name, "xdut")
 
 
 class Files(unittest.TestCase):

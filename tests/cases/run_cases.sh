@@ -31,6 +31,18 @@ grep -q '^XMNPULL reset vcc vss vss sg13_hv_nmos w=0.3u l=5u ' "$work/no_vdig_we
 sed -e "s#^\.include build/netlist/lvlshift.spice#.include $work/no_vdig_weak_pull/lvlshift.spice#" bench/no_vdig.sp > "$work/no_vdig_weak_pull/no_vdig.sp"
 grep -q "^\.include $work/no_vdig_weak_pull/lvlshift.spice" "$work/no_vdig_weak_pull/no_vdig.sp" || { echo "run_cases.sh: could not point no_vdig at the weak pull"; exit 1; }
 
+mkdir -p "$work/no_keep_alive"
+for cell in inbuf ecl_div2; do
+  grep -v '^XMKA' "build/netlist/$cell.spice" > "$work/no_keep_alive/$cell.spice"
+  removed=$(( $(wc -l < "build/netlist/$cell.spice") - $(wc -l < "$work/no_keep_alive/$cell.spice") ))
+  [[ $removed -ge 3 ]] || { echo "run_cases.sh: could not remove the keep-alives of $cell"; exit 1; }
+done
+{
+  for cell in lvlshift bias outbuf; do echo ".include $root/build/netlist/$cell.spice"; done
+  for cell in inbuf ecl_div2; do echo ".include $work/no_keep_alive/$cell.spice"; done
+} > "$work/no_keep_alive/cells.spice"
+scripts/corner_header.sh ff 3.6 85 1.32 > "$work/no_keep_alive/header.spice"
+
 # run the cases side by side
 echo "run_cases.sh: zero-amplitude input"
 scripts/run_bench.py sim --folder "$work/zero_input" amp=0 > "$work/zero_input.log" 2>&1 &
@@ -38,6 +50,10 @@ echo "run_cases.sh: no differential clock at the first divider"
 scripts/run_bench.py sim --folder "$work/no_clock" --deck "$work/no_clock/sim.sp" > "$work/no_clock.log" 2>&1 &
 echo "run_cases.sh: out gate line left charged after a wake (no MOFFL_OUT)"
 scripts/run_bench.py sleep --folder "$work/line_held" --deck "$work/line_held/sleep.sp" > "$work/line_held.log" 2>&1 &
+echo "run_cases.sh: switched tails and followers without keep-alives (soa at fast_hot)"
+mkdir -p "$work/no_keep_alive/run"
+SIGNOFF_DIR="$work/no_keep_alive/run" SIGNOFF_HEADER="$work/no_keep_alive/header.spice" \
+  SIGNOFF_NETLIST="$work/no_keep_alive/cells.spice" python3 scripts/soa_bench.py > "$work/no_keep_alive.log" 2>&1 &
 wait
 
 # run the shifter cases two at a time
@@ -83,5 +99,6 @@ for corner in typ slow_cold slow_hot fast_hot; do
   judge "no_vdig_old_shifter_$corner" no_vdig.icc_ua 20
 done
 judge no_vdig_weak_pull no_vdig.release_ns 1000
+judge no_keep_alive node_above_vcc_v 0.3
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]
