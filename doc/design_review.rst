@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Misard architecture, all sections) was reviewed before design work started, and a second set of cases was raised later against the architecture and the specification. R9 to R17 come from a review of the first whole build, which read the landed netlists, benches, measurements and sign-off files. V1 to V7 come from a review of the whole built macro as the radar chip will use it, and P1 to P5 from a review of the plan for its power states and supply order. V4, the corner of the Vce mismatch samples, was taken up with the run-time work. Each finding below has a failing case, the fix taken into the design, and the test or run that covers it. Where the covering run does not pass yet, the row says so and the figure stands in signoff/pending.
+The architecture (Misard architecture, all sections) was reviewed before design work started, and a second set of cases was raised later against the architecture and the specification. R9 to R17 come from a review of the first whole build, which read the landed netlists, benches, measurements and sign-off files. V1 to V7 come from a review of the whole built macro as the radar chip will use it, and P1 to P5 from a review of the plan for its power states and supply order. W1 to W5 come from a review of the power states as built, which worked rst_n, both supplies in every order and the model through the landed macro. V4, the corner of the Vce mismatch samples, was taken up with the run-time work. Each finding below has a failing case, the fix taken into the design, and the test or run that covers it. Where the covering run does not pass yet, the row says so and the figure stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,28 @@ The architecture (Misard architecture, all sections) was reviewed before design 
      - The bench could not measure its row
      - The activity comes from a gate-level Icarus run of the routed netlist with the kit's cell models, and the flow bench fails when any pin is left unannotated. With only the ports annotated, the gated sequencer reads 112 uA.
      - sequencer_sleep_current, the unannotated report case of tests/test_flow_figures.py, and tests/cases/flow_gate_open.sh
+   * - W1
+     - misard_seq's idle needed reset_sync at 2'b11, so while rst_n was held low the clock gate was open and every flop was clocked at 200 MHz. A copy with that idle condition took 135.14 uA from VDIG in sleep with rst_n held low (routed through the stock flow, fast Liberty corner), against 19 uA, and the logic bench counted idle edges only with rst_n high.
+     - Blocks sequencer_sleep_current when the radar chip holds the sequencer in reset between frames
+     - rst_n low closes the gate, because it clears every flop without the clock. The third edge after release is still the first to count enable. The routed sequencer takes 10.49 uA with rst_n high and 10.44 uA with rst_n held low, and the setup slack fell from 1.04 to 0.951 ns.
+     - sequencer_sleep_current, now the worse of an idle run with rst_n high and one with rst_n held low, the logic bench's count of edges with rst_n held low, and the reset_gate_open copy in tests/test_logic_bench.sh (58 of 58 edges reach the flops) and tests/cases/flow_reset_gate.sh (135.14 uA)
+   * - W2
+     - VCC ramped to 3.6 V in 10 ns with VDIG and every enable already high, at ss, wcs, -20 C and 17 GHz (soa deck, schematic ecl_div2), put outbuf's predriver at 1.583 V at 13.8 ns, with vg_div at 0.92 V and overshooting by 7.6%, against 1.512 V in soa's sequenced order.
+     - Erodes the Vce margin to 17 mV in a supply order that nothing forbids
+     - Not fixed. The all_on bench runs the case at every corner with 1 ns and 10 ns ramps and counts an npn13G2 as biased while its collector current, averaged over four input periods, is at least 1 uA. It finds two mechanisms. During a 1 ns ramp, emitter nodes charge through their pairs while the bases lag VCC, so the input pair, whose AC-coupled bases lag by more than 1 V, reads 2.40 V at 1.4 uA at fast_hot, and the predriver 1.63 V at 66 uA at slow_cold. While the bias starts, the predriver and the second divider's followers carry small currents together, so the predriver's Vce nears two Vbe with almost no collector drop, 1.644 and 1.587 V at slow_cold after the 1 ns and 10 ns ramps (own runs, schematic netlists with the keep-alives). Holding the divider and output shifters off until each gate line's fast charge had stopped (a copy of the netlists, own runs) removed the second case after the 1 ns ramp but not after the 10 ns ramp (1.600 V), and not the first, so it was not taken. The datasheet requires VCC to be up before any enable rises.
+     - npn_vce_all_on (all_on bench at every corner), in signoff/pending
+   * - W3
+     - When VDIG returns with rst_n high, the flops come up in any state. With enable high and a step count of 6 or 7, ready rises on the first clock edge, while the transistors need 11.32 to 17.97 ns to a valid output with every group on together.
+     - ready before a valid output, a rule of use
+     - No logic can hide a power-up state without a reset. The datasheet requires rst_n low while VDIG rises and until clk runs, gives the order of VDIG, rst_n, clk and enable, and says what happens otherwise.
+     - The reset test of the logic bench, which powers up from each of the 512 flop states with rst_n low and enable high and low (logic.failures, logic.reset_unknowns), and the step_not_reset copy in tests/test_logic_bench.sh, which fails 448 of them
+   * - W4
+     - At fast_hot and 14 GHz (sim deck with extra saves, schematic ecl_div2), en_div's edge lifted inbuf's tail to 4.536 V, div1's followers to 4.539 V and the dividers' tails to 4.26 to 4.41 V, more than 0.1 V above VCC for 133 to 184 ps. The hv switches saw 4.54 V drain to bulk, and inbuf's Q1/Q2 0.98 V reverse emitter-base. The same floating nodes stopped ``make wake CORNER=ff TEMP=85`` (Design failures).
+     - Erodes margin, unmeasured, and stops a command that the specification names
+     - Each switched tail and follower of inbuf and ecl_div2 has a keep-alive, an hv NMOS from its own gate line (4/1 um on a tail, 2/1 um on a follower), and layout/ecl_div2.py draws the four of ecl_div2. soa saves every node of the macro and prints the highest node above VCC once VCC is up, the highest hv drain or source to bulk voltage and the highest reverse emitter-base voltage of any npn13G2. The highest node above VCC reads 0.176 V at fast_hot and slow_cold with the keep-alives (outbuf's enb_gate), against 1.016 V at fast_hot without them (inbuf's tail; own runs on schematic netlists, and signoff sim at slow_cold). The follower keep-alives raise the predriver's Vce while the bias starts (Design failures).
+     - node_above_vcc (soa at every corner), the no_keep_alive case in tests/cases, and ``make commands`` in ``make test``
+   * - W5
+     - The model held one parked level from the bias's settle until en_out, and 0 mV before it: 366.6, 299.1, 360.3 and 448.5 mV against the wake bench's 348.9, 289.4, 117.3 and 419.2 mV (typ, slow_cold, slow_hot, fast_hot). The park resistor alone holds the output for about 16 of the 20 parked ns at slow_hot.
+     - Misleads the radar chip's simulation
+     - The model parks at parked_resistor_mv from parked_delay_ns after en_bias, and from parked_tail_ns approaches parked_mv with time constant parked_rise_ns, all taken from the staged run at each corner. The former single level reads 175 to 292 mV against a run in the sequencer's order, and the two levels 27 to 50 mV. The model's power-down current is the settled state, while the sleep row reads 100 ns after a wake with the tail and follower nodes still charging towards VCC (document Real-number model).
+     - model_parked (model.parked_error_mv, bench/model/parked.sp) at every corner, the single-level case in tests/test_model_bench.py, and the level cases of tests/test_model.py

@@ -193,3 +193,21 @@ Each entry is a failure met while the circuits and benches were built, with its 
    * - Tried to cut run time and dropped: sim with a 250 or 500 ps longest step instead of 100 ps.
      - The steps before en_div are set by the enables' edges and the bias's start more than by the longest step: the run took 2.4% fewer time points at 500 ps (3642 against 3730 at typical and 14 GHz, own runs), with the swing and supply current unchanged at the printed precision.
      - None is used.
+   * - ``make wake CORNER=ff TEMP=85`` stopped at "timestep too small" 28.1 ns into the run, 2.1 ns after en_div, naming the bias core's Q1_1, with the step cut to 2.5e-23 s, so the command printed no figure. The same run with the extracted ecl_div2 finished (ready 34.547 ns), and so did ``make wake`` at typical. ``.options itl4=100`` stopped at the same instant.
+     - While a group is off, its switched tails and follower emitters (inbuf's tail and followers, each divider's master and slave tails and followers) float, held only by junction capacitance. The switch gates' edge at en_div lifts them above VCC (W4 in the document Design review), and when the signal switches close, several npn13G2 go from reverse to forward bias within one step. Newton then fails to converge at any step size, and the device named is only the last one to fail its test. The extracted cell finished because its wiring adds 14 to 19 fF to those nodes. A copy of the schematic netlists with 20 fF from each such node to ground also finished (ready 34.546 ns), as did one with a keep-alive transistor on each (ready 34.547 ns, parked 417.5 mV), in own runs of the same deck. The looser-tolerance stops of the entry above are a different matter, because a keep-alive did not cure those.
+     - Every switched tail and follower of inbuf and ecl_div2 has a keep-alive, an hv NMOS from its own gate line (4/1 um on a tail, 2/1 um on a follower), so no node floats while the bias runs. ecl_div2's layout draws them. ``make wake CORNER=ff TEMP=85`` then finishes on the schematic netlists (ready 34.547 ns, valid 26.809 ns, parked 417.53 mV), and ``make test`` runs the commands that the specification names, as typed (``make commands``).
+   * - With the keep-alives, outbuf's predriver reached 1.541 V collector to emitter at slow_cold while the bias started (soa, extracted ecl_div2), against 1.512 V before. With the follower keep-alives at 0.5/2 um it read 1.504 V, but div1's followers then rose 0.46 V above VCC at fast_hot (own runs on schematic netlists).
+     - The follower keep-alives bias the second divider's followers while vg_div rises, so the predriver's base sits one Vbe below VCC while its tail current, and so its collector drop, is still small. Its Vce approaches the sum of two Vbe, about 1.6 V at -20 C.
+     - The 2/1 um keep-alives are kept, because the node-above-VCC row binds at fast_hot. The Vce margin of design review R9 stays open in signoff/pending.
+   * - A power-up state deposited into misard_seq's flops with rst_n already low kept an output high in 480 of 512 states in Icarus.
+     - Icarus runs an asynchronous reset only on its falling edge, so a value deposited while rst_n is low stays until the next clock.
+     - The reset test deposits the state while rst_n is unknown and then drives rst_n low, so the fall clears the flops as the low level does in silicon.
+   * - With the keep-alives, sim at fast_hot stopped at "timestep too small" 2 to 5 ns after en_div, naming outbuf's Q4B, and the model bench's wake-up with every enable together stopped at fast_hot 13.4 ns after the enables, naming inbuf's input pair (signoff sim runs of the sign-off's decks, extracted ecl_div2). sim at the other corners, and the model bench at the other corners, finished.
+     - The same solver failure through the first switching as in the entries above, on the paths that the changed netlists give. Which frequency stopped followed the settings rather than the circuit: at the default settings 11 and 17 GHz stopped and 14 GHz finished; with rshunt=1e12 (1 pS from each node to ground) 14 GHz stopped and 11 and 17 GHz finished; with gmin=1e-9, with a 20 ps longest step, with abstol 1e-11, and with the follower keep-alives removed, 14 GHz still stopped. The NaN message of the self-heating temperature limiter came with every stop.
+     - Every run of the macro's sign-off and of ``make sim`` and ``make wake`` takes trtol=3 instead of the default 7, which keeps the steps shorter through the switching. sim at fast_hot then finished at 11, 14, 17 and 20 GHz, and the wake-up with every enable together at fast_hot, in own runs of the stopped decks; reltol 5e-5 and chgtol 1e-16 also let them finish, the latter at twice the time. wake sets xtrtol=7 for its XSPICE devices, so it runs at 7 as before.
+   * - ripple read 0.294 ps of edge modulation at slow_cold and 0.223 ps at slow_hot in the CI run of 2e2f991, against 0.123 and 0.146 ps before 7dadf48, and 0.172 ps at slow_cold with a 3 ps longest step.
+     - The two copies share their time points, and the solver's timing error cancels between them only where both cross at the same places between those points. The ripple started with the groups, while the dividers were still settling on one of their four lock phases, and with the level shifter's pulls of 7dadf48 the rippled copy locked one input period (71.4 ps) away from the quiet one at slow_cold and slow_hot. Its edges then fell elsewhere between the 2 to 5 ps steps, and an edge-to-edge error of about 0.05 ps rms, 0.13 ps at worst, added to a modulation of about 0.12 ps. Crossings placed by a polynomial carried the same error, so it lies in the simulated waveforms and not in the interpolation. With the level shifter of d0f8376 the copies lock together at slow_cold (0.123 ps), and with the outbuf of d0f8376 alone they do not (0.294 ps).
+     - The ripple fades in over 1 ns from 3 ns after the groups, once both copies divide, and the window opens 4 ns later. ripple fails if the copies lock more than a quarter input period apart, and each crossing is placed by the polynomial through the six nearest time points. slow_cold reads 0.1201 ps with the 100 ps longest step and 0.1189 ps with 1 ps, and the run takes about 16% more CPU time (own runs on the circuits of 2e2f991).
+   * - With the ripple from 4 ns after the groups, ripple at fast_hot stopped at "timestep too small" in the quiet copy's inbuf 29.2 to 29.3 ns into the run. It stopped at 29.18 ns also with the ripple from 5 ns, before the ripple had started, and with a 50 ps longest step.
+     - The same solver failure as above, on the path that the two copies take while they are still alike. The runs had the keep-alive transistors in inbuf and ecl_div2.
+     - The ripple starts 3 ns after the groups, with which fast_hot finishes (0.0539 ps without the keep-alive transistors, 0.0546 ps with them).

@@ -42,7 +42,7 @@ PORTS = {
 
 SEQUENCER_PORTS = {
     "clk": "200 MHz clock",
-    "rst_n": "reset, asserted low at once and released through two flops",
+    "rst_n": "reset, asserted low at once and released through two flops, low while VDIG rises",
     "enable": "wake request, synchronous to clk",
     "en_bias": "to the macro's en_bias",
     "en_div": "to the macro's en_div",
@@ -734,9 +734,11 @@ def render(data):
                f"{data['sources'].get('sim', 'schematic cells')}.\n")
     sequencer_ua = by_name["sequencer_sleep_current"]["worst"]
     out.append("The macro's power-down current is the sum of the transistors' figure and the sequencer's idle VDIG current. "
-               "The sequencer's clock is gated at its root while it is idle, and its current is taken from OpenROAD's power "
-               "report of the routed sequencer at the fast Liberty corner (1.32 V, -40 C), with the activity of a "
-               "gate-level run of the routed netlist in Icarus at 200 MHz (flow bench, one figure for every corner).\n")
+               "The sequencer's clock is gated at its root while it is idle and while rst_n is low, so the sequencer draws "
+               "the same idle current whether it sleeps with rst_n high or held low. Its figure is the worse of two sleep "
+               "runs, one with rst_n high and one with rst_n held low, each taken from OpenROAD's power report of the "
+               "routed sequencer at the fast Liberty corner (1.32 V, -40 C), with the activity of a gate-level run of the "
+               "routed netlist in Icarus at 200 MHz (flow bench, one figure for every corner).\n")
     out.append(table("Supply current", ["Corner", "Temperature (C)", "VCC (V)", "Enabled, VCC (mA)",
                                         "Power-down, transistors, VCC plus VDIG (uA)", "Sequencer idle, VDIG (uA)",
                                         "Power-down, macro (uA)"],
@@ -769,7 +771,8 @@ def render(data):
                "every flop has returned to its reset value, and the macro draws only its power-down current (Supply current). "
                "A rising enable opens the clock gate at once and starts a count of clock edges, and each output rises on the edge given below. "
                "A falling enable clears all four outputs on the next edge, and a new enable starts the count again. "
-               "rst_n clears every output at once and is released through two flops.\n")
+               "rst_n clears every flop at once and closes the clock gate. It is released through two flops, so the "
+               "third clock edge after release is the first to count enable.\n")
     out.append(table("Sequencer steps", ["Output", "Clock edge after enable", f"Latest time after enable (ns, {number(1e3 / CLOCK_NS)} MHz)"],
                      [[name, str(edge), number(edge * CLOCK_NS)] for name, edge in edges.items()]))
     out.append("")
@@ -819,6 +822,35 @@ def render(data):
     out.append(f".. figure:: datasheet_wake.png\n\n   Wake-up at {typical}, {number(data['wake_fin'] / 1e9)} GHz input, from the "
                f"sign-off's wake run (spec/wake/{typical}), {data['wake_source']}. The dotted lines are the sequencer's "
                f"edges, counted back from ready at {number(CLOCK_NS)} ns a clock.\n")
+
+    # Give the power-up order and the reset rule
+    transistor_wake = [model[name]["transistor_wake_ns"] for name in names]
+    out.append("Power-up and reset\n~~~~~~~~~~~~~~~~~~\n")
+    out.append("The flops of misard_seq come up in any state when VDIG rises, and only rst_n clears them. You must hold "
+               "rst_n low while VDIG rises and until clk runs. The supported order is:\n")
+    out.append("1. Hold rst_n low while VDIG is off.\n"
+               "2. Bring VDIG up with rst_n still low. enable can be at either level, because every output stays low "
+               "while rst_n is low.\n"
+               "3. Start clk.\n"
+               "4. Release rst_n. The third clock edge after release is the first to count enable, so with enable "
+               "already high en_bias rises on that edge and ready on the ninth.\n"
+               "5. Raise enable to wake the macro and drop it to put the macro to sleep. You can also hold rst_n low "
+               "through sleep, where the sequencer draws the same idle current (Supply current).\n"
+               "6. Assert rst_n before VDIG is removed, so that it is low when VDIG returns.\n")
+    out.append("VCC and VDIG can come up in either order. While VDIG is absent the level shifters hold every group off, "
+               "whatever VCC does (VDIG-absent rows). Keep enable low, or rst_n low, until VCC has settled within its range, so that "
+               "the sequencer wakes the groups in its own order. Enabling the macro while VCC ramps, so that the bias, the "
+               "dividers and the output start at once, is not supported: it drives npn13G2 devices above their 1.6 V "
+               "collector-emitter limit while they conduct (all_on bench, design review W2).\n")
+    out.append("If VDIG rises with rst_n high, the flops keep the state they came up in. The group enables and ready can "
+               "then be high before the first clock edge, and with enable high a stale step count can raise ready on the "
+               "first edge, although the transistors need "
+               f"{number(min(transistor_wake))} to {number(max(transistor_wake))} ns to a valid output even with every "
+               "group enabled at once (Real-number model). No logic in the sequencer can tell such a state from a "
+               "real one.\n")
+    out.append("The reset test of the logic bench powers misard_seq up from each of the 512 states of its nine flops with "
+               "rst_n low, once with enable high and once with enable low. It checks that every output stays low while "
+               "rst_n is low, with and without the clock, and that after release each output rises on the edge of its step.\n")
 
     # Give the sequencer rows
     out.append("Sequencer\n---------\n")

@@ -59,15 +59,16 @@ Both dividers are simulated from the extracted ecl_div2, with its parallel MOS f
 
 The macro's power-down current is the transistors' figure above plus the sequencer's idle VDIG current of 10.48 uA (flow bench, fast Liberty corner), 11.40 uA at worst (slow_hot). The power-down limit of 20 uA is the specification's for the macro, and the project row on the sequencer holds its share to 19 uA.
 
-The real-number model (rtl/misard_model.sv, described in the document Real-number model) takes its parameters from block runs at each corner and is compared with a transistor wake-up of the whole macro in which the three enables rise together, and with the transistors' delay. Its sensitivity table spans 8 to 24 GHz at every corner. The figures below come from the model bench in the same CI run, which also wrote the committed parameter files.
+The real-number model (rtl/misard_model.sv, described in the document Real-number model) takes its parameters from block runs at each corner and is compared with a transistor wake-up of the whole macro in which the three enables rise together, with the transistors' delay, and with a transistor run of its parked output in the sequencer's order. Its sensitivity table spans 8 to 24 GHz at every corner. The figures below come from the model bench in the same CI run, which also wrote the committed parameter files.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|---|
 | Model wake-up against the transistors | at most 15 | 1.95 | 0.38 | 2.28 | 4.41 | % |
 | Model delay against the transistors, 11 GHz (project row) | at most 5 | 0.197 | 0.023 | 0.071 | 0.114 | ps |
+| Model parked output against the transistors, en_bias to en_out in the sequencer's order (project row) | at most 100 | 46.9 | 49.7 | 26.7 | | mV |
 | Transistor wake-up, three enables together (not a row) | | 11.87 | 13.06 | 17.97 | 11.32 | ns |
 
-The sequencer has its own rows, which stand at one corner because no transistor corner bears on them. The reset test and the sequencer's testbench around the model run in Icarus, and the flow is the stock OpenROAD flow for IHP SG13G2 with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate in the SDC. The idle current comes from OpenROAD's power report at the fast corner with the activity of a gate-level Icarus run of the routed netlist.
+The sequencer has its own rows, which stand at one corner because no transistor corner bears on them. The reset test and the sequencer's testbench around the model run in Icarus, and the flow is the stock OpenROAD flow for IHP SG13G2 with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate in the SDC. The idle current comes from OpenROAD's power report at the fast corner with the activity of gate-level Icarus runs of the routed netlist, and is the worse of a sleep with rst_n high and one with rst_n held low.
 
 | Row | Limit | Result | Unit |
 |---|---|---|---|
@@ -79,7 +80,7 @@ The sequencer has its own rows, which stand at one corner because no transistor 
 | Worst hold slack, slow and fast corners | at least 0 | 0.102 | ns |
 | VDIG current of the routed sequencer while idle, 200 MHz clock (project row) | at most 19 | 10.48 | uA |
 
-Every figure in the three tables above comes from `signoff run signoff/misard.toml` in the CI run of commit 78776d9 pinned to two cores, a fresh clone with an empty HOME (extracted ecl_div2, schematic leaf cells); the 8-core run of the same commit gave the same figures. No schematic-only run of ecl_div2 was repeated on this commit. The setup slack fell from 3.35 ns to 1.04 ns and the hold slack from 0.125 ns to 0.102 ns with the clock gate, whose AND gate the flow times as a gating check. The additive noise floor at 1 MHz offset is estimated at -154.0 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. Every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.512 V at slow_cold while the bias starts, and the worst of the 8 slow_cold mismatch samples 1.517 V, short of the 1.5 V design target. (Until design review V4 the samples ran at slow_hot, where one put the output pair at 1.550 V in the CI run of 4729feb.) With the level shifter's pulls and the output park of commit 7dadf48, that slow_hot sample rose from 1.502 V, and the ripple figures at slow_cold and slow_hot rose from 0.123 and 0.146 ps to 0.294 and 0.223 ps. Which of the two changes moved them was not examined.
+Every figure in the three tables above comes from `signoff run signoff/misard.toml` in the CI run of commit 78776d9 pinned to two cores, a fresh clone with an empty HOME (extracted ecl_div2, schematic leaf cells); the 8-core run of the same commit gave the same figures. No schematic-only run of ecl_div2 was repeated on this commit. The setup slack fell from 3.35 ns to 1.04 ns and the hold slack from 0.125 ns to 0.102 ns with the clock gate, whose AND gate the flow times as a gating check. The additive noise floor at 1 MHz offset is estimated at -154.0 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. Every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.512 V at slow_cold while the bias starts, and the worst of the 8 slow_cold mismatch samples 1.517 V, short of the 1.5 V design target. (Until design review V4 the samples ran at slow_hot, where one put the output pair at 1.550 V in the CI run of 4729feb.) With the level shifter's pulls and the output park of commit 7dadf48, that slow_hot sample rose from 1.502 V, and the ripple figures at slow_cold and slow_hot rose at the same time from 0.123 and 0.146 ps to 0.294 and 0.223 ps, because the pulls made the bench's rippled copy lock to another input edge than its quiet copy, so the solver's error no longer cancelled between them (Design failures). The bench now starts the ripple after both copies divide.
 
 Note that with no LO and the macro enabled, the chain free-runs. At typical the output then carries about 9.0 GHz at 456 mV peak differential (sim with amp=0 on the extracted divider, commit 484a1a0), which the PLL will see. The schematic divider of the zero_input case stays balanced instead, because nothing breaks its symmetry in simulation.
 
@@ -150,7 +151,7 @@ The resolution of the swing is the spread of its half-period peaks over the old 
 
 Where the time goes now: a run of the whole macro evaluates 213 devices at every time point (own count of the sim deck's cells): the bias holds 37 npn13G2 and 38 MOS, and the three level shifters 54 MOS, so 129 of them, 61%, sit static while the dividers run, against 52 in the two dividers. Adding 100 idle MOS or 100 idle npn13G2 to a copy of the sim deck made it 42 and 43% slower (own runs at typical, 14 GHz), so every device costs about the same and the static blocks take about half of each whole-macro run. The next levers are sim's settle, which waits on the gate-line drivers (Design failures: with both lines held ideal the swing is steady 2 ns after the tails switch, against about 8 ns now), and fewer static devices.
 
-Left as it was: the solver. Looser steps stop in the first divider's start (reltol 1e-3, or trtol 20 to 50), and the NaN that named outbuf's output pair is a symptom of that (Design failures), so every run stays at reltol 1e-4 with gmin 1e-10. sim keeps its 6 ns of settling, and ripple its window (Design failures).
+Left as it was: the solver. Looser steps stop in the first divider's start (reltol 1e-3, or trtol 20 to 50), and the NaN that named outbuf's output pair is a symptom of that (Design failures), so every run stays at reltol 1e-4 with gmin 1e-10, and since the keep-alives of design review W4 it also takes trtol=3, without which sim at fast_hot stopped in the output pair 2 to 5 ns after en_div (Design failures). sim keeps its 6 ns of settling (Design failures).
 
 ## Set-up
 
@@ -167,19 +168,20 @@ CI runs `.ci/run`, which checks the tools, installs what is missing, prints sign
 
 | target | what it does |
 |---|---|
-| `make sim CORNER=ss VCC=3.0 TEMP=-20 FIN=17e9` | the whole macro at transistor level from its schematics, 12 output periods; prints errors, swing, supply current and delay |
-| `make wake CORNER=ff TEMP=85` | power-down, enable and ready at 11 GHz with misard_seq in d_cosim through Verilator |
-| `make cells` | the cell benches under bench/cells at typical |
+| `make sim CORNER=ss VCC=3.0 TEMP=-20 FIN=17e9` | the whole macro at transistor level, 12 output periods, every block from its schematic netlist in build/netlist (the schematic ecl_div2 in both dividers); prints errors, swing, supply current and delay |
+| `make wake CORNER=ff TEMP=85` | power-down, enable and ready at 11 GHz with misard_seq in d_cosim through Verilator, every block from its schematic netlist (the schematic ecl_div2) |
+| `make cells` | the cell benches under bench/cells at typical, on the schematic netlists |
 | `make unit` | known-answer tests of the edge measurements (tests/test_measure.py), of the finger merge (tests/test_merge_fingers.py), of the noise estimate (tests/test_noise.py), of the model (tests/test_model.py) and the model bench's measurements (tests/test_model_bench.py), of the logic benches with copies of the sequencer that must fail (tests/test_logic_bench.sh), of the flow's figures (tests/test_flow_figures.py), of the symbol's port order (tests/test_symbol.sh) and of the datasheet's figures (tests/test_datasheet.py) |
 | `make smoke` | the sequencer in d_cosim and its short Icarus bench |
-| `make cases` | bench cases that the benches must catch: zero input and no differential clock at the first divider (division errors), a bias without the out line's discharge device (power-down current), the level shifter without its pulls at every corner (no_vdig.icc_ua) and with its reset pull alone (no_vdig.release_ns), then the routed sequencer with its clock gate forced open (flow.sleep_current_ua, tests/cases/flow_gate_open.sh) |
-| `make signoff` | `signoff run signoff/ecl_div2.toml`, then `signoff run signoff/misard.toml` |
+| `make cases` | bench cases that the benches must catch: zero input and no differential clock at the first divider (division errors), a bias without the out line's discharge device (power-down current), the level shifter without its pulls at every corner (no_vdig.icc_ua) and with its reset pull alone (no_vdig.release_ns), then inbuf and ecl_div2 without their keep-alives at fast_hot (soa.node_above_vcc_v), then the routed sequencer with its clock gate forced open (flow.sleep_current_ua, tests/cases/flow_gate_open.sh), and a copy of the sequencer whose gate opens while rst_n is low, through the whole flow (flow.sleep_current_ua with rst_n held low, tests/cases/flow_reset_gate.sh) |
+| `make commands` | the commands that the specification names, as typed: `make sim CORNER=ss VCC=3.0 TEMP=-20 FIN=17e9`, `make wake CORNER=ff TEMP=85` and `make layout pex`. It fails when any of them stops or its measurement fails, and `make test` runs it |
+| `make signoff` | `signoff run signoff/ecl_div2.toml`, then `signoff run signoff/misard.toml`. The macro's configuration simulates the extracted ecl_div2 (merged fingers) in both dividers and every other block from its schematic netlist |
 | `make layout` | draws ecl_div2 (layout/ecl_div2.py) into build/gds and runs the PDK's KLayout DRC deck on it on one thread |
-| `make pex` | extracts and matches ecl_div2 (`signoff extract`), merges its parallel MOS fingers (scripts/merge_fingers.py) and runs sim at typical on the extracted cell |
+| `make pex` | extracts and matches ecl_div2 (`signoff extract`), merges its parallel MOS fingers (scripts/merge_fingers.py) and runs sim at typical with the extracted cell in both dividers and every other block from its schematic netlist |
 | `make flow` | runs misard_seq through the stock OpenROAD flow in build/flow (scripts/flow.sh), prints the router violations, the worst setup and hold slack and the idle VDIG current, and writes that current to rtl/params/misard_seq_sleep.params for the model |
 | `make sens` | the input sensitivity of the extracted ecl_div2 alone, 6 to 24 GHz at every locked corner, by bisection (scripts/sens.py, build/sens/sens.csv, about 20 minutes on 8 cores); results in the document Input sensitivity of ecl_div2 |
 | `make datasheet` | writes doc/datasheet.rst and its plots (scripts/datasheet.py) from the sign-off output in build/signoff/misard and from build/sens/sens.csv, so you run `make signoff` and `make sens` first. It installs matplotlib with pip where it is missing, and stops with a message if an input is missing or garbled |
-| `make model` | runs the model bench at every locked corner (`signoff sim signoff/misard.toml model --samples 0`, about 7 CPU-minutes a corner) and writes the parameter files rtl/params/misard_model_CORNER.params that the model and the logic bench read. It takes the sequencer's idle current from rtl/params/misard_seq_sleep.params, so you run `make flow` first |
+| `make model` | runs the model bench at every locked corner (`signoff sim signoff/misard.toml model --samples 0`, about 7 CPU-minutes a corner, with the extracted ecl_div2 as in the sign-off) and writes the parameter files rtl/params/misard_model_CORNER.params that the model and the logic bench read. It takes the sequencer's idle current from rtl/params/misard_seq_sleep.params, so you run `make flow` first |
 
 If you leave out VCC, it defaults to 3.3, 3.0 or 3.6 V for CORNER tt, ss or ff.
 
@@ -198,7 +200,7 @@ To place the macro in a schematic of the radar chip, you use the symbol xschem/m
 
 misard_seq raises en_bias on the first clock edge after enable, en_div on the third, en_out on the fifth and ready on the seventh. A falling enable clears all four on the next edge. rst_n asserts at once and is released through two flops. While enable is low and every flop holds its reset value, the sequencer's clock is gated off at its root by a latch and an AND gate, which open again on enable in time for the first edge.
 
-The macro has four power states. In sleep both outputs sit at VCC with no differential. Once the bias runs and while en_out is low, the output is parked with outp above outn. With every enable high it carries the divided clock. With VDIG absent the level shifters hold every group off, whatever VCC does, and they turn an enabled group off within about 10 ns of losing VDIG. The PLL must not count edges before ready.
+The macro has four power states. In sleep both outputs sit at VCC with no differential. Once the bias runs and while en_out is low, the output is parked with outp above outn. The park resistor holds it at 117 to 157 mV from about 2 ns after en_bias, and the output tail raises it to 299 to 449 mV once the out gate line is up, 10 to 16 ns after en_bias. With every enable high it carries the divided clock. With VDIG absent the level shifters hold every group off, whatever VCC does, and they turn an enabled group off within about 10 ns of losing VDIG. The PLL must not count edges before ready.
 
 ## Benches
 
@@ -207,18 +209,19 @@ Every bench is a plain ngspice deck under bench/, or a command that runs such de
 | bench | what it runs | figures |
 |---|---|---|
 | sim | whole macro, VCC from zero in 1 ns, bias from 2 ns, output group from 12 ns, divider group from 25 ns and the sine at fin from 26 ns (100 ohm differential source), 100 ohm and 200 fF per side load, 12 output periods from 31 ns | errors, swing_mv, icc_ma, delay_ps |
-| ripple | two copies of the whole macro in one transient at 14 GHz, one quiet and one with 30 mV at 50 MHz on its VCC from 25 ns, one ripple period from 29 ns, once the dividers run at slow_hot | edge_mod_ps |
-| soa | command (scripts/soa_bench.py), two decks one after the other at 3.6 V: the whole macro through power-up, sequenced wake-up, 17 GHz operation checked over 12 output periods, and power-down, with the input faded out 5 ns after the enables fall (bench/soa.sp); and a separate output stage fed from its own bias with its tail swept slowly (bench/soa_sweep.sp). It prints the highest Vce and Vcb of both | vce_max_v, vcb_max_v, errors |
+| ripple | two copies of the whole macro in one transient at 14 GHz, one quiet and one with 30 mV at 50 MHz on its VCC, faded in over 1 ns from 28 ns once both copies divide, one ripple period from 32 ns. Each crossing is placed by the polynomial through the six nearest time points, and the bench fails if the copies lock to different input edges | edge_mod_ps |
+| soa | command (scripts/soa_bench.py), two decks one after the other at 3.6 V: the whole macro through power-up, sequenced wake-up, 17 GHz operation checked over 12 output periods, and power-down, with the input faded out 5 ns after the enables fall (bench/soa.sp); and a separate output stage fed from its own bias with its tail swept slowly (bench/soa_sweep.sp). It prints the highest Vce and Vcb of both, and from the macro's run the highest node above VCC once VCC is up, the highest reverse drain or source to bulk voltage of any hv MOS and the highest reverse emitter-base voltage of any npn13G2, every node of the macro being saved from a listing made first (bench/macro_nodes.sp) | vce_max_v, vcb_max_v, errors, node_above_vcc_v, hv_junction_v, npn_veb_reverse_v |
+| all_on | command (scripts/soa_bench.py all_on): the whole macro with VDIG and every enable high while VCC ramps to 3.6 V in 1 ns and in 10 ns (bench/all_on.sp), 17 GHz input, 20 ns from the ramp's end. An npn13G2 counts as biased while its collector current, averaged over four input periods, is at least 1 uA | vce_max_v, node_above_vcc_v, hv_junction_v, npn_veb_reverse_v |
 | sleep | a wake in the sequencer's order (bias, dividers at 20 ns, buffer 2 ns later), every enable dropped at 25 ns, VCC plus VDIG current over 20 ns from 100 ns after the drop; the 17 GHz input runs from the start to 5 ns after the drop and from 5 ns before the window, and is faded out in between; the longest step is 20 ps | icc_ua, awake_ma |
 | wake | misard_seq in d_cosim, enable just after the 11 ns clock edge, 11 GHz input; parked_mv is the smallest of outp - outn over the clock period before en_out rises | ready_ns, valid_ns, parked_mv |
 | no_vdig | whole macro at 3.6 V with no LO: VCC from zero in 10 ns and in 1 us with VDIG absent, then VDIG present, the groups woken, and VDIG lost twice (div and out on, then bias and out on, so the chain never free-runs); scripts/no_vdig.py reads the stress over both ramps and the release time | icc_ua, release_ns, vcb_max_v |
 | startup | bias with its real gate-line loads, from en_bias, a 10 ns VCC step and a 1 us VCC ramp | settle_ns |
 | loop | bias alone, .ac of the return ratios with Tian probes at the core's mirror gate and at the source of each line driver's M1 | peak_gain_db, line_margin_deg |
 | toggle | the drawn ecl_div2 alone, 17 GHz at L1 from 50 ohm per side, loaded by a second stage (signoff/ecl_div2.toml) | errors, swing_mv, delay_ps |
-| model | command (scripts/model_bench.py): ecl_div2 alone bisected at 8, 11, 14, 17, 20 and 24 GHz, the input buffer's .ac gain, the bias alone from its enable, the groups enabled one after another, then the model in Icarus against a whole-macro wake-up with the three enables together, the model's delay against the transistors', and the sequencer's testbench on the new parameters | wake_error_pct, delay_error_ps, sequencer_failures, and every model parameter |
+| model | command (scripts/model_bench.py): ecl_div2 alone bisected at 8, 11, 14, 17, 20 and 24 GHz, the input buffer's .ac gain, the bias alone from its enable, the groups enabled one after another, then the model in Icarus against a whole-macro wake-up with the three enables together and against a whole-macro parked run in the sequencer's order (bench/model/parked.sp), the model's delay against the transistors', and the sequencer's testbench on the new parameters | wake_error_pct, delay_error_ps, parked_error_mv, sequencer_failures, and every model parameter |
 | noise | command (scripts/noise.py): device noise checks, a power-up transient, .noise at the balanced point of each stage and a short transient for the slews, at typical | floor_dbc_hz, jitter_fs |
-| logic | misard_seq in Icarus (scripts/logic_bench.sh): the reset test (reset asserted with the clock and enable unknown, clocked under reset, released, and asserted again during a wake-up), then the sequencer's testbench around the model with the parameters of each corner (enable after and just before an edge, dropped at each step, one-clock glitches, reset at each step, ready against the model's valid output at 11, 14 and 17 GHz) | reset_unknowns, failures |
-| flow | misard_seq through the stock OpenROAD flow (scripts/flow.sh), read from the flow's metrics, then a gate-level Icarus run of the routed netlist in sleep and OpenROAD's power report at the fast Liberty corner with that activity (flow/misard_seq/idle_power.sh), which fails if any pin is left unannotated | route_violations, setup_slack_ns, hold_slack_ns, sleep_current_ua |
+| logic | misard_seq in Icarus (scripts/logic_bench.sh): the reset test (reset asserted with the clock and enable unknown, clocked under reset, released, and asserted again during a wake-up, then a power-up from each of the 512 states of the nine flops with rst_n low and enable high and low, checked edge by edge after release), then the sequencer's testbench around the model with the parameters of each corner (enable after and just before an edge, dropped at each step, one-clock glitches, reset at each step, a sleep with rst_n held low in which no edge may reach the flops, ready against the model's valid output at 11, 14 and 17 GHz) | reset_unknowns, reset_failures, failures |
+| flow | misard_seq through the stock OpenROAD flow (scripts/flow.sh), read from the flow's metrics, then two gate-level Icarus runs of the routed netlist in sleep, one with rst_n high and one with rst_n held low, and OpenROAD's power report at the fast Liberty corner with the activity of each (flow/misard_seq/idle_power.sh), which fails if any pin is left unannotated. sleep_current_ua is the worse of the two | route_violations, setup_slack_ns, hold_slack_ns, sleep_current_rst_n_high_ua, sleep_current_rst_n_low_ua, sleep_current_ua |
 
 sim, ripple and soa power VCC up from zero with uic, because the enabled operating point never converges and the power-down one fails under some mismatch samples. sleep and wake start from the power-down operating point. Each brings the bias up first, with the divider and output groups steered to their dumps, so the solver takes long steps until the groups start. sim starts the output group 13 ns before the dividers, against the sequencer's order, so that the out gate line has rung out before the window opens.
 
