@@ -353,17 +353,8 @@ def read_raw(path):
 
 def npn_terminals(path, prefix):
     """Collector, base and emitter nodes of every npn13G2 under the instance prefix, from `listing e`."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    devices = {}
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) < 8 or fields[1] != ":" or not fields[2].lower().startswith("q"):
-                continue
-            model = next((field for field in fields[6:10] if ":" in field), "").lower()
-            if "npn13g2" in model and fields[2].lower().startswith(f"q.{prefix}."):
-                devices[fields[2].lower()] = tuple(node.lower() for node in fields[3:6])
+    devices = {device: terminals[:3] for device, (model, terminals) in listing_devices(path, prefix).items()
+               if kind_of(model) == "npn13g2" and device.startswith("q.")}
     if not devices:
         raise MeasureError(f"{path}: no npn13G2 under {prefix}")
     return devices
