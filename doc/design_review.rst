@@ -175,7 +175,7 @@ The architecture (Misard architecture, all sections) was reviewed before design 
    * - W2
      - VCC ramped to 3.6 V in 10 ns with VDIG and every enable already high, at ss, wcs, -20 C and 17 GHz (soa deck, schematic ecl_div2), put outbuf's predriver at 1.583 V at 13.8 ns, with vg_div at 0.92 V and overshooting by 7.6%, against 1.512 V in soa's sequenced order.
      - Erodes the Vce margin to 17 mV in a supply order that nothing forbids
-     - Not fixed. The all_on bench runs the case at every corner with 1 ns and 10 ns ramps and counts an npn13G2 as biased while its collector current, averaged over four input periods, is at least 1 uA. It finds two mechanisms. During a 1 ns ramp, emitter nodes charge through their pairs while the bases lag VCC, so the input pair, whose AC-coupled bases lag by more than 1 V, reads 2.40 V at 1.4 uA at fast_hot, and the predriver 1.63 V at 66 uA at slow_cold. While the bias starts, the predriver and the second divider's followers carry small currents together, so the predriver's Vce nears two Vbe with almost no collector drop, 1.644 and 1.587 V at slow_cold after the 1 ns and 10 ns ramps (own runs, schematic netlists with the keep-alives). Holding the divider and output shifters off until each gate line's fast charge had stopped (a copy of the netlists, own runs) removed the second case after the 1 ns ramp but not after the 10 ns ramp (1.600 V), and not the first, so it was not taken. The datasheet requires VCC to be up before any enable rises.
+     - Not fixed. The all_on bench runs the case at every corner with 1 ns and 10 ns ramps and counts an npn13G2 as biased while the current out of its emitter, averaged over four input periods, is at least 1 uA, so that the collector-base junction's charge current, which leaves through the base, does not count. It finds two mechanisms. While VCC ramps, emitter nodes charge through their pairs while the bases lag VCC, so the input pair, whose AC-coupled bases lag by more than 1 V, reads 1.97 to 2.27 V after a 1 ns ramp and 1.52 to 1.87 V after a 10 ns ramp at the four corners (own sign-off run of 7fa01c3), and the predriver 1.63 V at 66 uA during a 1 ns ramp at slow_cold (own run). While the bias starts, the predriver and the second divider's followers carry small currents together, so the predriver's Vce nears two Vbe with almost no collector drop, 1.644 and 1.587 V at slow_cold after the 1 ns and 10 ns ramps (own runs, schematic netlists with the keep-alives). Holding the divider and output shifters off until each gate line's fast charge had stopped (a copy of the netlists, own runs) removed the second case after the 1 ns ramp but not after the 10 ns ramp (1.600 V), and not the first, so it was not taken. The datasheet requires VCC to be up before any enable rises.
      - npn_vce_all_on (all_on bench at every corner), in signoff/pending
    * - W3
      - When VDIG returns with rst_n high, the flops come up in any state. With enable high and a step count of 6 or 7, ready rises on the first clock edge, while the transistors need 11.32 to 17.97 ns to a valid output with every group on together.
