@@ -211,7 +211,7 @@ Every bench is a plain ngspice deck under bench/, or a command that runs such de
 | sim | whole macro, VCC from zero in 1 ns, bias from 2 ns, output group from 12 ns, divider group from 25 ns and the sine at fin from 26 ns (100 ohm differential source), 100 ohm and 200 fF per side load, 12 output periods from 31 ns | errors, swing_mv, icc_ma, delay_ps |
 | ripple | two copies of the whole macro in one transient at 14 GHz, one quiet and one with 30 mV at 50 MHz on its VCC, faded in over 1 ns from 28 ns once both copies divide, one ripple period from 32 ns. Each crossing is placed by the polynomial through the six nearest time points, and the bench fails if the copies lock to different input edges | edge_mod_ps |
 | soa | command (scripts/soa_bench.py), two decks one after the other at 3.6 V: the whole macro through power-up, sequenced wake-up, 17 GHz operation checked over 12 output periods, and power-down, with the input faded out 5 ns after the enables fall (bench/soa.sp); and a separate output stage fed from its own bias with its tail swept slowly (bench/soa_sweep.sp). It prints the highest Vce and Vcb of both, and from the macro's run the highest node above VCC once VCC is up, the highest reverse drain or source to bulk voltage of any hv MOS and the highest reverse emitter-base voltage of any npn13G2, every node of the macro being saved from a listing made first (bench/macro_nodes.sp) | vce_max_v, vcb_max_v, errors, node_above_vcc_v, hv_junction_v, npn_veb_reverse_v |
-| all_on | command (scripts/soa_bench.py all_on): the whole macro with VDIG and every enable high while VCC ramps to 3.6 V in 1 ns and in 10 ns (bench/all_on.sp), 17 GHz input, 20 ns from the ramp's end. An npn13G2 counts as biased while its collector current, averaged over four input periods, is at least 1 uA | vce_max_v, node_above_vcc_v, hv_junction_v, npn_veb_reverse_v |
+| all_on | command (scripts/soa_bench.py all_on): the whole macro with VDIG and every enable high while VCC ramps to 3.6 V in 1 ns and in 10 ns (bench/all_on.sp), 17 GHz input, 20 ns from the ramp's end. An npn13G2 counts as biased while the current out of its emitter, averaged over four input periods, is at least 1 uA | vce_max_v, node_above_vcc_v, hv_junction_v, npn_veb_reverse_v |
 | sleep | a wake in the sequencer's order (bias, dividers at 20 ns, buffer 2 ns later), every enable dropped at 25 ns, VCC plus VDIG current over 20 ns from 100 ns after the drop; the 17 GHz input runs from the start to 5 ns after the drop and from 5 ns before the window, and is faded out in between; the longest step is 20 ps | icc_ua, awake_ma |
 | wake | misard_seq in d_cosim, enable just after the 11 ns clock edge, 11 GHz input; parked_mv is the smallest of outp - outn over the clock period before en_out rises | ready_ns, valid_ns, parked_mv |
 | no_vdig | whole macro at 3.6 V with no LO: VCC from zero in 10 ns and in 1 us with VDIG absent, then VDIG present, the groups woken, and VDIG lost twice (div and out on, then bias and out on, so the chain never free-runs); scripts/no_vdig.py reads the stress over both ramps and the release time | icc_ua, release_ns, vcb_max_v |
