@@ -175,7 +175,7 @@ The architecture (Misard architecture, all sections) was reviewed before design 
    * - W2
      - VCC ramped to 3.6 V in 10 ns with VDIG and every enable already high, at ss, wcs, -20 C and 17 GHz (soa deck, schematic ecl_div2), put outbuf's predriver at 1.583 V at 13.8 ns, with vg_div at 0.92 V and overshooting by 7.6%, against 1.512 V in soa's sequenced order.
      - Erodes the Vce margin to 17 mV in a supply order that nothing forbids
-     - Not fixed. The all_on bench runs the case at every corner with 1 ns and 10 ns ramps and counts an npn13G2 as biased while the current out of its emitter, averaged over four input periods, is at least 1 uA, so that the collector-base junction's charge current, which leaves through the base, does not count. It finds two mechanisms. While VCC ramps, emitter nodes charge through their pairs while the bases lag VCC, so the input pair, whose AC-coupled bases lag by more than 1 V, reads 1.97 to 2.27 V after a 1 ns ramp and 1.52 to 1.87 V after a 10 ns ramp at the four corners (own sign-off run of 7fa01c3), and the predriver 1.63 V at 66 uA during a 1 ns ramp at slow_cold (own run). While the bias starts, the predriver and the second divider's followers carry small currents together, so the predriver's Vce nears two Vbe with almost no collector drop, 1.644 and 1.587 V at slow_cold after the 1 ns and 10 ns ramps (own runs, schematic netlists with the keep-alives). Holding the divider and output shifters off until each gate line's fast charge had stopped (a copy of the netlists, own runs) removed the second case after the 1 ns ramp but not after the 10 ns ramp (1.600 V), and not the first, so it was not taken. The datasheet requires VCC to be up before any enable rises.
+     - Not fixed. The all_on bench runs the case at every corner with 1 ns and 10 ns ramps and counts an npn13G2 as biased while the current out of its emitter, averaged over four input periods, is at least 1 uA, so that the collector-base junction's charge current, which leaves through the base, does not count. It finds two mechanisms. While VCC ramps, emitter nodes charge through their pairs while the bases lag VCC, so the input pair, whose AC-coupled bases lag by more than 1 V, reads 1.97 to 2.27 V after a 1 ns ramp and 1.52 to 1.87 V after a 10 ns ramp at the four corners (CI run of 7fd8291), and the predriver 1.63 V at 66 uA during a 1 ns ramp at slow_cold (own run). While the bias starts, the predriver and the second divider's followers carry small currents together, so the predriver's Vce nears two Vbe with almost no collector drop, 1.644 and 1.587 V at slow_cold after the 1 ns and 10 ns ramps (own runs, schematic netlists with the keep-alives). Holding the divider and output shifters off until each gate line's fast charge had stopped (a copy of the netlists, own runs) removed the second case after the 1 ns ramp but not after the 10 ns ramp (1.600 V), and not the first, so it was not taken. The datasheet requires VCC to be up before any enable rises.
      - npn_vce_all_on (all_on bench at every corner), in signoff/pending
    * - W3
      - When VDIG returns with rst_n high, the flops come up in any state. With enable high and a step count of 6 or 7, ready rises on the first clock edge, while the transistors need 11.32 to 17.97 ns to a valid output with every group on together.
@@ -185,7 +185,7 @@ The architecture (Misard architecture, all sections) was reviewed before design 
    * - W4
      - At fast_hot and 14 GHz (sim deck with extra saves, schematic ecl_div2), en_div's edge lifted inbuf's tail to 4.536 V, div1's followers to 4.539 V and the dividers' tails to 4.26 to 4.41 V, more than 0.1 V above VCC for 133 to 184 ps. The hv switches saw 4.54 V drain to bulk, and inbuf's Q1/Q2 0.98 V reverse emitter-base. The same floating nodes stopped ``make wake CORNER=ff TEMP=85`` (Design failures).
      - Erodes margin, unmeasured, and stops a command that the specification names
-     - Each switched tail and follower of inbuf and ecl_div2 has a keep-alive, an hv NMOS from its own gate line (4/1 um on a tail, 2/1 um on a follower), and layout/ecl_div2.py draws the four of ecl_div2. soa saves every node of the macro and prints the highest node above VCC once VCC is up, the highest hv drain or source to bulk voltage and the highest reverse emitter-base voltage of any npn13G2. The highest node above VCC reads 0.18 V at typ, slow_cold and fast_hot with the keep-alives (outbuf's enb_gate), against 1.016 V at fast_hot without them (inbuf's tail, own run on schematic netlists). At slow_hot the sequencer's en_div comes while vg_div is still at about 0.6 V, so the keep-alives carry almost nothing and inbuf's tail still rises 0.844 V above VCC (own sign-off run of 7fa01c3). That row stands in signoff/pending. The follower keep-alives raise the predriver's Vce while the bias starts (Design failures).
+     - Each switched tail and follower of inbuf and ecl_div2 has a keep-alive, an hv NMOS from its own gate line (4/1 um on a tail, 2/1 um on a follower), and layout/ecl_div2.py draws the four of ecl_div2. soa saves every node of the macro and prints the highest node above VCC once VCC is up, the highest hv drain or source to bulk voltage and the highest reverse emitter-base voltage of any npn13G2. The highest node above VCC reads 0.18 V at typ, slow_cold and fast_hot with the keep-alives (outbuf's enb_gate), against 1.016 V at fast_hot without them (inbuf's tail, own run on schematic netlists). At slow_hot the sequencer's en_div comes while vg_div is still at about 0.6 V, so the keep-alives carry almost nothing and inbuf's tail still rises 0.844 V above VCC (CI run of 7fd8291). That row stands in signoff/pending. The follower keep-alives raise the predriver's Vce while the bias starts (Design failures).
      - node_above_vcc (soa at every corner), pending at slow_hot, the no_keep_alive case in tests/cases, and ``make commands`` in ``make test``
    * - W5
      - The model held one parked level from the bias's settle until en_out, and 0 mV before it: 366.6, 299.1, 360.3 and 448.5 mV against the wake bench's 348.9, 289.4, 117.3 and 419.2 mV (typ, slow_cold, slow_hot, fast_hot). The park resistor alone holds the output for about 16 of the 20 parked ns at slow_hot.

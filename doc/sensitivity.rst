@@ -1,7 +1,7 @@
 Input sensitivity of ecl_div2
 =============================
 
-A static divider needs a larger sine clock at low frequencies, where its edges are slow, and less towards its free-running frequency. The table gives the smallest clock amplitude at which the extracted ecl_div2 alone divides by exactly 2, from 6 to 24 GHz at every locked corner. You can repeat it with ``make sens``, which writes build/sens/sens.csv. The figures below come from ``make sens`` on commit f3374c5, with eight runs side by side.
+A static divider needs a larger sine clock at low frequencies, where its edges are slow, and less towards its free-running frequency. The table gives the smallest clock amplitude at which the extracted ecl_div2 alone divides by exactly 2, from 6 to 24 GHz at every locked corner. You can repeat it with ``make sens``, which writes build/sens/sens.csv. The figures below come from ``make sens`` with two runs side by side, on the cell with its keep-alives (commit 7fd8291, extracted), while other runs shared the machine.
 
 Each point is a bisection on a log scale between 2 and 600 mV, six steps deep, so a figure lies at most about 9% above the true threshold. The cell is driven as in the toggle bench: a sine at L1 from 50 ohm per side, loaded by a second ecl_div2, with its tails fed from a fixed 1 mA mirror rather than the PTAT line. The amplitude is the open-circuit peak differential voltage of the source. These are figures of the cell, not of the macro's input, which the input buffer amplifies before the first divider.
 
@@ -14,15 +14,15 @@ Each point is a bisection on a log scale between 2 and 600 mV, six steps deep, s
      - slow_hot
      - fast_hot
    * - 6
-     - 2 to 600, open
+     - 62.7
      - 54.1
+     - 110.3
      - 84.5
-     - 24 to 86, open
    * - 8
      - 59.1
-     - 45.3
+     - 49.5
      - 100.9
-     - 73.3
+     - 84.5
    * - 10
      - 54.1
      - 45.3
@@ -41,7 +41,7 @@ Each point is a bisection on a log scale between 2 and 600 mV, six steps deep, s
    * - 16
      - 45.3
      - 37.9
-     - 70.7
+     - 77.3
      - 54.1
    * - 18
      - 41.4
@@ -51,24 +51,20 @@ Each point is a bisection on a log scale between 2 and 600 mV, six steps deep, s
    * - 20
      - 37.9
      - 31.7
-     - 59.1
-     - 49.5
+     - 64.6
+     - 64.6
    * - 22
      - 34.6
      - 29.0
      - 59.1
-     - 54.1
+     - 59.1
    * - 24
      - 31.7
      - 24.2
-     - 59.1
+     - 54.1
      - 49.5
 
-Three points did not finish, because ngspice stopped at "timestep too small" in a self-heating HBT of the load stage (the same failure as in Design failures):
+Every point finished. At typical and 6 GHz the run at the top amplitude of 600 mV stopped at "timestep too small" (the same solver failure as in Design failures), and the bisection then started from the bench's own level of 300 mV, at which the cell divides.
 
-- typical at 6 GHz, at 34.6 mV in the third bisection step, so the threshold lies between 2 and 600 mV and is not known.
-- fast_hot at 6 GHz, at 45.8 mV, so the threshold lies between 24 and 86 mV.
-- fast_hot at 8 GHz, at the top amplitude of 600 mV. The bisection then started from the bench's own level of 300 mV, at which the cell divides.
-
-Below 10 GHz the threshold rises, and slow_hot needs the largest clock (about 100 mV at 8 GHz). In the macro, the second divider is clocked at 5.5 to 8.5 GHz by the first divider's followers, whose swing in the toggle bench is 186 to 228 mV, about twice the threshold at slow_hot.
+Below 10 GHz the threshold rises, and slow_hot needs the largest clock (about 101 mV at 8 GHz and 110 mV at 6 GHz). In the macro, the second divider is clocked at 5.5 to 8.5 GHz by the first divider's followers, whose swing in the toggle bench is 183 to 225 mV (CI run of 7fd8291), about twice the threshold at slow_hot.
 

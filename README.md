@@ -28,7 +28,7 @@ Each divide-by-2 (ecl_div2) is a static master-slave pair of ECL D-latches with 
 - A tail is never switched off by its gate. Each one steers its current between the signal switch and a dump switch, so the mirror stays saturated while a group switches. Its drain still steps, and the gate lines take 7 to 10 ns to ring out after that kick, against the 2 ns of the plan.
 - The swing is PTAT (about 300 mV at typical), because the PTAT resistor of the bias and the latch loads are both rppd.
 
-The cell is drawn (layout/ecl_div2.py, 109.1 by 65.8 um), and both dividers of the macro simulate its extraction. Each pair is placed side by side and mirrored with one emitter line, each clock pair is centred under its latch, and the four load resistors are interleaved. The drawn cell alone divides a 17 GHz clock by exactly 2 at every corner (signoff/ecl_div2.toml).
+The cell is drawn (layout/ecl_div2.py, 112.6 by 65.8 um), and both dividers of the macro simulate its extraction. Each pair is placed side by side and mirrored with one emitter line, each clock pair is centred under its latch, and the four load resistors are interleaved. The drawn cell alone divides a 17 GHz clock by exactly 2 at every corner (signoff/ecl_div2.toml).
 
 ![ecl_div2 layout](doc/ecl_div2_layout.png)
 
@@ -40,33 +40,35 @@ Both dividers are simulated from the extracted ecl_div2, with its parallel MOS f
 |---|---|---|---|---|---|---|
 | Division errors, 11, 14 and 17 GHz, 250 mV | at most 0 | 0 | 0 | 0 | 0 | periods |
 | Output swing at 17 GHz, peak differential | at least 300 | 428 | 335 | 444 | 546 | mV |
-| Output edge modulation, 30 mV 50 MHz on VCC, 14 GHz | at most 0.5 | 0.084 | 0.294 | 0.223 | 0.055 | ps |
-| Highest npn13G2 Vce while enabled, at 3.6 V | at most 1.6 | 1.400 | 1.512 | 1.472 | 1.499 | V |
-| Highest npn13G2 Vcb in any state, at 3.6 V | at most 4.0 | 3.17 | 3.25 | 3.25 | 3.07 | V |
-| Supply current, 14 GHz | at most 80 | 34.8 |  |  |  | mA |
-| Power-down current of the transistors, 100 ns after a wake | at most 20 | 0.70 | 0.63 | 0.92 | 0.83 | uA |
+| Output edge modulation, 30 mV 50 MHz on VCC, 14 GHz | at most 0.5 | 0.081 | 0.120 | 0.145 | 0.053 | ps |
+| Highest npn13G2 Vce while enabled, at 3.6 V | at most 1.6 | 1.400 | 1.541 | 1.475 | 1.499 | V |
+| Highest npn13G2 Vcb in any state, at 3.6 V | at most 4.0 | 3.17 | 3.25 | 3.26 | 3.08 | V |
+| Supply current, 14 GHz | at most 80 | 35.2 |  |  |  | mA |
+| Power-down current of the transistors, 100 ns after a wake | at most 20 | 0.74 | 0.68 | 0.98 | 0.84 | uA |
 | Enable to ready with a correct output, 11 GHz | at most 40 | 34.5 | 34.5 | 34.5 | 34.5 | ns |
 | Bias start-up, worst of enable, step and ramp | at most 40 | 19.7 | 18.0 | 29.7 | 22.0 | ns |
 | Bias loop return ratio, largest over frequency | at most -6 | -9.62 | -9.60 | -9.60 | -9.64 | dB |
 | Gate-line driver phase margin, smallest | at least 45 | 53.4 | 55.0 | 57.3 | 52.1 | degrees |
 | Division at 20 GHz (stretch) | at most 0 | 0 |  |  |  | periods |
 | Division errors, 20 mismatch samples at each of 11, 14 and 17 GHz, typical | at most 0 | worst 0 of 60 samples | | | | periods |
-| Highest npn13G2 Vce, 8 mismatch samples at slow_cold, 3.6 V (project row) | at most 1.6 | | worst 1.517 of 8 samples | | | V |
-| VCC current with VDIG absent, after 10 ns and 1 us ramps and after VDIG is lost, at 3.6 V (project row) | at most 20 | 1.49 | 1.32 | 1.92 | 1.71 | uA |
+| Highest npn13G2 Vce, 8 mismatch samples at slow_cold, 3.6 V (project row) | at most 1.6 | | worst 1.545 of 8 samples | | | V |
+| Highest npn13G2 Vce with every enable high while VCC ramps in 1 and 10 ns, emitter current of 1 uA or more, at 3.6 V (project row, pending) | at most 1.6 | 2.07 | 2.21 | 2.27 | 1.97 | V |
+| Highest node above VCC once VCC is up, at 3.6 V (project row, pending at slow_hot) | at most 0.3 | 0.180 | 0.176 | 0.844 | 0.177 | V |
+| VCC current with VDIG absent, after 10 ns and 1 us ramps and after VDIG is lost, at 3.6 V (project row) | at most 20 | 1.53 | 1.35 | 1.96 | 1.76 | uA |
 | Release of every group after VDIG falls, at 3.6 V (project row) | at most 1000 | 6.9 | 4.6 | 8.2 | 9.3 | ns |
 | Highest npn13G2 Vcb while VCC ramps with VDIG absent, at 3.6 V (project row) | at most 4.0 | 1.12 | 1.29 | 1.31 | 0.94 | V |
 | Smallest parked output differential, clock period before en_out (project row) | at least 100 | 349 | 289 | 117 | 419 | mV |
 
-The macro's power-down current is the transistors' figure above plus the sequencer's idle VDIG current of 10.48 uA (flow bench, fast Liberty corner), 11.40 uA at worst (slow_hot). The power-down limit of 20 uA is the specification's for the macro, and the project row on the sequencer holds its share to 19 uA.
+The macro's power-down current is the transistors' figure above plus the sequencer's idle VDIG current of 10.49 uA (flow bench, fast Liberty corner), 11.40 uA at worst (slow_hot). The power-down limit of 20 uA is the specification's for the macro, and the project row on the sequencer holds its share to 19 uA.
 
 The real-number model (rtl/misard_model.sv, described in the document Real-number model) takes its parameters from block runs at each corner and is compared with a transistor wake-up of the whole macro in which the three enables rise together, with the transistors' delay, and with a transistor run of its parked output in the sequencer's order. Its sensitivity table spans 8 to 24 GHz at every corner. The figures below come from the model bench in the same CI run, which also wrote the committed parameter files.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|---|
-| Model wake-up against the transistors | at most 15 | 1.95 | 0.38 | 2.28 | 4.41 | % |
-| Model delay against the transistors, 11 GHz (project row) | at most 5 | 0.197 | 0.023 | 0.071 | 0.114 | ps |
-| Model parked output against the transistors, en_bias to en_out in the sequencer's order (project row) | at most 100 | 46.9 | 49.7 | 26.7 | | mV |
-| Transistor wake-up, three enables together (not a row) | | 11.87 | 13.06 | 17.97 | 11.32 | ns |
+| Model wake-up against the transistors | at most 15 | 1.95 | 0.39 | 2.27 | 6.08 | % |
+| Model delay against the transistors, 11 GHz (project row) | at most 5 | 0.184 | 0.054 | 0.031 | 0.089 | ps |
+| Model parked output against the transistors, en_bias to en_out in the sequencer's order (project row) | at most 100 | 47.0 | 49.8 | 27.0 | 33.4 | mV |
+| Transistor wake-up, three enables together (not a row) | | 11.78 | 13.06 | 18.06 | 11.23 | ns |
 
 The sequencer has its own rows, which stand at one corner because no transistor corner bears on them. The reset test and the sequencer's testbench around the model run in Icarus, and the flow is the stock OpenROAD flow for IHP SG13G2 with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate in the SDC. The idle current comes from OpenROAD's power report at the fast corner with the activity of gate-level Icarus runs of the routed netlist, and is the worse of a sleep with rst_n high and one with rst_n held low.
 
@@ -76,11 +78,11 @@ The sequencer has its own rows, which stand at one corner because no transistor 
 | Failed checks of the same testbench on the parameters that the model bench has just made (project row, typical) | at most 0 | 0 | checks |
 | Sequencer outputs that are unknown after reset | at most 0 | 0 | outputs |
 | Router violations after the stock flow | at most 0 | 0 | markers |
-| Worst setup slack, slow and fast corners | at least 0 | 1.04 | ns |
+| Worst setup slack, slow and fast corners | at least 0 | 0.951 | ns |
 | Worst hold slack, slow and fast corners | at least 0 | 0.102 | ns |
-| VDIG current of the routed sequencer while idle, 200 MHz clock (project row) | at most 19 | 10.48 | uA |
+| VDIG current of the routed sequencer while idle, 200 MHz clock, worse of rst_n high and held low (project row) | at most 19 | 10.49 | uA |
 
-Every figure in the three tables above comes from `signoff run signoff/misard.toml` in the CI run of commit 78776d9 pinned to two cores, a fresh clone with an empty HOME (extracted ecl_div2, schematic leaf cells); the 8-core run of the same commit gave the same figures. No schematic-only run of ecl_div2 was repeated on this commit. The setup slack fell from 3.35 ns to 1.04 ns and the hold slack from 0.125 ns to 0.102 ns with the clock gate, whose AND gate the flow times as a gating check. The additive noise floor at 1 MHz offset is estimated at -154.0 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. Every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.512 V at slow_cold while the bias starts, and the worst of the 8 slow_cold mismatch samples 1.517 V, short of the 1.5 V design target. (Until design review V4 the samples ran at slow_hot, where one put the output pair at 1.550 V in the CI run of 4729feb.) With the level shifter's pulls and the output park of commit 7dadf48, that slow_hot sample rose from 1.502 V, and the ripple figures at slow_cold and slow_hot rose at the same time from 0.123 and 0.146 ps to 0.294 and 0.223 ps, because the pulls made the bench's rippled copy lock to another input edge than its quiet copy, so the solver's error no longer cancelled between them (Design failures). The bench now starts the ripple after both copies divide.
+Every figure in the three tables above comes from `signoff run signoff/misard.toml` in the CI run of commit 7fd8291 on eight cores, a fresh clone with an empty HOME (extracted ecl_div2 with its keep-alives, schematic leaf cells). No schematic-only run of ecl_div2 was repeated on this commit. The setup slack fell from 3.35 ns to 1.04 ns and the hold slack from 0.125 ns to 0.102 ns with the clock gate, whose AND gate the flow times as a gating check, and the setup slack to 0.951 ns with the gate closed under reset. The additive noise floor at 1 MHz offset is estimated at -154.3 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. In the sequencer's order every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.541 V at slow_cold while the bias starts, and the worst of the 8 slow_cold mismatch samples 1.545 V, short of the 1.5 V design target. Before the follower keep-alives of design review W4 these read 1.512 and 1.517 V. With every enable high while VCC ramps (design review W2) the input pair and the predriver conduct above 1.6 V, so the datasheet requires VCC to be up before any enable rises, and that row stands in signoff/pending with the node-above-VCC row at slow_hot. (Until design review V4 the samples ran at slow_hot, where one put the output pair at 1.550 V in the CI run of 4729feb.) With the level shifter's pulls and the output park of commit 7dadf48, that slow_hot sample rose from 1.502 V, and the ripple figures at slow_cold and slow_hot rose at the same time from 0.123 and 0.146 ps to 0.294 and 0.223 ps, because the pulls made the bench's rippled copy lock to another input edge than its quiet copy, so the solver's error no longer cancelled between them (Design failures). The bench now starts the ripple after both copies divide.
 
 Note that with no LO and the macro enabled, the chain free-runs. At typical the output then carries about 9.0 GHz at 456 mV peak differential (sim with amp=0 on the extracted divider, commit 484a1a0), which the PLL will see. The schematic divider of the zero_input case stays balanced instead, because nothing breaks its symmetry in simulation.
 
@@ -88,12 +90,12 @@ The drawn ecl_div2 passes its own sign-off (signoff/ecl_div2.toml): zero DRC err
 
 | Corner | Errors at 17 GHz | Swing at the followers (mV) | Delay (ps) |
 |---|---|---|---|
-| typical | 0 | 221.3 | 44.2 |
-| slow_cold | 0 | 227.8 | 45.9 |
-| slow_hot | 0 | 186.0 | 47.0 |
-| fast_hot | 0 | 205.5 | 42.8 |
+| typical | 0 | 219.9 | 44.8 |
+| slow_cold | 0 | 225.3 | 46.5 |
+| slow_hot | 0 | 183.3 | 47.7 |
+| fast_hot | 0 | 205.3 | 43.3 |
 
-Its area is 7178.8 um2, and Magic extracts 291 fF of wiring, 14 to 19 fF of it on each latch collector.
+Its area is 7409.1 um2, and Magic extracts 311 fF of wiring. A keep-alive hv NMOS from vg sits on each switched tail and follower (design review W4).
 
 ## Run time
 
@@ -107,8 +109,11 @@ Every figure here is from a clean-clone CI run with an empty HOME on this machin
 | 60a1b82 | 8 | 3087 s (51 minutes) | 1963 s | 480 s | 247.1 + 10.2 = 257.2 |
 | 78776d9 | 2, `taskset -c 0,1` | 6259 s (104 minutes) | 5054 s | 604 s | 168.4 + 11.5 = 179.9 |
 | 78776d9 | 8 | 2839 s (47 minutes) | 1647 s | 509 s | 211.7 + 10.4 = 222.2 |
+| 7fd8291 | 8, beside `make sens` with two jobs | 3988 s (66 minutes) | 2436 s | 641 s | 294.8 + 12.6 = 307.4 |
 
 The budget is not met. The 2-core CI of 78776d9 took 104 minutes, within the 120 minutes that a 2-core machine allows on this machine but over the 90 aimed at, so a 2-core machine more than 15% slower than this one would not land it. Its sign-off sums to 180 CPU-minutes on 2 cores and 222 on 8, against 150; the 8-core run took 47 minutes, and both gave the same figures. Both 78776d9 runs ended SIGNOFF PASS for ecl_div2 and for the macro, with 28 of 28 rows and 4 of 4 faults.
+
+The CI run of 7fd8291 ran on a machine of the same kind, whose speed reference (../shared/tools/speed-reference) took 27.8 CPU seconds when quiet, beside a `make sens` with two jobs, so its spans read high. Its sign-off sums to 307.4 CPU-minutes with the faults, about 663 speed-reference runs against the 280 allowed, and the whole CI took 66 minutes on eight cores. By bench: sim 110.8 CPU-minutes (73 runs, 91 s a run), model 45.1, soa 42.8 (12 runs), ripple 39.0 (4 runs), all_on 23.5 (4 corners, two ramps each), sleep 16.1, wake 14.0, the rest under 3. Against 78776d9 on eight cores, the all_on bench is new (design review W2), every run takes trtol 3 in place of 7 (Design failures), which made a sim run about 30% longer, the model bench gained a parked run in the sequencer's order, soa saves every node of the macro, and ripple's window opens 3 ns later with about 16% more time points. No 2-core run was made of 7fd8291. At this sum it would take well over 120 minutes on two cores, so on a 2-core machine this CI would not land, and signoff/pending says so.
 
 The sums compare only roughly. sim, ripple and wake did not change between a098ddb and 78776d9, and in the 2-core run of 78776d9 they read 10 to 23% less than in that of a098ddb (sim 53 against 59 s a run, ripple 280 against 355 s, wake 189 against 246 s); on eight cores they read 70, 376 and 265 s a run in 78776d9 against 69, 437 and 259 s in 60a1b82. The 8-core sums of one deck moved by up to 15% between the runs of 4729feb and 60a1b82 (ripple 382 against 437 s a run). The run of d0f8376 shared the machine with own runs of this work while its sleep and wake benches ran (440 and 292 s a run against 319 and 212 s for 4729feb), so its sum is high by about 13 CPU-minutes.
 
@@ -162,7 +167,7 @@ make            # netlists from xschem, the sequencer library for d_cosim, and t
 make test       # measurement tests, co-simulation and bench cases, then signoff run
 ```
 
-CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI runs of commit 78776d9 on two and on eight cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF PASS for the macro, with every row met and the four faults of the macro caught. On two cores the CI took 104 minutes here, within the 120 minutes that a 2-core machine allows but over the 90 aimed at (see Run time).
+CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI run of commit 7fd8291 on eight cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF OPEN for the macro: every row is met but the two in signoff/pending (the all-on stress of design review W2, and the node above VCC at slow_hot of W4), and the four faults of the macro are caught. It took 66 minutes. No 2-core run was made of it, and one would not finish within the 120 minutes that a 2-core machine allows (see Run time).
 
 ## Make targets
 
