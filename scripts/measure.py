@@ -652,12 +652,12 @@ def soa_figures(folder):
     print(f"note: parked (en_bias high, en_out low) worst Vce {parked_vce:.4f} V at {parked_device}")
     print(f"vce_max_v = {vce:.4f}")
     print(f"vcb_max_v = {vcb:.4f}")
-    print_overstress([macro_overstress(tran, os.path.join(macro_folder, "soa_listing.txt"), time >= 0, tran_path)])
+    listing = listing_devices(os.path.join(macro_folder, "soa_listing.txt"), "xdut")
+    print_overstress([macro_overstress(tran, listing, time >= 0, tran_path)])
 
 
-def macro_overstress(vectors, listing, mask, path):
+def macro_overstress(vectors, devices, mask, path):
     """Overstress of one run of the macro, after checking that every node of the macro was saved."""
-    devices = listing_devices(listing, "xdut")
     missing = [node for node in circuit_nodes(devices, "xdut") if f"v({node})" not in vectors and node not in vectors]
     if missing:
         raise MeasureError(f"{path}: {len(missing)} nodes of the macro were not saved, first {missing[0]}")
@@ -682,7 +682,7 @@ BIASED_CURRENT = 1e-6
 
 
 def all_on_figures(folder, labels):
-    """Highest biased Vce and the overstress of the runs with every group enabled before VCC, and their division."""
+    """Highest biased Vce and the overstress of the runs with every group enabled before VCC."""
     worst, stresses = None, []
     for label in labels:
         run = os.path.join(folder, label)
@@ -695,7 +695,7 @@ def all_on_figures(folder, labels):
         devices = listing_devices(os.path.join(run, "all_on_listing.txt"), "xdut")
         vce, device = biased_vce(tran, devices, time >= 0, BIASED_CURRENT, 4 / settings["fin"], tran_path)
         print(f"note: {label} highest biased Vce {vce:.4f} V at {device}")
-        stresses.append(macro_overstress(tran, os.path.join(run, "all_on_listing.txt"), time >= 0, tran_path))
+        stresses.append(macro_overstress(tran, devices, time >= 0, tran_path))
         worst = vce if worst is None else max(worst, vce)
     print(f"vce_max_v = {worst:.4f}")
     print_overstress(stresses)
