@@ -1,15 +1,42 @@
-Bias loop return ratios with Tian probes
+Bias and gate-line loop return ratios
 
 * read the netlists
 .include build/netlist/bias.spice
+.include build/netlist/inbuf.spice
+.include build/netlist/ecl_div2.spice
+.include build/netlist/outbuf.spice
 
 * apply the sources
+* The bias runs and both groups sit on their dumps, so every tail mirror
+* hangs on its line as in the sequencer's first step. The switch gates sit at
+* the level shifters' rail levels from sources, because the operating point
+* failed with the shifters in.
 vsup vcc 0 {vdd}
-ven en 0 {vdd}
-venb enb 0 0
+vbias_on bias_on 0 {vdd}
+vbias_off bias_off 0 0
+vdiv_on div_on 0 0
+vdiv_off div_off 0 {vdd}
+vout_on out_on 0 0
+vout_off out_off 0 {vdd}
 
-* DUT, core loop opened at the gate of its mirror, line drivers at the source of M1
-xbias vcc 0 en enb vg_div vg_out nb nbp div_in out_in bias
+* place the macro's own blocks as the top level wires them, with the bias's
+* three loop ports opened for the probes
+xbias vcc 0 bias_on bias_off vg_div vg_out nb nbp div_in out_in bias
+xinbuf vcc 0 inp inn clock0_p clock0_n vg_div div_on div_off inbuf
+xdiv1 vcc 0 clock0_p clock0_n clock1_p clock1_n vg_div div_on div_off ecl_div2
+xdiv2 vcc 0 clock1_p clock1_n clock2_p clock2_n vg_div div_on div_off ecl_div2
+xoutbuf vcc 0 clock2_p clock2_n outp outn vg_div vg_out out_on out_off bias_on outbuf
+
+* terminate the input and load the output
+rinp inp 0 50
+rinn inn 0 50
+rload outp outn 100
+cloadp outp 0 200f
+cloadn outn 0 200f
+
+* add the wire estimates of the lines
+xwdiv vg_div 0 cparasitic c=100f
+xwout vg_out 0 cparasitic c=50f
 
 * Tian probes, closed while their loop is not measured
 .param va_core=1 ia_core=0 va_div=0 ia_div=0 va_out=0 ia_out=0
@@ -19,17 +46,6 @@ vprobe_div vg_div div_in dc 0 ac {va_div}
 iprobe_div 0 div_in dc 0 ac {ia_div}
 vprobe_out vg_out out_in dc 0 ac {va_out}
 iprobe_out 0 out_in dc 0 ac {ia_out}
-
-* load the gate lines with their drain-side switches closed, and wire estimates
-* vg_div: inbuf 384u, two ecl_div2 960u, outbuf predriver 160u
-* vg_out: outbuf output tail 1380u
-vtail tail 0 1.5
-xmdiv ddiv vg_div 0 0 sg13_hv_nmos w=1504u l=1u ng=75
-xsdiv tail vcc ddiv 0 sg13_hv_nmos w=1504u l=0.5u ng=75
-xwdiv vg_div 0 cparasitic c=100f
-xmout dout vg_out 0 0 sg13_hv_nmos w=1380u l=1u ng=99
-xsout tail vcc dout 0 sg13_hv_nmos w=1380u l=0.5u ng=99
-xwout vg_out 0 cparasitic c=50f
 
 * run and write the results
 .control
