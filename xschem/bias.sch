@@ -182,9 +182,10 @@ C {sg13g2_pr/rppd.sym} 2000 780 0 0 {name=RZ_DIV w=1e-6 l=20u model=rppd body=vs
 C {lab_pin.sym} 2000 750 0 1 {name=l115 lab=x_div}
 C {lab_pin.sym} 2000 810 0 1 {name=l116 lab=xz_div}
 T {loop zero} 2040 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 780 0 0 {name=CZ_DIV model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 780 0 0 {name=CZ_DIV model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 750 0 1 {name=l117 lab=xz_div}
 C {lab_pin.sym} 2400 810 0 1 {name=l118 lab=vss}
+T {twice CZ_OUT for the heavier div line} 2440 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 780 0 0 {name=MPK_DIV l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 750 0 1 {name=l119 lab=vcc}
 C {lab_pin.sym} 2780 780 0 0 {name=l120 lab=nb}

@@ -43,6 +43,12 @@ done
 } > "$work/no_keep_alive/cells.spice"
 scripts/corner_header.sh ff 3.6 85 1.32 > "$work/no_keep_alive/header.spice"
 
+mkdir -p "$work/div_line_compensation"
+sed -e 's/^\(XCZ_DIV xz_div vss cap_cmim\) w=[^ ]* l=[^ ]*/\1 w=10u l=10u/' build/netlist/bias.spice > "$work/div_line_compensation/bias.spice"
+grep -q '^XCZ_DIV xz_div vss cap_cmim w=10u l=10u ' "$work/div_line_compensation/bias.spice" || { echo "run_cases.sh: could not shrink CZ_DIV"; exit 1; }
+sed -e "s#^\.include build/netlist/bias.spice#.include $work/div_line_compensation/bias.spice#" bench/loop.sp > "$work/div_line_compensation/loop.sp"
+grep -q "^\.include $work/div_line_compensation/bias.spice" "$work/div_line_compensation/loop.sp" || { echo "run_cases.sh: could not point loop at the changed bias"; exit 1; }
+
 # run the cases side by side
 echo "run_cases.sh: zero-amplitude input"
 scripts/run_bench.py sim --folder "$work/zero_input" amp=0 > "$work/zero_input.log" 2>&1 &
@@ -54,6 +60,9 @@ echo "run_cases.sh: switched tails and followers without keep-alives (soa at fas
 mkdir -p "$work/no_keep_alive/run"
 SIGNOFF_DIR="$work/no_keep_alive/run" SIGNOFF_HEADER="$work/no_keep_alive/header.spice" \
   SIGNOFF_NETLIST="$work/no_keep_alive/cells.spice" python3 scripts/soa_bench.py > "$work/no_keep_alive.log" 2>&1 &
+echo "run_cases.sh: div line driver with its former 10 by 10 um CZ_DIV (loop at fast_hot)"
+scripts/run_bench.py loop --process ff --vcc 3.6 --temp 85 --extracted --folder "$work/div_line_compensation/run" \
+  --deck "$work/div_line_compensation/loop.sp" > "$work/div_line_compensation.log" 2>&1 &
 wait
 
 # run the shifter cases two at a time
@@ -76,15 +85,21 @@ for entry in "${shifter_cases[@]}"; do
 done
 wait
 
-# judge each case: its figure must exceed the limit that the bench guards
-# A bench that prints a figure more than once is judged on its largest value.
+# judge each case: its figure must pass the limit that the bench guards
+# A bench that prints a figure more than once is judged on its largest value
+# against a max, and on its smallest against a min.
 passed=0
 failed=0
 judge() {
-  local name=$1 figure=$2 limit=$3 value
-  value=$(sed -n "s/^${figure/./\\.} = \([-+0-9.eE]*\)$/\1/p" "$work/$name.log" | sort -g | tail -n 1)
-  if [[ -n "$value" ]] && awk -v value="$value" -v limit="$limit" 'BEGIN { exit !(value > limit) }'; then
-    echo "run_cases.sh: $name gives $figure = $value, over $limit, as it must"
+  local name=$1 figure=$2 limit=$3 side=${4:-over} value
+  if [[ $side == over ]]; then
+    value=$(sed -n "s/^${figure/./\\.} = \([-+0-9.eE]*\)$/\1/p" "$work/$name.log" | sort -g | tail -n 1)
+  else
+    value=$(sed -n "s/^${figure/./\\.} = \([-+0-9.eE]*\)$/\1/p" "$work/$name.log" | sort -g | head -n 1)
+  fi
+  if [[ -n "$value" ]] && awk -v value="$value" -v limit="$limit" -v side="$side" \
+      'BEGIN { exit !(side == "over" ? value > limit : value < limit) }'; then
+    echo "run_cases.sh: $name gives $figure = $value, $side $limit, as it must"
     passed=$((passed + 1))
   else
     echo "run_cases.sh: $name gives $figure = '${value:-no figure}', so the bench missed it"
@@ -100,5 +115,6 @@ for corner in typ slow_cold slow_hot fast_hot; do
 done
 judge no_vdig_weak_pull no_vdig.release_ns 1000
 judge no_keep_alive node_above_vcc_v 0.3
+judge div_line_compensation loop.line_margin_deg 45 under
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]
