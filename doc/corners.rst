@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The locked corners pair every device corner with its process: slow MOS with slow HBTs, resistors and capacitors, and so on. The PDK ships the HBT, resistor and capacitor corners apart from the MOS corner, so an allowed die can also mix them. Each block's shortest bench was therefore run once at the crossings below, outside CI. The locked corners are unchanged. No crossing became a row of the sign-off, because no row was missed at one. The stress, whole-macro and buffer runs below were repeated on commit 484a1a0, once inbuf and outbuf had changed (design review R9 and R14). The bias and divider runs are from the first round, because those cells did not change. The level-shifter runs were repeated once the shifter had gained its two weak pulls (design review V2), and the crossings with the other blocks were not rerun on that shifter or on the unequal output dumps (design review V3).
+The locked corners pair every device corner with its process: slow MOS with slow HBTs, resistors and capacitors, and so on. The PDK ships the HBT, resistor and capacitor corners apart from the MOS corner, so an allowed die can also mix them. Each block's shortest bench was therefore run once at the crossings below, outside CI. The locked corners are unchanged. No crossing became a row of the sign-off, because no row was missed at one. The stress, whole-macro and buffer runs below were repeated on commit 484a1a0, once inbuf and outbuf had changed (design review R9 and R14). The divider runs are from the first round, because that cell did not change. The bias runs were repeated on commit 1ca143b, once CZ_DIV and the loop bench had changed (design review L1). The level-shifter runs were repeated once the shifter had gained its two weak pulls (design review V2), and the crossings with the other blocks were not rerun on that shifter or on the unequal output dumps (design review V3).
 
 You can repeat every run with ``scripts/run_bench.py``, whose ``--mos``, ``--hbt``, ``--res`` and ``--cap`` options cross a device corner against ``--process``. Add ``--extracted`` to simulate the drawn ecl_div2 from ``build/extracted`` (run ``make pex`` first). A device corner that is not named follows the process.
 
@@ -48,7 +48,7 @@ You can repeat every run with ``scripts/run_bench.py``, whose ``--mos``, ``--hbt
 Bias
 ----
 
-The startup and loop benches ran on the bias cell with its real gate-line loads. Every figure meets its row (settle_ns at most 40, peak_gain_db at most -6, line_margin_deg at least 45).
+The startup bench ran on the bias cell with its lines loaded by the summed mirror widths, and the loop bench on the bias with the macro's own inbuf, extracted dividers and outbuf on its lines. Every figure meets its row (settle_ns at most 40, peak_gain_db at most -6, line_margin_deg at least 45).
 
 .. list-table::
    :header-rows: 1
@@ -58,25 +58,25 @@ The startup and loop benches ran on the bias cell with its real gate-line loads.
      - peak_gain_db
      - line_margin_deg (div / out)
    * - slow, fast passives
-     - 21.57 (8.93 / 21.57)
+     - 21.56 (8.86 / 21.56)
      - -9.57
-     - 52.71 / 52.80
+     - 55.62 / 49.74
    * - fast, hot, low supply
-     - 26.58 (18.63 / 26.58)
+     - 26.55 (18.59 / 26.55)
      - -9.64
-     - 54.51 / 54.58
+     - 57.25 / 51.36
    * - fast, cold, high supply
-     - 16.09 (14.21 / 16.09)
-     - -9.64
-     - 51.86 / 51.91
+     - 16.13 (14.19 / 16.13)
+     - -9.63
+     - 53.42 / 48.61
    * - slow HBT, fast MOS, 3.6 V
-     - 22.99 (12.03 / 22.99)
+     - 22.98 (11.85 / 22.98)
      - -9.57
-     - 52.02 / 52.17
+     - 54.83 / 48.95
    * - fast HBT, slow MOS, 3.6 V
-     - 19.19 (16.17 / 19.19)
+     - 19.18 (16.20 / 19.18)
      - -9.66
-     - 54.73 / 54.98
+     - 59.00 / 51.76
 
 The 1 us ramp case settles before VCC reaches 98% in every crossing, so it reads 0.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Misard architecture, all sections) was reviewed before design work started, and a second set of cases was raised later against the architecture and the specification. R9 to R17 come from a review of the first whole build, which read the landed netlists, benches, measurements and sign-off files. V1 to V7 come from a review of the whole built macro as the radar chip will use it, and P1 to P5 from a review of the plan for its power states and supply order. W1 to W5 come from a review of the power states as built, which worked rst_n, both supplies in every order and the model through the landed macro. V4, the corner of the Vce mismatch samples, was taken up with the run-time work. Each finding below has a failing case, the fix taken into the design, and the test or run that covers it. Where the covering run does not pass yet, the row says so and the figure stands in signoff/pending.
+The architecture (Misard architecture, all sections) was reviewed before design work started, and a second set of cases was raised later against the architecture and the specification. R9 to R17 come from a review of the first whole build, which read the landed netlists, benches, measurements and sign-off files. V1 to V7 come from a review of the whole built macro as the radar chip will use it, and P1 to P5 from a review of the plan for its power states and supply order. W1 to W5 come from a review of the power states as built, which worked rst_n, both supplies in every order and the model through the landed macro. L1 and L2 come from later checks of the built macro. V4, the corner of the Vce mismatch samples, was taken up with the run-time work. Each finding below has a failing case, the fix taken into the design, and the test or run that covers it. Where the covering run does not pass yet, the row says so and the figure stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ The architecture (Misard architecture, all sections) was reviewed before design 
    * - R12
      - The gate lines are driven by flipped voltage followers, two-pole loops on 3 to 4 pF, and only the core's loop was probed.
      - The bench could not show a requirement of the check
-     - Each driver's loop is brought out as two ports (div_loop_in, out_loop_in), tied at the level above, and the loop bench breaks it with a Tian probe at the source of M1. The loads are counted from the leaf netlists. The smallest margin is 52.1 degrees (fast_hot), with crossovers near 130 MHz.
+     - Each driver's loop is brought out as two ports (div_loop_in, out_loop_in), tied at the level above, and the loop bench breaks it with a Tian probe at the source of M1, with the macro's own blocks on the lines (L1).
      - line_loops at every corner, and the loop bench at the five crossings
    * - R13
      - At mos_sf, -20 C, VDIG 1.08 V and VCC 3.6 V the level shifter's pull-down meets the cross-coupled PMOS near 1:1.
@@ -192,3 +192,13 @@ The architecture (Misard architecture, all sections) was reviewed before design 
      - Misleads the radar chip's simulation
      - The model parks at parked_resistor_mv from parked_delay_ns after en_bias, and from parked_tail_ns approaches parked_mv with time constant parked_rise_ns, all taken from the staged run at each corner. The former single level reads 175 to 292 mV against a run in the sequencer's order, and the two levels 27 to 50 mV. The model's power-down current is the settled state, while the sleep row reads 100 ns after a wake with the tail and follower nodes still charging towards VCC (document Real-number model).
      - model_parked (model.parked_error_mv, bench/model/parked.sp) at every corner, the single-level case in tests/test_model_bench.py, and the level cases of tests/test_model.py
+   * - L1
+     - Loaded with the macro's own blocks instead of one lumped device, the vg_div driver had 43.6 degrees of phase margin at fast_hot.
+     - Blocks line_loops
+     - CZ_DIV doubled to 14 by 14 um.
+     - line_loops, and the div_line_compensation case
+   * - L2
+     - With every enable low, a 1 ns VCC ramp drives inbuf's conducting input pair above 1.6 V collector-emitter, which the datasheet implied could not happen.
+     - Misleads the user
+     - The datasheet says so.
+     - Own all_on runs with every enable low

@@ -211,3 +211,6 @@ Each entry is a failure met while the circuits and benches were built, with its 
    * - With the ripple from 4 ns after the groups, ripple at fast_hot stopped at "timestep too small" in the quiet copy's inbuf 29.2 to 29.3 ns into the run. It stopped at 29.18 ns also with the ripple from 5 ns, before the ripple had started, and with a 50 ps longest step.
      - The same solver failure as above, on the path that the two copies take while they are still alike. The runs had the keep-alive transistors in inbuf and ecl_div2.
      - The ripple starts 3 ns after the groups, with which fast_hot finishes (0.0539 ps without the keep-alive transistors, 0.0546 ps with them).
+   * - Loaded with the macro's own inbuf, dividers and outbuf, the vg_div driver had 43.6 degrees of phase margin at fast_hot and 45.5 at typical (loop bench, commit 9d8643e), where the loop bench had read 52.1 and 53.4 degrees.
+     - The loop bench lumped each line into one hv NMOS of the summed width, whose gate admittance in the kit's model has a larger real part than that of the line's 160 um and smaller devices, so the bench damped the loop. CZ_DIV put the loop zero too far above the crossover for the real line.
+     - The loop bench hangs the macro's own blocks on both lines, and CZ_DIV is 14 by 14 um instead of 10 by 10 um. The vg_div driver then reads 54.9 degrees at fast_hot, and the bench case div_line_compensation keeps the former size, which must read under 45 degrees.

@@ -841,7 +841,10 @@ def render(data):
                "whatever VCC does (VDIG-absent rows). Keep enable low, or rst_n low, until VCC has settled within its range, so that "
                "the sequencer wakes the groups in its own order. Enabling the macro while VCC ramps, so that the bias, the "
                "dividers and the output start at once, is not supported: it drives npn13G2 devices above their 1.6 V "
-               "collector-emitter limit while they conduct (all_on bench, design review W2).\n")
+               "collector-emitter limit while they conduct (all_on bench, design review W2). Even with every enable low, a fast "
+               "VCC ramp makes inbuf's input pair conduct briefly above 1.6 V collector-emitter while its tail charges "
+               "(the soa bench's 1 ns ramp at every corner, and a 10 ns ramp at the typical and slow corners, at 3.6 V), "
+               "and the Vce row counts only enabled states.\n")
     out.append("If VDIG rises with rst_n high, the flops keep the state they came up in. The group enables and ready can "
                "then be high before the first clock edge, and with enable high a stale step count can raise ready on the "
                "first edge, although the transistors need "

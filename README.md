@@ -178,7 +178,7 @@ CI runs `.ci/run`, which checks the tools, installs what is missing, prints sign
 | `make cells` | the cell benches under bench/cells at typical, on the schematic netlists |
 | `make unit` | known-answer tests of the edge measurements (tests/test_measure.py), of the finger merge (tests/test_merge_fingers.py), of the noise estimate (tests/test_noise.py), of the model (tests/test_model.py) and the model bench's measurements (tests/test_model_bench.py), of the logic benches with copies of the sequencer that must fail (tests/test_logic_bench.sh), of the flow's figures (tests/test_flow_figures.py), of the symbol's port order (tests/test_symbol.sh) and of the datasheet's figures (tests/test_datasheet.py) |
 | `make smoke` | the sequencer in d_cosim and its short Icarus bench |
-| `make cases` | bench cases that the benches must catch: zero input and no differential clock at the first divider (division errors), a bias without the out line's discharge device (power-down current), the level shifter without its pulls at every corner (no_vdig.icc_ua) and with its reset pull alone (no_vdig.release_ns), then inbuf and ecl_div2 without their keep-alives at fast_hot (soa.node_above_vcc_v), then the routed sequencer with its clock gate forced open (flow.sleep_current_ua, tests/cases/flow_gate_open.sh), and a copy of the sequencer whose gate opens while rst_n is low, through the whole flow (flow.sleep_current_ua with rst_n held low, tests/cases/flow_reset_gate.sh) |
+| `make cases` | bench cases that the benches must catch: zero input and no differential clock at the first divider (division errors), a bias without the out line's discharge device (power-down current), the level shifter without its pulls at every corner (no_vdig.icc_ua) and with its reset pull alone (no_vdig.release_ns), then inbuf and ecl_div2 without their keep-alives at fast_hot (soa.node_above_vcc_v), the bias with the former 10 by 10 um CZ_DIV at fast_hot (loop.line_margin_deg under 45), then the routed sequencer with its clock gate forced open (flow.sleep_current_ua, tests/cases/flow_gate_open.sh), and a copy of the sequencer whose gate opens while rst_n is low, through the whole flow (flow.sleep_current_ua with rst_n held low, tests/cases/flow_reset_gate.sh) |
 | `make commands` | the commands that the specification names, as typed: `make sim CORNER=ss VCC=3.0 TEMP=-20 FIN=17e9`, `make wake CORNER=ff TEMP=85` and `make layout pex`. It fails when any of them stops or its measurement fails, and `make test` runs it |
 | `make signoff` | `signoff run signoff/ecl_div2.toml`, then `signoff run signoff/misard.toml`. The macro's configuration simulates the extracted ecl_div2 (merged fingers) in both dividers and every other block from its schematic netlist |
 | `make layout` | draws ecl_div2 (layout/ecl_div2.py) into build/gds and runs the PDK's KLayout DRC deck on it on one thread |
@@ -221,7 +221,7 @@ Every bench is a plain ngspice deck under bench/, or a command that runs such de
 | wake | misard_seq in d_cosim, enable just after the 11 ns clock edge, 11 GHz input; parked_mv is the smallest of outp - outn over the clock period before en_out rises | ready_ns, valid_ns, parked_mv |
 | no_vdig | whole macro at 3.6 V with no LO: VCC from zero in 10 ns and in 1 us with VDIG absent, then VDIG present, the groups woken, and VDIG lost twice (div and out on, then bias and out on, so the chain never free-runs); scripts/no_vdig.py reads the stress over both ramps and the release time | icc_ua, release_ns, vcb_max_v |
 | startup | bias with its real gate-line loads, from en_bias, a 10 ns VCC step and a 1 us VCC ramp | settle_ns |
-| loop | bias alone, .ac of the return ratios with Tian probes at the core's mirror gate and at the source of each line driver's M1 | peak_gain_db, line_margin_deg |
+| loop | the bias with the macro's own inbuf, dividers and outbuf on its gate lines, the groups on their dumps, the input terminated and the output loaded; .ac of the return ratios with Tian probes at the core's mirror gate and at the source of each line driver's M1 | peak_gain_db, line_margin_deg |
 | toggle | the drawn ecl_div2 alone, 17 GHz at L1 from 50 ohm per side, loaded by a second stage (signoff/ecl_div2.toml) | errors, swing_mv, delay_ps |
 | model | command (scripts/model_bench.py): ecl_div2 alone bisected at 8, 11, 14, 17, 20 and 24 GHz, the input buffer's .ac gain, the bias alone from its enable, the groups enabled one after another, then the model in Icarus against a whole-macro wake-up with the three enables together and against a whole-macro parked run in the sequencer's order (bench/model/parked.sp), the model's delay against the transistors', and the sequencer's testbench on the new parameters | wake_error_pct, delay_error_ps, parked_error_mv, sequencer_failures, and every model parameter |
 | noise | command (scripts/noise.py): device noise checks, a power-up transient, .noise at the balanced point of each stage and a short transient for the slews, at typical | floor_dbc_hz, jitter_fs |
