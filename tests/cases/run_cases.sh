@@ -91,12 +91,9 @@ wait
 passed=0
 failed=0
 judge() {
-  local name=$1 figure=$2 limit=$3 side=${4:-over} value
-  if [[ $side == over ]]; then
-    value=$(sed -n "s/^${figure/./\\.} = \([-+0-9.eE]*\)$/\1/p" "$work/$name.log" | sort -g | tail -n 1)
-  else
-    value=$(sed -n "s/^${figure/./\\.} = \([-+0-9.eE]*\)$/\1/p" "$work/$name.log" | sort -g | head -n 1)
-  fi
+  local name=$1 figure=$2 limit=$3 side=${4:-over} pick=tail value
+  [[ $side == over ]] || pick=head
+  value=$(sed -n "s/^${figure/./\\.} = \([-+0-9.eE]*\)$/\1/p" "$work/$name.log" | sort -g | $pick -n 1)
   if [[ -n "$value" ]] && awk -v value="$value" -v limit="$limit" -v side="$side" \
       'BEGIN { exit !(side == "over" ? value > limit : value < limit) }'; then
     echo "run_cases.sh: $name gives $figure = $value, $side $limit, as it must"
