@@ -84,7 +84,7 @@ smoke: cosim
 	vvp -n $(BUILD)/cosim/icarus/misard_seq_smoke_tb.vvp | tee $(BUILD)/cosim/icarus/smoke.log
 	@grep -q ' 0 failed' $(BUILD)/cosim/icarus/smoke.log
 
-cases: netlists
+cases: netlists $(BUILD)/extracted/ecl_div2_merged.spice
 	tests/cases/run_cases.sh
 	tests/cases/flow_gate_open.sh
 	tests/cases/flow_reset_gate.sh

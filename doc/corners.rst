@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The locked corners pair every device corner with its process: slow MOS with slow HBTs, resistors and capacitors, and so on. The PDK ships the HBT, resistor and capacitor corners apart from the MOS corner, so an allowed die can also mix them. Each block's shortest bench was therefore run once at the crossings below, outside CI. The locked corners are unchanged. No crossing became a row of the sign-off, because no row was missed at one. The stress, whole-macro and buffer runs below were repeated on commit 484a1a0, once inbuf and outbuf had changed (design review R9 and R14). The divider runs are from the first round, because that cell did not change. The bias runs were repeated on commit 1ca143b, once CZ_DIV and the loop bench had changed (design review L1). The level-shifter runs were repeated once the shifter had gained its two weak pulls (design review V2), and the crossings with the other blocks were not rerun on that shifter or on the unequal output dumps (design review V3).
+The locked corners pair every device corner with its process: slow MOS with slow HBTs, resistors and capacitors, and so on. The PDK ships the HBT, resistor and capacitor corners apart from the MOS corner, so an allowed die can also mix them. Each block's shortest bench was therefore run once at the crossings below, outside CI. The locked corners are unchanged. No crossing became a row of the sign-off, because no row was missed at one. Every run below except the level shifter's was repeated once the start-up device had changed, on circuits with the start-up device MNST at 1/3 um (Design failures), the keep-alives of design review W4, CZ_DIV at 14 by 14 um (design review L1) and the level shifter's weak pulls (design review V2). Each block's bench ran with the macro's own neighbours where its bench has them, and the divider, stress and whole-macro runs on the extracted ecl_div2. The level shifter's skewed runs are from the round after V2, because that cell has not changed since. node_above_vcc, a row added since the first round, was read at every crossing and is met at each; soa's junction figures stand beside it.
 
 You can repeat every run with ``scripts/run_bench.py``, whose ``--mos``, ``--hbt``, ``--res`` and ``--cap`` options cross a device corner against ``--process``. Add ``--extracted`` to simulate the drawn ecl_div2 from ``build/extracted`` (run ``make pex`` first). A device corner that is not named follows the process.
 
@@ -48,7 +48,7 @@ You can repeat every run with ``scripts/run_bench.py``, whose ``--mos``, ``--hbt
 Bias
 ----
 
-The startup bench ran on the bias cell with its lines loaded by the summed mirror widths, and the loop bench on the bias with the macro's own inbuf, extracted dividers and outbuf on its lines. Every figure meets its row (settle_ns at most 40, peak_gain_db at most -6, line_margin_deg at least 45).
+The startup bench ran on the bias cell with its lines loaded by the summed mirror widths, and the loop bench on the bias with the macro's own inbuf, extracted dividers and outbuf on its lines. Every figure meets its row (settle_ns at most 40, peak_gain_db at most -6, line_margin_deg at least 45). The last two columns come from a copy of the startup bench's enable case that saves vg_div: the time from enable until vg_div is within 10% of its final level, and its overshoot above that level. At -20 C and 3.6 V the line overshoots by about 10% for a few nanoseconds while the groups are still steered to their dumps.
 
 .. list-table::
    :header-rows: 1
@@ -57,33 +57,45 @@ The startup bench ran on the bias cell with its lines loaded by the summed mirro
      - settle_ns (enable / step)
      - peak_gain_db
      - line_margin_deg (div / out)
+     - vg_div within 10% (ns)
+     - vg_div overshoot
    * - slow, fast passives
-     - 21.56 (8.86 / 21.56)
+     - 15.76 (11.82 / 15.76)
      - -9.57
      - 55.62 / 49.74
+     - 8.31
+     - +2.3%
    * - fast, hot, low supply
-     - 26.55 (18.59 / 26.55)
+     - 23.86 (14.42 / 23.86)
      - -9.64
      - 57.25 / 51.36
+     - 10.26
+     - none
    * - fast, cold, high supply
-     - 16.13 (14.19 / 16.13)
+     - 17.07 (14.21 / 17.07)
      - -9.63
      - 53.42 / 48.61
+     - 5.12
+     - +10.6% (+7.8% with the former 1/4 um MNST)
    * - slow HBT, fast MOS, 3.6 V
-     - 22.98 (11.85 / 22.98)
+     - 20.13 (7.31 / 20.13)
      - -9.57
      - 54.83 / 48.95
+     - 7.83
+     - +2.0%
    * - fast HBT, slow MOS, 3.6 V
-     - 19.18 (16.20 / 19.18)
+     - 19.99 (15.95 / 19.99)
      - -9.66
      - 59.00 / 51.76
+     - 6.29
+     - +10.0% (+7.4% with the former 1/4 um MNST)
 
 The 1 us ramp case settles before VCC reaches 98% in every crossing, so it reads 0.
 
 Divider
 -------
 
-The toggle bench drove the extracted ecl_div2 alone at 17 GHz, loaded by a second stage, with a fixed 2 mA tail current from its bench mirror. It divided by exactly 2 at every crossing.
+The toggle bench drove the extracted ecl_div2, with its keep-alives, alone at 17 GHz, loaded by a second stage, with a fixed 2 mA tail current from its bench mirror. It divided by exactly 2 at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -94,29 +106,29 @@ The toggle bench drove the extracted ecl_div2 alone at 17 GHz, loaded by a secon
      - delay_ps
    * - slow, fast passives
      - 0
-     - 198.2
-     - 44.7
+     - 197.5
+     - 45.3
    * - fast, hot, low supply
      - 0
-     - 188.4
-     - 43.2
+     - 187.4
+     - 43.7
    * - fast, cold, high supply
      - 0
-     - 249.3
-     - 41.9
+     - 251.3
+     - 42.6
    * - slow HBT, fast MOS, 3.0 V
      - 0
-     - 169.8
-     - 46.4
+     - 169.2
+     - 46.8
    * - fast HBT, slow MOS, 3.0 V
      - 0
-     - 246.1
-     - 42.9
+     - 245.7
+     - 43.7
 
 Stress and the whole macro
 --------------------------
 
-The soa bench ran at 3.6 V at each crossing, on the extracted divider, and divided with zero errors in its 17 GHz phase every time. No npn13G2 exceeds the 1.6 V of npn_vce_biased. The crossing that broke the limit in the first build (slow HBTs against fast MOS and resistors at 85 C, 1.676 V) reads 1.545 V, set by the swept output stage near the top of its tail sweep, where its tail carries far more than the macro's own. Two crossings miss the 1.5 V design target of design review R9, as slow_cold does, and the open margin stands in signoff/pending.
+The soa bench ran at 3.6 V at each crossing, on the extracted divider, and divided with zero errors in its 17 GHz phase every time. No npn13G2 exceeds the 1.6 V of npn_vce_biased, and no node rises more than 0.3 V above VCC. The highest Vce is that of outbuf's predriver while the bias starts, or of the swept output stage near the top of its tail sweep, where its tail carries far more than the macro's own. Four crossings miss the 1.5 V design target of design review R9, as slow_cold does, and the open margin stands in signoff/pending. The predriver's figures rose by 35 to 39 mV since the previous round, as slow_cold's did with the follower keep-alives of design review W4 (Design failures).
 
 .. list-table::
    :header-rows: 1
@@ -125,28 +137,34 @@ The soa bench ran at 3.6 V at each crossing, on the extracted divider, and divid
      - vce_max_v
      - Device
      - vcb_max_v
+     - node_above_vcc_v
    * - slow, fast passives
-     - 1.513
+     - 1.548
      - outbuf predriver (Q2)
-     - 3.062
+     - 3.061
+     - 0.176
    * - fast, hot (the same as fast_hot at 3.6 V)
      - 1.499
      - swept output pair (Q4B)
-     - 3.071
+     - 3.075
+     - 0.177
    * - fast, cold
-     - 1.480
+     - 1.519
      - outbuf predriver (Q2)
-     - 3.064
+     - 3.067
+     - 0.175
    * - slow HBT, fast MOS
      - 1.545
      - swept output pair (Q4B)
-     - 3.069
+     - 3.072
+     - 0.177
    * - fast HBT, slow MOS
-     - 1.474
+     - 1.511
      - outbuf predriver (Q2)
-     - 3.252
+     - 3.254
+     - 0.176
 
-The sim bench ran the whole macro at 3.0 V with the extracted divider. In the first round, fast process at 85 C and 3.0 V stopped at 11 GHz with "timestep too small" in outbuf's output pair. It now divides at 11, 14 and 17 GHz (Design failures tells what changed).
+The sim bench ran the whole macro at 3.0 V with the extracted divider. Every crossing divides with zero errors at each frequency run. In the first round, fast process at 85 C and 3.0 V stopped at 11 GHz with "timestep too small" in outbuf's output pair (Design failures tells what changed).
 
 .. list-table::
    :header-rows: 1
@@ -159,38 +177,38 @@ The sim bench ran the whole macro at 3.0 V with the extracted divider. In the fi
    * - fast, hot, low supply
      - 11
      - 0
-     - 517.2
-     - 44.8
+     - 514.2
+     - 45.6
    * - fast, hot, low supply
      - 14
      - 0
-     - 517.7
-     - 44.8
+     - 516.2
+     - 45.6
    * - fast, hot, low supply
      - 17
      - 0
-     - 520.1
-     - 44.8
+     - 518.6
+     - 45.6
    * - slow, fast passives, -20 C
      - 17
      - 0
-     - 363.9
-     - 30.9
+     - 362.6
+     - 31.5
    * - slow HBT, fast MOS, 85 C
      - 17
      - 0
-     - 515.6
-     - 44.6
+     - 515.1
+     - 45.4
    * - fast HBT, slow MOS, -20 C
      - 17
      - 0
-     - 334.0
-     - 25.7
+     - 333.3
+     - 26.2
 
 Buffers
 -------
 
-The buffer cell benches now open their window after the bias has settled at every corner (36 ns from en_bias), so they measure the buffers as biased. The outbuf bench drives a replica of the second divider's output at 4.25 GHz through the real bias cell and level shifters, and the inbuf bench runs at 17 GHz.
+The buffer cell benches open their window after the bias has settled at every corner (36 ns from en_bias), so they measure the buffers as biased. The outbuf bench drives a replica of the second divider's output at 4.25 GHz through the real bias cell and level shifters, and the inbuf bench runs at 17 GHz. You can repeat them with the cell decks of bench/cells and a header from ``scripts/corner_header.sh`` with RES and CAP set, in place of the typical header that the decks include.
 
 .. list-table::
    :header-rows: 1
@@ -202,25 +220,25 @@ The buffer cell benches now open their window after the bias has settled at ever
      - inbuf swing (mV)
      - inbuf pair tail (mA)
    * - slow, fast passives, 3.0 V, -20 C
-     - 358.3
-     - 13.1
-     - 1.516 / 1.537
-     - 305.5
+     - 355.5
+     - 13.0
+     - 1.522 / 1.544
+     - 310.3
      - 1.78
    * - fast, hot, low supply
-     - 518.6
+     - 514.4
      - 19.0
-     - 1.396 / 1.419
-     - 430.6
+     - 1.388 / 1.415
+     - 436.7
      - 2.60
    * - fast, cold, high supply
-     - 385.2
-     - 14.0
-     - 1.460 / 1.478
-     - 327.1
-     - 1.91
+     - 381.4
+     - 13.9
+     - 1.460 / 1.480
+     - 332.4
+     - 1.90
 
-At slow process, -20 C and fast resistors, outbuf's predriver sits at 1.516 V in steady operation, over the 1.5 V design target, and soa reads 1.513 V on the same device at 3.6 V. That is the same open margin as slow_cold (design review R9).
+At slow process, -20 C and fast resistors, outbuf's predriver sits at 1.522 V in steady operation, over the 1.5 V design target, and soa reads 1.548 V on the same device at 3.6 V. That is the same open margin as slow_cold (design review R9).
 
 Level shifter at skewed MOS corners
 -----------------------------------
