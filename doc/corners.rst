@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The locked corners pair every device corner with its process: slow MOS with slow HBTs, resistors and capacitors, and so on. The PDK ships the HBT, resistor and capacitor corners apart from the MOS corner, so an allowed die can also mix them. Each block's shortest bench was therefore run once at the crossings below, outside CI. The locked corners are unchanged. No crossing became a row of the sign-off, because no row was missed at one. Every run below except the level shifter's was repeated once the start-up device had changed, on circuits with the start-up device MNST at 1/3 um (Design failures), the keep-alives of design review W4, CZ_DIV at 14 by 14 um (design review L1) and the level shifter's weak pulls (design review V2). Each block's bench ran with the macro's own neighbours where its bench has them, and the divider, stress and whole-macro runs on the extracted ecl_div2. The level shifter's skewed runs are from the round after V2, because that cell has not changed since. node_above_vcc, a row added since the first round, was read at every crossing and is met at each; soa's junction figures stand beside it.
+The locked corners pair every device corner with its process: slow MOS with slow HBTs, resistors and capacitors, and so on. The PDK ships the HBT, resistor and capacitor corners apart from the MOS corner, so an allowed die can also mix them. Each block's shortest bench was therefore run once at the crossings below, outside CI. The locked corners are unchanged. No crossing became a row of the sign-off, because no row was missed at one. Every run below except the level shifter's was repeated on the circuits of this revision, with the keep-alives of design review W4, CZ_DIV at 14 by 14 um (design review L1), the level shifter's weak pulls (design review V2) and the unequal output dumps (design review V3). Each block's bench ran with the macro's own neighbours where its bench has them, and the divider, stress and whole-macro runs on the extracted ecl_div2. The level shifter's skewed runs are from the round after V2, because that cell has not changed since. node_above_vcc, a row added since the first round, was read at every crossing and is met at each; soa's junction figures stand beside it.
 
 You can repeat every run with ``scripts/run_bench.py``, whose ``--mos``, ``--hbt``, ``--res`` and ``--cap`` options cross a device corner against ``--process``. Add ``--extracted`` to simulate the drawn ecl_div2 from ``build/extracted`` (run ``make pex`` first). A device corner that is not named follows the process.
 
@@ -48,7 +48,7 @@ You can repeat every run with ``scripts/run_bench.py``, whose ``--mos``, ``--hbt
 Bias
 ----
 
-The startup bench ran on the bias cell with its lines loaded by the summed mirror widths, and the loop bench on the bias with the macro's own inbuf, extracted dividers and outbuf on its lines. Every figure meets its row (settle_ns at most 40, peak_gain_db at most -6, line_margin_deg at least 45). The last two columns come from a copy of the startup bench's enable case that saves vg_div: the time from enable until vg_div is within 10% of its final level, and its overshoot above that level. At -20 C and 3.6 V the line overshoots by about 10% for a few nanoseconds while the groups are still steered to their dumps.
+The startup bench ran on the bias cell with its lines loaded by the summed mirror widths, and the loop bench on the bias with the macro's own inbuf, extracted dividers and outbuf on its lines. Every figure meets its row (settle_ns at most 40, peak_gain_db at most -6, line_margin_deg at least 45). The last two columns come from a copy of the startup bench's enable case that saves vg_div: the time from enable until vg_div first reaches 90% of its final level, and its overshoot above that level. At -20 C and 3.6 V the line overshoots by 7 to 8% for a few nanoseconds while the groups are still steered to their dumps. At fast process, 85 C and 3.0 V the line takes 12.7 ns, so en_div comes before the line is up there too, as at slow_hot (signoff/pending). node_above_vcc is held at 3.6 V only, and soa was not run at 3.0 V at this crossing.
 
 .. list-table::
    :header-rows: 1
@@ -57,38 +57,38 @@ The startup bench ran on the bias cell with its lines loaded by the summed mirro
      - settle_ns (enable / step)
      - peak_gain_db
      - line_margin_deg (div / out)
-     - vg_div within 10% (ns)
+     - vg_div at 90% (ns)
      - vg_div overshoot
    * - slow, fast passives
-     - 15.76 (11.82 / 15.76)
+     - 21.56 (8.86 / 21.56)
      - -9.57
      - 55.62 / 49.74
-     - 8.31
-     - +2.3%
+     - 10.19
+     - +0.8%
    * - fast, hot, low supply
-     - 23.86 (14.42 / 23.86)
+     - 26.55 (18.59 / 26.55)
      - -9.64
      - 57.25 / 51.36
-     - 10.26
+     - 12.70
      - none
    * - fast, cold, high supply
-     - 17.07 (14.21 / 17.07)
+     - 16.13 (14.19 / 16.13)
      - -9.63
      - 53.42 / 48.61
-     - 5.12
-     - +10.6% (+7.8% with the former 1/4 um MNST)
+     - 6.19
+     - +7.8%
    * - slow HBT, fast MOS, 3.6 V
-     - 20.13 (7.31 / 20.13)
+     - 22.98 (11.85 / 22.98)
      - -9.57
      - 54.83 / 48.95
-     - 7.83
-     - +2.0%
+     - 9.55
+     - +0.3%
    * - fast HBT, slow MOS, 3.6 V
-     - 19.99 (15.95 / 19.99)
+     - 19.18 (16.20 / 19.18)
      - -9.66
      - 59.00 / 51.76
-     - 6.29
-     - +10.0% (+7.4% with the former 1/4 um MNST)
+     - 7.59
+     - +7.4%
 
 The 1 us ramp case settles before VCC reaches 98% in every crossing, so it reads 0.
 
@@ -128,7 +128,7 @@ The toggle bench drove the extracted ecl_div2, with its keep-alives, alone at 17
 Stress and the whole macro
 --------------------------
 
-The soa bench ran at 3.6 V at each crossing, on the extracted divider, and divided with zero errors in its 17 GHz phase every time. No npn13G2 exceeds the 1.6 V of npn_vce_biased, and no node rises more than 0.3 V above VCC. The highest Vce is that of outbuf's predriver while the bias starts, or of the swept output stage near the top of its tail sweep, where its tail carries far more than the macro's own. Four crossings miss the 1.5 V design target of design review R9, as slow_cold does, and the open margin stands in signoff/pending. The predriver's figures rose by 35 to 39 mV since the previous round, as slow_cold's did with the follower keep-alives of design review W4 (Design failures).
+The soa bench ran at 3.6 V at each crossing, on the extracted divider, and divided with zero errors in its 17 GHz phase every time. No npn13G2 exceeds the 1.6 V of npn_vce_biased, and no node rises more than 0.3 V above VCC. The highest Vce is that of outbuf's predriver while the bias starts, or of the swept output stage near the top of its tail sweep, where its tail carries far more than the macro's own. Four crossings miss the 1.5 V design target of design review R9, as slow_cold does, and the open margin stands in signoff/pending. The predriver's figures rose by 31 to 34 mV since the previous round, as slow_cold's did with the follower keep-alives of design review W4 (Design failures).
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ The soa bench ran at 3.6 V at each crossing, on the extracted divider, and divid
      - vcb_max_v
      - node_above_vcc_v
    * - slow, fast passives
-     - 1.548
+     - 1.544
      - outbuf predriver (Q2)
      - 3.061
      - 0.176
@@ -149,7 +149,7 @@ The soa bench ran at 3.6 V at each crossing, on the extracted divider, and divid
      - 3.075
      - 0.177
    * - fast, cold
-     - 1.519
+     - 1.514
      - outbuf predriver (Q2)
      - 3.067
      - 0.175
@@ -157,9 +157,9 @@ The soa bench ran at 3.6 V at each crossing, on the extracted divider, and divid
      - 1.545
      - swept output pair (Q4B)
      - 3.072
-     - 0.177
+     - 0.176
    * - fast HBT, slow MOS
-     - 1.511
+     - 1.507
      - outbuf predriver (Q2)
      - 3.254
      - 0.176
@@ -177,32 +177,32 @@ The sim bench ran the whole macro at 3.0 V with the extracted divider. Every cro
    * - fast, hot, low supply
      - 11
      - 0
-     - 514.2
-     - 45.6
+     - 511.5
+     - 45.4
    * - fast, hot, low supply
      - 14
      - 0
-     - 516.2
-     - 45.6
+     - 513.8
+     - 45.4
    * - fast, hot, low supply
      - 17
      - 0
-     - 518.6
-     - 45.6
+     - 516.1
+     - 45.4
    * - slow, fast passives, -20 C
      - 17
      - 0
-     - 362.6
+     - 362.1
      - 31.5
    * - slow HBT, fast MOS, 85 C
      - 17
      - 0
-     - 515.1
-     - 45.4
+     - 511.9
+     - 45.2
    * - fast HBT, slow MOS, -20 C
      - 17
      - 0
-     - 333.3
+     - 333.1
      - 26.2
 
 Buffers
@@ -223,22 +223,22 @@ The buffer cell benches open their window after the bias has settled at every co
      - 355.5
      - 13.0
      - 1.522 / 1.544
-     - 310.3
+     - 311.0
      - 1.78
    * - fast, hot, low supply
      - 514.4
      - 19.0
      - 1.388 / 1.415
-     - 436.7
+     - 436.4
      - 2.60
    * - fast, cold, high supply
      - 381.4
      - 13.9
      - 1.460 / 1.480
-     - 332.4
+     - 332.1
      - 1.90
 
-At slow process, -20 C and fast resistors, outbuf's predriver sits at 1.522 V in steady operation, over the 1.5 V design target, and soa reads 1.548 V on the same device at 3.6 V. That is the same open margin as slow_cold (design review R9).
+At slow process, -20 C and fast resistors, outbuf's predriver sits at 1.522 V in steady operation, over the 1.5 V design target, and soa reads 1.544 V on the same device at 3.6 V. That is the same open margin as slow_cold (design review R9).
 
 Level shifter at skewed MOS corners
 -----------------------------------

@@ -115,12 +115,12 @@ C {lab_pin.sym} 380 520 0 0 {name=l68 lab=ncas}
 C {lab_pin.sym} 420 550 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 420 520 0 1 {name=l70 lab=vss}
 T {turns start-up off once the cascode bias is up} 440 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 520 0 0 {name=MNST l=3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 520 0 0 {name=MNST l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 490 0 1 {name=l71 lab=nb}
 C {lab_pin.sym} 780 520 0 0 {name=l72 lab=ns}
 C {lab_pin.sym} 820 550 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 820 520 0 1 {name=l74 lab=vss}
-T {start-up pull on the mirror gate, under 100 uA; l=3u charges the lines before en_div at slow_hot, l=2u overshoots them by 6%} 840 440 0 0 0.2 0.2 {}
+T {start-up pull on the mirror gate, under 100 uA} 840 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 520 0 0 {name=MNSOFF l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 490 0 1 {name=l75 lab=ns}
 C {lab_pin.sym} 1180 520 0 0 {name=l76 lab=enb}

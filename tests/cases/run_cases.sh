@@ -49,16 +49,6 @@ grep -q '^XCZ_DIV xz_div vss cap_cmim w=10u l=10u ' "$work/div_line_compensation
 sed -e "s#^\.include build/netlist/bias.spice#.include $work/div_line_compensation/bias.spice#" bench/loop.sp > "$work/div_line_compensation/loop.sp"
 grep -q "^\.include $work/div_line_compensation/bias.spice" "$work/div_line_compensation/loop.sp" || { echo "run_cases.sh: could not point loop at the changed bias"; exit 1; }
 
-mkdir -p "$work/late_start"
-sed -e 's/^\(XMNST nb ns vss vss sg13_hv_nmos\) w=[^ ]* l=[^ ]*/\1 w=1u l=4u/' build/netlist/bias.spice > "$work/late_start/bias.spice"
-grep -q '^XMNST nb ns vss vss sg13_hv_nmos w=1u l=4u ' "$work/late_start/bias.spice" || { echo "run_cases.sh: could not lengthen MNST"; exit 1; }
-{
-  for cell in lvlshift inbuf outbuf; do echo ".include $root/build/netlist/$cell.spice"; done
-  echo ".include $work/late_start/bias.spice"
-  echo ".include $root/build/extracted/ecl_div2_merged.spice"
-} > "$work/late_start/cells.spice"
-scripts/corner_header.sh ss 3.6 85 1.08 > "$work/late_start/header.spice"
-
 # run the cases side by side
 echo "run_cases.sh: zero-amplitude input"
 scripts/run_bench.py sim --folder "$work/zero_input" amp=0 > "$work/zero_input.log" 2>&1 &
@@ -70,10 +60,6 @@ echo "run_cases.sh: switched tails and followers without keep-alives (soa at fas
 mkdir -p "$work/no_keep_alive/run"
 SIGNOFF_DIR="$work/no_keep_alive/run" SIGNOFF_HEADER="$work/no_keep_alive/header.spice" \
   SIGNOFF_NETLIST="$work/no_keep_alive/cells.spice" python3 scripts/soa_bench.py > "$work/no_keep_alive.log" 2>&1 &
-echo "run_cases.sh: start-up device with its former 4 um length (soa at slow_hot)"
-mkdir -p "$work/late_start/run"
-SIGNOFF_DIR="$work/late_start/run" SIGNOFF_HEADER="$work/late_start/header.spice" \
-  SIGNOFF_NETLIST="$work/late_start/cells.spice" python3 scripts/soa_bench.py > "$work/late_start.log" 2>&1 &
 echo "run_cases.sh: div line driver with its former 10 by 10 um CZ_DIV (loop at fast_hot)"
 scripts/run_bench.py loop --process ff --vcc 3.6 --temp 85 --extracted --folder "$work/div_line_compensation/run" \
   --deck "$work/div_line_compensation/loop.sp" > "$work/div_line_compensation.log" 2>&1 &
@@ -127,6 +113,5 @@ done
 judge no_vdig_weak_pull no_vdig.release_ns 1000
 judge no_keep_alive node_above_vcc_v 0.3
 judge div_line_compensation loop.line_margin_deg 45 under
-judge late_start node_above_vcc_v 0.3
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]
