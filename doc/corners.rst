@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The locked corners pair every device corner with its process: slow MOS with slow HBTs, resistors and capacitors, and so on. The PDK ships the HBT, resistor and capacitor corners apart from the MOS corner, so an allowed die can also mix them. Each block's shortest bench was therefore run once at the crossings below, outside CI. The locked corners are unchanged. No crossing became a row of the sign-off, because no row was missed at one. Every run below except the level shifter's was repeated on the circuits of this revision, with the keep-alives of design review W4, CZ_DIV at 14 by 14 um (design review L1), the level shifter's weak pulls (design review V2) and the unequal output dumps (design review V3). Each block's bench ran with the macro's own neighbours where its bench has them, and the divider, stress and whole-macro runs on the extracted ecl_div2. The level shifter's skewed runs are from the round after V2, because that cell has not changed since. node_above_vcc, a row added since the first round, was read at every crossing and is met at each; soa's junction figures stand beside it.
+The locked corners pair every device corner with its process: slow MOS with slow HBTs, resistors and capacitors, and so on. The PDK ships the HBT, resistor and capacitor corners apart from the MOS corner, so an allowed die can also mix them. Each block's shortest bench was therefore run once at the crossings below, outside CI. The locked corners are unchanged. No crossing became a row of the sign-off, because no row was missed at one. Every run below except the level shifter's was repeated, as own runs outside CI, on the circuits of commit 9361a35, which are those of 7b6c85b, with the keep-alives of design review W4, CZ_DIV at 14 by 14 um (design review L1), the level shifter's weak pulls (design review V2) and the unequal output dumps (design review V3). Each block's bench ran with the macro's own neighbours where its bench has them, and the divider, stress and whole-macro runs on the extracted ecl_div2. The level shifter's skewed runs are from the round after V2, because that cell has not changed since. The row node_above_vcc, added since the first round, was read at every crossing run at 3.6 V and is met at each.
 
 You can repeat every run with ``scripts/run_bench.py``, whose ``--mos``, ``--hbt``, ``--res`` and ``--cap`` options cross a device corner against ``--process``. Add ``--extracted`` to simulate the drawn ecl_div2 from ``build/extracted`` (run ``make pex`` first). A device corner that is not named follows the process.
 

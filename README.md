@@ -82,7 +82,7 @@ The sequencer has its own rows, which stand at one corner because no transistor 
 | Worst hold slack, slow and fast corners | at least 0 | 0.102 | ns |
 | VDIG current of the routed sequencer while idle, 200 MHz clock, worse of rst_n high and held low (project row) | at most 19 | 10.49 | uA |
 
-Every figure in the three tables above comes from `signoff run signoff/misard.toml` in the CI run of commit 7b6c85b on eight cores, a fresh clone with an empty HOME (extracted ecl_div2 with its keep-alives, schematic leaf cells). No schematic-only run of ecl_div2 was repeated on this commit. The setup slack fell from 3.35 ns to 1.04 ns and the hold slack from 0.125 ns to 0.102 ns with the clock gate, whose AND gate the flow times as a gating check, and the setup slack to 0.951 ns with the gate closed under reset. The additive noise floor at 1 MHz offset is estimated at -154.3 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. In the sequencer's order every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.541 V at slow_cold while the bias starts, and the worst of the 8 slow_cold mismatch samples 1.545 V, short of the 1.5 V design target. Before the follower keep-alives of design review W4 these read 1.512 and 1.517 V. The larger CZ_DIV of design review L1 raised the output pair's Vce at slow_hot, 3 ns after en_out, from 1.475 to 1.499 V; own soa runs at slow_hot with en_out moved by 60, 120 and 180 ps read 1.469 to 1.478 V before and 1.491 to 1.495 V after. With every enable high while VCC ramps (design review W2) the input pair and the predriver conduct above 1.6 V, so the datasheet requires VCC to be up before any enable rises, and that row stands in signoff/pending with the node-above-VCC row at slow_hot. (Until design review V4 the samples ran at slow_hot, where one put the output pair at 1.550 V in the CI run of 4729feb.) With the level shifter's pulls and the output park of commit 7dadf48, that slow_hot sample rose from 1.502 V, and the ripple figures at slow_cold and slow_hot rose at the same time from 0.123 and 0.146 ps to 0.294 and 0.223 ps, because the pulls made the bench's rippled copy lock to another input edge than its quiet copy, so the solver's error no longer cancelled between them (Design failures). The bench now starts the ripple after both copies divide.
+Every figure in the three tables above comes from `signoff run signoff/misard.toml` in the CI run of commit 7b6c85b on eight cores, a fresh clone with an empty HOME (extracted ecl_div2 with its keep-alives, schematic leaf cells). The CI run of 9361a35, whose circuits and benches are those of 7b6c85b, gave the same figure in every row of these tables. No schematic-only run of ecl_div2 was repeated on this commit. The setup slack fell from 3.35 ns to 1.04 ns and the hold slack from 0.125 ns to 0.102 ns with the clock gate, whose AND gate the flow times as a gating check, and the setup slack to 0.951 ns with the gate closed under reset. The additive noise floor at 1 MHz offset is estimated at -154.3 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. In the sequencer's order every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.541 V at slow_cold while the bias starts, and the worst of the 8 slow_cold mismatch samples 1.545 V, short of the 1.5 V design target. Before the follower keep-alives of design review W4 these read 1.512 and 1.517 V. The larger CZ_DIV of design review L1 raised the output pair's Vce at slow_hot, 3 ns after en_out, from 1.475 to 1.499 V; own soa runs at slow_hot with en_out moved by 60, 120 and 180 ps read 1.469 to 1.478 V before and 1.491 to 1.495 V after. With every enable high while VCC ramps (design review W2) the input pair and the predriver conduct above 1.6 V, so the datasheet requires VCC to be up before any enable rises, and that row stands in signoff/pending with the node-above-VCC row at slow_hot. (Until design review V4 the samples ran at slow_hot, where one put the output pair at 1.550 V in the CI run of 4729feb.) With the level shifter's pulls and the output park of commit 7dadf48, that slow_hot sample rose from 1.502 V, and the ripple figures at slow_cold and slow_hot rose at the same time from 0.123 and 0.146 ps to 0.294 and 0.223 ps, because the pulls made the bench's rippled copy lock to another input edge than its quiet copy, so the solver's error no longer cancelled between them (Design failures). The bench now starts the ripple after both copies divide.
 
 Note that with no LO and the macro enabled, the chain free-runs. At typical the output then carries about 9.0 GHz at 456 mV peak differential (sim with amp=0 on the extracted divider, commit 484a1a0), which the PLL will see. The schematic divider of the zero_input case stays balanced instead, because nothing breaks its symmetry in simulation.
 
@@ -99,7 +99,7 @@ Its area is 7409.1 um2, and Magic extracts 311 fF of wiring. A keep-alive hv NMO
 
 ## Run time
 
-Every figure here is from a clean-clone CI run with an empty HOME, on 8 cores and 24 GiB: up to 7fd8291 on an Intel Xeon at 2.0 GHz, the runs of one day one after another, and 7b6c85b on an AMD EPYC whose speed reference runs twice as fast. CPU-minutes are the spans of the sign-off's run folders, read from their time stamps and summed, so they include the time that a run waits for a shared core: the same runs read more CPU-minutes eight side by side than two side by side.
+Every figure here is from a clean-clone CI run with an empty HOME, on 8 cores and 24 GiB: up to 7fd8291 on an Intel Xeon at 2.0 GHz, the runs of one day one after another, and 7b6c85b and 9361a35 on an AMD EPYC whose speed reference runs twice as fast. CPU-minutes are the spans of the sign-off's run folders, read from their time stamps and summed, so they include the time that a run waits for a shared core: the same runs read more CPU-minutes eight side by side than two side by side.
 
 | CI run | Cores | Whole CI | Sign-off rows | Faults | Sign-off, CPU-minutes (rows + faults) |
 |---|---|---|---|---|---|
@@ -111,10 +111,11 @@ Every figure here is from a clean-clone CI run with an empty HOME, on 8 cores an
 | 78776d9 | 8 | 2839 s (47 minutes) | 1647 s | 509 s | 211.7 + 10.4 = 222.2 |
 | 7fd8291 | 8, beside `make sens` with two jobs | 3988 s (66 minutes) | 2436 s | 641 s | 294.8 + 12.6 = 307.4 |
 | 7b6c85b | 8, quiet, speed reference 13.8 s | 1596 s (27 minutes) | 879 s | 285 s | 107.3 + 5.5 = 112.8 |
+| 9361a35 | 8, quiet, speed reference 13.9 s | 1724 s (29 minutes) | 972 s | 290 s | 119.5 + 5.6 = 125.1 |
 
 The budget is not met. The 2-core CI of 78776d9 took 104 minutes, within the 120 minutes that a 2-core machine allows on this machine but over the 90 aimed at, so a 2-core machine more than 15% slower than this one would not land it. Its sign-off sums to 180 CPU-minutes on 2 cores and 222 on 8, against 150; the 8-core run took 47 minutes, and both gave the same figures. Both 78776d9 runs ended SIGNOFF PASS for ecl_div2 and for the macro, with 28 of 28 rows and 4 of 4 faults.
 
-The CI run of 7b6c85b ran on a quiet machine of the same kind whose speed reference (../shared/tools/speed-reference) took 13.8 CPU seconds, half of the 27.8 s of the machine that ran 7fd8291. Its sign-off sums to 112.8 CPU-minutes with the faults, about 490 speed-reference runs against the 280 allowed, and the whole CI took 27 minutes on eight cores. By bench: sim 34.7 CPU-minutes (73 runs, 29 s a run), model 18.4, soa 16.0 (12 runs), ripple 13.4 (4 runs), all_on 9.8 (4 corners, two ramps each), wake 5.7, sleep 5.6, the rest under 2. The loop bench now carries the macro's own blocks on its lines (design review L1) and takes about 5 s a run. No 2-core run was made of 7b6c85b. From the ratio of 490 reference runs, a 2-core machine of the slowest speed seen (about 30 s a reference run) would need about 120 minutes of its two cores for the sign-off alone, so this CI would not land there, and signoff/pending says so.
+The CI run of 7b6c85b ran on a quiet machine of the same kind whose speed reference (../shared/tools/speed-reference) took 13.8 CPU seconds, half of the 27.8 s of the machine that ran 7fd8291. Its sign-off sums to 112.8 CPU-minutes with the faults, about 490 speed-reference runs against the 280 allowed, and the whole CI took 27 minutes on eight cores. By bench: sim 34.7 CPU-minutes (73 runs, 29 s a run), model 18.4, soa 16.0 (12 runs), ripple 13.4 (4 runs), all_on 9.8 (4 corners, two ramps each), wake 5.7, sleep 5.6, the rest under 2. The loop bench now carries the macro's own blocks on its lines (design review L1) and takes about 5 s a run. No 2-core run was made of 7b6c85b. From the ratio of 490 reference runs, a 2-core machine of the slowest speed seen (about 30 s a reference run) would need about 120 minutes of its two cores for the sign-off alone, so this CI would not land there, and signoff/pending says so. The CI run of 9361a35 ran the same circuits and benches on a machine of the same kind, with a speed reference of 13.9 s, and read 125.1 CPU-minutes, about 540 reference runs: sim 42.4 CPU-minutes (35 s a run), soa 18.6, model 18.6, ripple 16.4, all_on 9.7, sleep 6.5, wake 5.5. The same work thus read 11% more than in the run of 7b6c85b, which is how far the spans of one kind of machine moved between two quiet runs.
 
 The CI run of 7fd8291 ran on a machine of the same kind, whose speed reference (../shared/tools/speed-reference) took 27.8 CPU seconds when quiet, beside a `make sens` with two jobs, so its spans read high. Its sign-off sums to 307.4 CPU-minutes with the faults, about 663 speed-reference runs against the 280 allowed, and the whole CI took 66 minutes on eight cores. By bench: sim 110.8 CPU-minutes (73 runs, 91 s a run), model 45.1, soa 42.8 (12 runs), ripple 39.0 (4 runs), all_on 23.5 (4 corners, two ramps each), sleep 16.1, wake 14.0, the rest under 3. Against 78776d9 on eight cores, the all_on bench is new (design review W2), every run takes trtol 3 in place of 7 (Design failures), which made a sim run about 30% longer, the model bench gained a parked run in the sequencer's order, soa saves every node of the macro, and ripple's window opens 3 ns later with about 16% more time points. No 2-core run was made of 7fd8291. At this sum it would take well over 120 minutes on two cores, so on a 2-core machine this CI would not land, and signoff/pending says so.
 
@@ -170,7 +171,7 @@ make            # netlists from xschem, the sequencer library for d_cosim, and t
 make test       # measurement tests, co-simulation and bench cases, then signoff run
 ```
 
-CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI run of commit 7b6c85b on eight cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF OPEN for the macro: every row is met but the two in signoff/pending (the all-on stress of design review W2, and the node above VCC at slow_hot of W4), and the four faults of the macro are caught. It took 27 minutes. No 2-core run was made of it, and one would not finish within the 120 minutes that a 2-core machine allows (see Run time).
+CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI runs of commits 7b6c85b and 9361a35 on eight cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF OPEN for the macro: every row is met but the two in signoff/pending (the all-on stress of design review W2, and the node above VCC at slow_hot of W4), and the four faults of the macro are caught. They took 27 and 29 minutes. No 2-core run was made of either, and one would not finish within the 120 minutes that a 2-core machine allows (see Run time).
 
 ## Make targets
 
