@@ -12,7 +12,7 @@ Misard npn13G2 stress through power-down, wake-up and operation
 .include netlist/misard.spice
 
 * set the parameters
-.param fin=17e9 amp=0.25 bias_on=10n div_on=20n out_on=25n operate=29n periods=12 all_off=32n finish=54n
+.param fin=17e9 amp=0.25 bias_on=10n div_on=25n out_on=30n operate=34n periods=12 all_off=37n finish=59n
 .csparam fin={fin}
 .csparam bias_on={bias_on}
 .csparam out_on={out_on}
@@ -21,7 +21,7 @@ Misard npn13G2 stress through power-down, wake-up and operation
 .csparam periods={periods}
 .csparam finish={finish}
 
-* power up in 1 ns, then enable in the sequencer's order
+* power up in 1 ns, then enable at the sequencer's steps: en_div 15 ns and en_out 20 ns after en_bias
 vcc vcc 0 pwl(0 0 1n {vdd})
 vdig vdig 0 {vdig}
 ven_bias en_bias_source 0 pwl(0 0 {bias_on} 0 {bias_on + 0.1n} {vdig} {all_off} {vdig} {all_off + 0.1n} 0)

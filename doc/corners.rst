@@ -48,7 +48,7 @@ You can repeat every run with ``scripts/run_bench.py``, whose ``--mos``, ``--hbt
 Bias
 ----
 
-The startup bench ran on the bias cell with its lines loaded by the summed mirror widths, and the loop bench on the bias with the macro's own inbuf, extracted dividers and outbuf on its lines. Every figure meets its row (settle_ns at most 40, peak_gain_db at most -6, line_margin_deg at least 45). The last two columns come from a copy of the startup bench's enable case that saves vg_div: the time from enable until vg_div first reaches 90% of its final level, and its overshoot above that level. At -20 C and 3.6 V the line overshoots by 7 to 8% for a few nanoseconds while the groups are still steered to their dumps. At fast process, 85 C and 3.0 V the line takes 12.7 ns, so en_div comes before the line is up there too, as at slow_hot (signoff/pending). node_above_vcc is held at 3.6 V only, and soa was not run at 3.0 V at this crossing.
+The startup bench ran on the bias cell with its lines loaded by the summed mirror widths, and the loop bench on the bias with the macro's own inbuf, extracted dividers and outbuf on its lines. Every figure meets its row (settle_ns at most 40, peak_gain_db at most -6, line_margin_deg at least 45). The last two columns come from a copy of the startup bench's enable case that saves vg_div: the time from enable until vg_div first reaches 90% of its final level, and its overshoot above that level. At -20 C and 3.6 V the line overshoots by 7 to 8% for a few nanoseconds while the groups are still steered to their dumps. At fast process, 85 C and 3.0 V the line takes 12.7 ns, so it is up when en_div comes 15 ns after en_bias, as it is at slow_hot (design review W4). node_above_vcc is held at 3.6 V only, and soa was not run at 3.0 V at this crossing.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ The toggle bench drove the extracted ecl_div2, with its keep-alives, alone at 17
 Stress and the whole macro
 --------------------------
 
-The soa bench ran at 3.6 V at each crossing, on the extracted divider, and divided with zero errors in its 17 GHz phase every time. No npn13G2 exceeds the 1.6 V of npn_vce_biased, and no node rises more than 0.3 V above VCC. The highest Vce is that of outbuf's predriver while the bias starts, or of the swept output stage near the top of its tail sweep, where its tail carries far more than the macro's own. Four crossings miss the 1.5 V design target of design review R9, as slow_cold does, and the open margin stands in signoff/pending. The predriver's figures rose by 31 to 34 mV since the previous round, as slow_cold's did with the follower keep-alives of design review W4 (Design failures).
+The soa bench ran at 3.6 V at each crossing, on the extracted divider, with the groups enabled at the sequencer's steps (en_div 15 ns and en_out 20 ns after en_bias, design review W4), and divided with zero errors in its 17 GHz phase every time. Runs with its former steps (en_div 10 ns and en_out 15 ns after en_bias) gave the same Vce figures. No npn13G2 exceeds the 1.6 V of npn_vce_biased, and no node rises more than 0.3 V above VCC. The highest Vce is that of outbuf's predriver while the bias starts, or of the swept output stage near the top of its tail sweep, where its tail carries far more than the macro's own. Four crossings miss the 1.5 V design target of design review R9, as slow_cold does, and the open margin stands in signoff/pending. The predriver's figures rose by 31 to 34 mV since the previous round, as slow_cold's did with the follower keep-alives of design review W4 (Design failures).
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,7 @@ The soa bench ran at 3.6 V at each crossing, on the extracted divider, and divid
      - 1.544
      - outbuf predriver (Q2)
      - 3.061
-     - 0.176
+     - 0.177
    * - fast, hot (the same as fast_hot at 3.6 V)
      - 1.499
      - swept output pair (Q4B)
@@ -157,12 +157,12 @@ The soa bench ran at 3.6 V at each crossing, on the extracted divider, and divid
      - 1.545
      - swept output pair (Q4B)
      - 3.072
-     - 0.176
+     - 0.177
    * - fast HBT, slow MOS
      - 1.507
      - outbuf predriver (Q2)
      - 3.254
-     - 0.176
+     - 0.175
 
 The sim bench ran the whole macro at 3.0 V with the extracted divider. Every crossing divides with zero errors at each frequency run. In the first round, fast process at 85 C and 3.0 V stopped at 11 GHz with "timestep too small" in outbuf's output pair (Design failures tells what changed).
 

@@ -1,8 +1,11 @@
 // Misard wake-up sequencer
 `timescale 1ns / 1ps
 
+// en_div waits three clock steps after en_bias, because at slow_hot the bias
+// brings its gate lines up about 14 ns after en_bias, and a divider group
+// enabled before its line is up lifts its floating tails above VCC.
 module misard_seq #(
-  parameter int unsigned DIV_EDGE   = 3,
+  parameter int unsigned DIV_EDGE   = 4,
   parameter int unsigned OUT_EDGE   = 5,
   parameter int unsigned READY_EDGE = 7
 ) (

@@ -67,7 +67,7 @@ module reset_tb;
   function automatic logic [3:0] expected_after(input int released_edges, input logic enable_level);
     int count;
     count = enable_level ? (released_edges > 2 ? released_edges - 2 : 0) : 0;
-    return {count >= 7, count >= 5, count >= 3, count >= 1};
+    return {count >= 7, count >= 5, count >= 4, count >= 1};
   endfunction
 
   // Power up from one flop state with rst_n low, then release

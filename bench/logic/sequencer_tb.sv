@@ -8,7 +8,7 @@ module sequencer_tb #(
   // Keep the intended steps as plain numbers rather than the sequencer's
   // parameters, so that a wrong parameter in the RTL fails here.
   localparam int BIAS_STEP = 1;
-  localparam int DIV_STEP = 3;
+  localparam int DIV_STEP = 4;
   localparam int OUT_STEP = 5;
   localparam int READY_STEP = 7;
   localparam int RELEASE_EDGES = 2;

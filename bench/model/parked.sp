@@ -10,7 +10,7 @@ Misard parked output in the sequencer's order
 
 * set the parameters
 .param fin=11e9 amp=0.25 clock_period=5n enable_at=1n max_step=20p
-.param div_on={enable_at + 2 * clock_period} out_on={enable_at + 4 * clock_period}
+.param div_on={enable_at + 3 * clock_period} out_on={enable_at + 4 * clock_period}
 .csparam vdig={vdig}
 .csparam enable_at={enable_at}
 .csparam div_on={div_on}
@@ -23,7 +23,7 @@ Misard parked output in the sequencer's order
 vcc vcc 0 {vdd}
 vdig vdig 0 {vdig}
 
-* raise the enables on the first, third and fifth clock edge, as misard_seq does
+* raise the enables on the first, fourth and fifth clock edge, as misard_seq does
 vbias_source bias_source 0 pwl(0 0 {enable_at} 0 {enable_at + 0.1n} {vdig})
 vdiv_source div_source 0 pwl(0 0 {div_on} 0 {div_on + 0.1n} {vdig})
 vout_source out_source 0 pwl(0 0 {out_on} 0 {out_on + 0.1n} {vdig})

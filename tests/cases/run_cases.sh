@@ -49,6 +49,16 @@ grep -q '^XCZ_DIV xz_div vss cap_cmim w=10u l=10u ' "$work/div_line_compensation
 sed -e "s#^\.include build/netlist/bias.spice#.include $work/div_line_compensation/bias.spice#" bench/loop.sp > "$work/div_line_compensation/loop.sp"
 grep -q "^\.include $work/div_line_compensation/bias.spice" "$work/div_line_compensation/loop.sp" || { echo "run_cases.sh: could not point loop at the changed bias"; exit 1; }
 
+mkdir -p "$work/former_order"
+rm -rf "$work/former_order/tree" && mkdir -p "$work/former_order/tree" && cp -r scripts bench netlist .spiceinit "$work/former_order/tree/"
+sed -i -e 's/^\(\.param fin=17e9 amp=0.25 bias_on=10n\) div_on=[^ ]* out_on=[^ ]* operate=[^ ]* periods=12 all_off=[^ ]* finish=[^ ]*/\1 div_on=20n out_on=25n operate=29n periods=12 all_off=32n finish=54n/' "$work/former_order/tree/bench/soa.sp"
+grep -q '^\.param fin=17e9 amp=0.25 bias_on=10n div_on=20n out_on=25n ' "$work/former_order/tree/bench/soa.sp" || { echo "run_cases.sh: could not move en_div back to 10 ns after en_bias"; exit 1; }
+{
+  for cell in lvlshift bias inbuf outbuf; do echo ".include $root/build/netlist/$cell.spice"; done
+  echo ".include $root/build/extracted/ecl_div2_merged.spice"
+} > "$work/former_order/cells.spice"
+scripts/corner_header.sh ss 3.6 85 1.08 > "$work/former_order/header.spice"
+
 # run the cases side by side
 echo "run_cases.sh: zero-amplitude input"
 scripts/run_bench.py sim --folder "$work/zero_input" amp=0 > "$work/zero_input.log" 2>&1 &
@@ -60,6 +70,10 @@ echo "run_cases.sh: switched tails and followers without keep-alives (soa at fas
 mkdir -p "$work/no_keep_alive/run"
 SIGNOFF_DIR="$work/no_keep_alive/run" SIGNOFF_HEADER="$work/no_keep_alive/header.spice" \
   SIGNOFF_NETLIST="$work/no_keep_alive/cells.spice" python3 scripts/soa_bench.py > "$work/no_keep_alive.log" 2>&1 &
+echo "run_cases.sh: en_div 10 ns after en_bias, the former sequencer step (soa at slow_hot)"
+mkdir -p "$work/former_order/run"
+SIGNOFF_DIR="$work/former_order/run" SIGNOFF_HEADER="$work/former_order/header.spice" \
+  SIGNOFF_NETLIST="$work/former_order/cells.spice" python3 "$work/former_order/tree/scripts/soa_bench.py" > "$work/former_order.log" 2>&1 &
 echo "run_cases.sh: div line driver with its former 10 by 10 um CZ_DIV (loop at fast_hot)"
 scripts/run_bench.py loop --process ff --vcc 3.6 --temp 85 --extracted --folder "$work/div_line_compensation/run" \
   --deck "$work/div_line_compensation/loop.sp" > "$work/div_line_compensation.log" 2>&1 &
@@ -113,5 +127,6 @@ done
 judge no_vdig_weak_pull no_vdig.release_ns 1000
 judge no_keep_alive node_above_vcc_v 0.3
 judge div_line_compensation loop.line_margin_deg 45 under
+judge former_order node_above_vcc_v 0.3
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]

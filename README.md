@@ -207,7 +207,7 @@ If you leave out VCC, it defaults to 3.3, 3.0 or 3.6 V for CORNER tt, ss or ff.
 
 To place the macro in a schematic of the radar chip, you use the symbol xschem/misard.sym and include netlist/misard.spice with the cell netlists. The symbol writes its pins in the order of `.subckt misard` (inp, inn, outp, outn, en_bias, en_div, en_out, vcc, vdig, vss), which tests/test_symbol.sh checks by netlisting an instance.
 
-misard_seq raises en_bias on the first clock edge after enable, en_div on the third, en_out on the fifth and ready on the seventh. A falling enable clears all four on the next edge. rst_n asserts at once and is released through two flops. While enable is low and every flop holds its reset value, the sequencer's clock is gated off at its root by a latch and an AND gate, which open again on enable in time for the first edge.
+misard_seq raises en_bias on the first clock edge after enable, en_div on the fourth, en_out on the fifth and ready on the seventh. en_div waits three steps, one more than the plan gives, because at slow_hot the bias brings its gate lines up about 14 ns after en_bias (design review W4). A falling enable clears all four on the next edge. rst_n asserts at once and is released through two flops. While enable is low and every flop holds its reset value, the sequencer's clock is gated off at its root by a latch and an AND gate, which open again on enable in time for the first edge.
 
 The macro has four power states. In sleep both outputs sit at VCC with no differential. Once the bias runs and while en_out is low, the output is parked with outp above outn. The park resistor holds it at 117 to 157 mV from about 2 ns after en_bias, and the output tail raises it to 299 to 449 mV once the out gate line is up, 10 to 16 ns after en_bias. With every enable high it carries the divided clock. With VDIG absent the level shifters hold every group off, whatever VCC does, and they turn an enabled group off within about 10 ns of losing VDIG. The PLL must not count edges before ready.
 
