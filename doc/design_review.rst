@@ -185,13 +185,13 @@ The architecture (Misard architecture, all sections) was reviewed before design 
    * - W4
      - At fast_hot and 14 GHz (sim deck with extra saves, schematic ecl_div2), en_div's edge lifted inbuf's tail to 4.536 V, div1's followers to 4.539 V and the dividers' tails to 4.26 to 4.41 V, more than 0.1 V above VCC for 133 to 184 ps. The hv switches saw 4.54 V drain to bulk, and inbuf's Q1/Q2 0.98 V reverse emitter-base. The same floating nodes stopped ``make wake CORNER=ff TEMP=85`` (Design failures).
      - Erodes margin, unmeasured, and stops a command that the specification names
-     - Each switched tail and follower of inbuf and ecl_div2 has a keep-alive, an hv NMOS from its own gate line (4/1 um on a tail, 2/1 um on a follower), and layout/ecl_div2.py draws the four of ecl_div2. soa saves every node of the macro and prints the highest node above VCC once VCC is up, the highest hv drain or source to bulk voltage and the highest reverse emitter-base voltage of any npn13G2. The highest node above VCC reads 0.18 V at typ, slow_cold and fast_hot with the keep-alives (outbuf's enb_gate), against 1.016 V at fast_hot without them (inbuf's tail, own run on schematic netlists). At slow_hot en_div came on the third clock edge while vg_div was still at about 0.6 V, because the bias core leaves its zero-current state late there, so the keep-alives carried almost nothing and inbuf's tail still rose 0.845 V above VCC (CI run of 7b6c85b). misard_seq now raises en_div on the fourth clock edge, 15 ns after en_bias, so the lines are up when the divider group starts at every corner, and soa, which now enables the groups at the sequencer's own steps, reads 0.18 V at slow_hot too. The plan gives the bias two clock steps; the divider group now gives it three, and ready stays on the seventh edge. A stronger start-up device also brought the lines up in time, but moved the wake bench at fast_hot onto a solver stop (Design failures). The follower keep-alives raise the predriver's Vce while the bias starts (Design failures).
-     - node_above_vcc (soa at every corner), the no_keep_alive and former_order cases in tests/cases, and ``make commands`` in ``make test``
+     - Each switched tail and follower of inbuf and ecl_div2 has a keep-alive, an hv NMOS from its own gate line (4/1 um on a tail, 2/1 um on a follower), and layout/ecl_div2.py draws the four of ecl_div2. soa saves every node of the macro and prints the highest node above VCC once VCC is up, the highest hv drain or source to bulk voltage and the highest reverse emitter-base voltage of any npn13G2. The highest node above VCC reads 0.18 V at typ, slow_cold and fast_hot with the keep-alives (outbuf's enb_gate), against 1.016 V at fast_hot without them (inbuf's tail, own run on schematic netlists). At slow_hot en_div came on the third clock edge while vg_div was still at about 0.6 V, because the bias core leaves its zero-current state late there, so the keep-alives carried almost nothing and inbuf's tail still rose 0.845 V above VCC (CI run of 7b6c85b). misard_seq now raises en_div on the fourth clock edge, 15 ns after en_bias, so the lines are up when the divider group starts at every corner, and soa, which now enables the groups at the sequencer's own steps, reads 0.18 V at slow_hot too. The plan gives the bias two clock steps; the divider group now gives it three, and ready stays on the seventh edge. A stronger start-up device also brought the lines up in time, but moved the wake bench at fast_hot onto a solver stop (Design failures). With the later en_div, the parked output's dip of about 0.1 ns as the dividers start falls where the model's parked level is steady, and model_parked misses by 13.5 mV at fast_hot, which stands in signoff/pending (W5). The follower keep-alives raise the predriver's Vce while the bias starts (Design failures).
+     - node_above_vcc (soa at every corner), the no_keep_alive and former_order cases in tests/cases, and ``make commands`` in ``make test``; model_parked pending at fast_hot
    * - W5
      - The model held one parked level from the bias's settle until en_out, and 0 mV before it: 366.6, 299.1, 360.3 and 448.5 mV against the wake bench's 348.9, 289.4, 117.3 and 419.2 mV (typ, slow_cold, slow_hot, fast_hot). The park resistor alone holds the output for about 16 of the 20 parked ns at slow_hot.
      - Misleads the radar chip's simulation
      - The model parks at parked_resistor_mv from parked_delay_ns after en_bias, and from parked_tail_ns approaches parked_mv with time constant parked_rise_ns, all taken from the staged run at each corner. The former single level reads 175 to 292 mV against a run in the sequencer's order, and the two levels 27 to 50 mV. The model's power-down current is the settled state, while the sleep row reads 100 ns after a wake with the tail and follower nodes still charging towards VCC (document Real-number model).
-     - model_parked (model.parked_error_mv, bench/model/parked.sp) at every corner, the single-level case in tests/test_model_bench.py, and the level cases of tests/test_model.py
+     - model_parked (model.parked_error_mv, bench/model/parked.sp) at every corner, the single-level case in tests/test_model_bench.py, and the level cases of tests/test_model.py; since en_div moved to the fourth clock edge (W4), model_parked misses at fast_hot, where the transistors' parked output dips to 334 mV for about 0.1 ns as the dividers start and the model holds its level, and stands in signoff/pending
    * - L1
      - Loaded with the macro's own blocks instead of one lumped device, the vg_div driver had 43.6 degrees of phase margin at fast_hot.
      - Blocks line_loops

@@ -217,3 +217,6 @@ Each entry is a failure met while the circuits and benches were built, with its 
    * - node_above_vcc read 0.845 V at slow_hot, on inbuf's tail at en_div (soa, CI run of 7b6c85b), and inbuf's followers reached 0.307 V above VCC in an own run of the same circuits. The other corners read 0.18 V.
      - At slow_hot the start-up device MNST (1/4 um) takes about 6 ns to pull the mirror gate nb from VCC down to the hv PMOS threshold, through the capacitance of every mirror gate, before the core conducts at all. With the bias shifter's 2.5 ns before it, vg_div is still at 0.1 V at en_div and at 0.56 V when the divider shifter's edge reaches the switches. So neither the tail mirrors nor the keep-alives, whose gates are on that line, can take the charge that the switch gates couple into a floating tail.
      - misard_seq raises en_div on the fourth clock edge instead of the third, 15 ns after en_bias, and the start-up device stays at 1/4 um. soa, whose deck now enables the groups at the sequencer's own steps (en_div 15 ns and en_out 20 ns after en_bias, where en_out came 15 ns after it before), then reads 0.18 V at slow_hot, and the sign-off's wake and ``make wake CORNER=ff TEMP=85`` finish at fast_hot (own runs). The bench case former_order keeps en_div 10 ns after en_bias, which must read over 0.3 V at slow_hot. Tried first, in own runs on the extracted ecl_div2 unless named: MNST at 1/3 um brings vg_div to 90% of its level 9.3 ns after enable at slow_hot and 3.6 V instead of 11.3 ns (startup bench), soa reads 0.176 to 0.182 V at the four corners, and ripple is unchanged (0.124 ps at slow_cold, 0.147 ps at slow_hot), but the wake bench at fast_hot stopped at "timestep too small" 2.2 to 3.1 ns after en_div in every run: with the schematic and the extracted divider, and with the longest step at 10, 15 and 30 ps, the input at 10.9 and 11.1 GHz, 84 C or 3.59 V. 1/2.5 um stopped the same way. MNST at 1/2 um also reads 0.18 V at every corner, and the sign-off's wake finished at every corner, but ``make wake CORNER=ff TEMP=85`` on the schematic divider stopped at 28.19 ns in the bias core's Q1_1, and the lines overshoot by up to 7% while the bias starts, which put the parked output pair at 1.516 V at fast_hot and the predriver at 1.552 V at slow_cold (1.499 and 1.541 V with 1/4 um). MNST at 1/3.5 um finished both wake runs at fast_hot but left 0.672 V at slow_hot. A detector on nb that stops the start-up early, with MNST at 1/1 um, still let vg_div overshoot by up to 9%. An 8 by 8 um MIM capacitor from enb to nb, which kicks nb about 1 V down at enable, met the row, but raised ripple's edge modulation at slow_cold from 0.124 to 0.293 ps: once the bias is enabled its far plate sits on enb, which the shifter holds at ground, so it couples VCC's ripple into the mirror's Vsg (with a second 8 by 8 um capacitor from nb to ground beside it the figure rose to 0.400 ps, and with the second one to VCC it fell to 0.253 ps). Every stop came as the dividers first switched, where the stops of the entries above came, and a run at 1/3 um with every node saved showed no node outside its normal range up to the stop, so the start-up device's strength seems to move the run across a solver failure rather than a circuit fault. So the sequencer now waits for the line instead.
+   * - model_parked read 113.5 mV at fast_hot against its 100 mV limit once en_div came on the fourth clock edge (model bench, CI run of 348da9c); 33.5 mV before.
+     - As the divider group's switches close, about 2.1 ns after en_div at fast_hot, the transistors' parked output dips from about 440 to 334 mV for about 0.1 ns and returns, and the model holds a steady parked level until the buffer runs. With en_div on the third clock edge the dip fell during the output tail's rise, where the comparison takes the model's range over its time tolerance, so it was covered.
+     - None yet; the row stands in signoff/pending. Through the dip the parked output stays above 334 mV, well above the 100 mV that output_parked holds in the clock period before en_out (419.9 mV at fast_hot in the same run).

@@ -131,7 +131,7 @@ Agreement with the transistors
 
 The figure model.wake_error_pct compares the model's wake-up with a transistor run of the whole macro in which all three enables rise together (bench/model/wake_all.sp, 11 GHz, 250 mV). The time to a valid output is read from both waveforms with the same definition as the wake bench. The settle times come from the block runs above and never from this wake-up run, so the comparison can fail. The figure model.delay_error_ps compares the model's delay with the transistors' at the staged run's frequency. Both are measured as sim.delay_ps is, from each rising output crossing back to the last rising input crossing, over the staged run's window and over the second half of a model run with all enables together, and both are averaged and compared modulo one input period, because an edge that lands just after an input crossing reads a delay near zero rather than near a whole period. A model that switched on the wrong input edge would be off by half an input period, 45 ps at 11 GHz. The model bench also runs the sequencer's testbench (bench/logic/sequencer_tb.sv) on the parameters it has just made and prints model.sequencer_failures.
 
-The figure model.parked_error_mv compares the model's parked output with a transistor run of the whole macro in the sequencer's order (bench/model/parked.sp). That run starts at the power-down operating point, raises en_bias 1 ns later, and raises en_div and en_out 10 and 20 ns after en_bias, as misard_seq does on the first, third and fifth clock edge. The 11 GHz, 250 mV input fades in 2 ns before en_div, and the run stops 0.2 ns after en_out. The model runs with the same enable times, and both waveforms of outp - outn are aligned at en_bias and compared from en_bias to en_out. Each transistor value is compared with the range of the model's values within 0.25 ns of its time, so an edge that lands slightly early or late does not count as a level error, and the figure is the largest difference. model.parked_error_at_ns tells where it lies. The parked levels and times come from the staged run and never from this run, so the comparison can fail. It is a run of its own rather than the staged run with the sequencer's spacing, because the staged run must start the dividers from a settled bias for settle_div_ns and icc_bias_ma (the core current takes 21.8 ns to settle at slow_hot), and because the levels that it gives must not be judged against themselves. The parked run costs about 1 CPU-minute a corner, against about 8 for the whole model bench.
+The figure model.parked_error_mv compares the model's parked output with a transistor run of the whole macro in the sequencer's order (bench/model/parked.sp). That run starts at the power-down operating point, raises en_bias 1 ns later, and raises en_div and en_out 15 and 20 ns after en_bias, as misard_seq does on the first, fourth and fifth clock edge. The 11 GHz, 250 mV input fades in 2 ns before en_div, and the run stops 0.2 ns after en_out. The model runs with the same enable times, and both waveforms of outp - outn are aligned at en_bias and compared from en_bias to en_out. Each transistor value is compared with the range of the model's values within 0.25 ns of its time, so an edge that lands slightly early or late does not count as a level error, and the figure is the largest difference. model.parked_error_at_ns tells where it lies. The parked levels and times come from the staged run and never from this run, so the comparison can fail. It is a run of its own rather than the staged run with the sequencer's spacing, because the staged run must start the dividers from a settled bias for settle_div_ns and icc_bias_ma (the core current takes 21.8 ns to settle at slow_hot), and because the levels that it gives must not be judged against themselves. The parked run costs about 1 CPU-minute a corner, against about 8 for the whole model bench. At fast_hot the transistors' parked output dips from about 440 to 334 mV for about 0.1 ns as the divider group's switches close, about 2.1 ns after en_div, and the model holds its level through it, so model.parked_error_mv reads 113.5 mV there against its 100 mV limit (model bench, CI run of 348da9c), and the row stands in signoff/pending.
 
 .. list-table:: Parked output by corner (own runs of the model bench on the netlists of commit 2e2f991, schematic leaf cells with the extracted ecl_div2)
    :header-rows: 1

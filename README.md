@@ -41,7 +41,7 @@ Both dividers are simulated from the extracted ecl_div2, with its parallel MOS f
 | Division errors, 11, 14 and 17 GHz, 250 mV | at most 0 | 0 | 0 | 0 | 0 | periods |
 | Output swing at 17 GHz, peak differential | at least 300 | 428 | 334 | 444 | 545 | mV |
 | Output edge modulation, 30 mV 50 MHz on VCC, 14 GHz | at most 0.5 | 0.083 | 0.124 | 0.146 | 0.054 | ps |
-| Highest npn13G2 Vce while enabled, at 3.6 V | at most 1.6 | 1.404 | 1.541 | 1.499 | 1.499 | V |
+| Highest npn13G2 Vce while enabled, at 3.6 V | at most 1.6 | 1.401 | 1.541 | 1.467 | 1.499 | V |
 | Highest npn13G2 Vcb in any state, at 3.6 V | at most 4.0 | 3.17 | 3.25 | 3.26 | 3.08 | V |
 | Supply current, 14 GHz | at most 80 | 35.2 |  |  |  | mA |
 | Power-down current of the transistors, 100 ns after a wake | at most 20 | 0.74 | 0.68 | 0.98 | 0.84 | uA |
@@ -53,13 +53,13 @@ Both dividers are simulated from the extracted ecl_div2, with its parallel MOS f
 | Division errors, 20 mismatch samples at each of 11, 14 and 17 GHz, typical | at most 0 | worst 0 of 60 samples | | | | periods |
 | Highest npn13G2 Vce, 8 mismatch samples at slow_cold, 3.6 V (project row) | at most 1.6 | | worst 1.545 of 8 samples | | | V |
 | Highest npn13G2 Vce with every enable high while VCC ramps in 1 and 10 ns, emitter current of 1 uA or more, at 3.6 V (project row, pending) | at most 1.6 | 2.07 | 2.21 | 2.27 | 1.97 | V |
-| Highest node above VCC once VCC is up, at 3.6 V (project row, pending at slow_hot) | at most 0.3 | 0.180 | 0.176 | 0.845 | 0.177 | V |
+| Highest node above VCC once VCC is up, at 3.6 V (project row) | at most 0.3 | 0.180 | 0.175 | 0.181 | 0.177 | V |
 | VCC current with VDIG absent, after 10 ns and 1 us ramps and after VDIG is lost, at 3.6 V (project row) | at most 20 | 1.53 | 1.35 | 1.96 | 1.76 | uA |
 | Release of every group after VDIG falls, at 3.6 V (project row) | at most 1000 | 6.9 | 4.6 | 8.2 | 9.3 | ns |
 | Highest npn13G2 Vcb while VCC ramps with VDIG absent, at 3.6 V (project row) | at most 4.0 | 1.12 | 1.29 | 1.31 | 0.94 | V |
-| Smallest parked output differential, clock period before en_out (project row) | at least 100 | 348 | 289 | 117 | 419 | mV |
+| Smallest parked output differential, clock period before en_out (project row) | at least 100 | 349 | 289 | 117 | 420 | mV |
 
-The macro's power-down current is the transistors' figure above plus the sequencer's idle VDIG current of 10.49 uA (flow bench, fast Liberty corner), 11.40 uA at worst (slow_hot). The power-down limit of 20 uA is the specification's for the macro, and the project row on the sequencer holds its share to 19 uA.
+The macro's power-down current is the transistors' figure above plus the sequencer's idle VDIG current of 10.45 uA (flow bench, fast Liberty corner), 11.43 uA in all at worst (slow_hot). The power-down limit of 20 uA is the specification's for the macro, and the project row on the sequencer holds its share to 19 uA.
 
 The real-number model (rtl/misard_model.sv, described in the document Real-number model) takes its parameters from block runs at each corner and is compared with a transistor wake-up of the whole macro in which the three enables rise together, with the transistors' delay, and with a transistor run of its parked output in the sequencer's order. Its sensitivity table spans 8 to 24 GHz at every corner. The figures below come from the model bench in the same CI run, which also wrote the committed parameter files.
 
@@ -67,7 +67,7 @@ The real-number model (rtl/misard_model.sv, described in the document Real-numbe
 |---|---|---|---|---|---|---|
 | Model wake-up against the transistors | at most 15 | 1.95 | 1.09 | 2.27 | 5.32 | % |
 | Model delay against the transistors, 11 GHz (project row) | at most 5 | 0.198 | 0.078 | 0.030 | 0.065 | ps |
-| Model parked output against the transistors, en_bias to en_out in the sequencer's order (project row) | at most 100 | 46.9 | 49.8 | 26.7 | 33.5 | mV |
+| Model parked output against the transistors, en_bias to en_out in the sequencer's order (project row, pending at fast_hot) | at most 100 | 28.7 | 34.6 | 25.8 | 113.5 | mV |
 | Transistor wake-up, three enables together (not a row) | | 11.78 | 12.97 | 18.06 | 11.22 | ns |
 
 The sequencer has its own rows, which stand at one corner because no transistor corner bears on them. The reset test and the sequencer's testbench around the model run in Icarus, and the flow is the stock OpenROAD flow for IHP SG13G2 with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate in the SDC. The idle current comes from OpenROAD's power report at the fast corner with the activity of gate-level Icarus runs of the routed netlist, and is the worse of a sleep with rst_n high and one with rst_n held low.
@@ -78,11 +78,11 @@ The sequencer has its own rows, which stand at one corner because no transistor 
 | Failed checks of the same testbench on the parameters that the model bench has just made (project row, typical) | at most 0 | 0 | checks |
 | Sequencer outputs that are unknown after reset | at most 0 | 0 | outputs |
 | Router violations after the stock flow | at most 0 | 0 | markers |
-| Worst setup slack, slow and fast corners | at least 0 | 0.951 | ns |
+| Worst setup slack, slow and fast corners | at least 0 | 1.052 | ns |
 | Worst hold slack, slow and fast corners | at least 0 | 0.102 | ns |
-| VDIG current of the routed sequencer while idle, 200 MHz clock, worse of rst_n high and held low (project row) | at most 19 | 10.49 | uA |
+| VDIG current of the routed sequencer while idle, 200 MHz clock, worse of rst_n high and held low (project row) | at most 19 | 10.45 | uA |
 
-Every figure in the three tables above comes from `signoff run signoff/misard.toml` in the CI run of commit 7b6c85b on eight cores, a fresh clone with an empty HOME (extracted ecl_div2 with its keep-alives, schematic leaf cells). The CI run of 9361a35, whose circuits and benches are those of 7b6c85b, gave the same figure in every row of these tables. No schematic-only run of ecl_div2 was repeated on this commit. The setup slack fell from 3.35 ns to 1.04 ns and the hold slack from 0.125 ns to 0.102 ns with the clock gate, whose AND gate the flow times as a gating check, and the setup slack to 0.951 ns with the gate closed under reset. The additive noise floor at 1 MHz offset is estimated at -154.3 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. In the sequencer's order every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.541 V at slow_cold while the bias starts, and the worst of the 8 slow_cold mismatch samples 1.545 V, short of the 1.5 V design target. Before the follower keep-alives of design review W4 these read 1.512 and 1.517 V. The larger CZ_DIV of design review L1 raised the output pair's Vce at slow_hot, 3 ns after en_out, from 1.475 to 1.499 V; own soa runs at slow_hot with en_out moved by 60, 120 and 180 ps read 1.469 to 1.478 V before and 1.491 to 1.495 V after. With every enable high while VCC ramps (design review W2) the input pair and the predriver conduct above 1.6 V, so the datasheet requires VCC to be up before any enable rises, and that row stands in signoff/pending with the node-above-VCC row at slow_hot. (Until design review V4 the samples ran at slow_hot, where one put the output pair at 1.550 V in the CI run of 4729feb.) With the level shifter's pulls and the output park of commit 7dadf48, that slow_hot sample rose from 1.502 V, and the ripple figures at slow_cold and slow_hot rose at the same time from 0.123 and 0.146 ps to 0.294 and 0.223 ps, because the pulls made the bench's rippled copy lock to another input edge than its quiet copy, so the solver's error no longer cancelled between them (Design failures). The bench now starts the ripple after both copies divide.
+Every figure in the three tables above comes from `signoff run signoff/misard.toml` in the CI run of commit 348da9c on eight cores, a fresh clone with an empty HOME (extracted ecl_div2 with its keep-alives, schematic leaf cells). That run ended SIGNOFF FAIL, because model_parked at fast_hot was not yet in signoff/pending, which the next commit added; every figure was taken. Against the CI runs of 7b6c85b and 9361a35, which gave the same figures as each other, only the rows that en_div on the fourth clock edge moves have changed: soa's Vce at typical and slow_hot, the node above VCC, the parked output, the model's parked error, and the flow's setup slack and idle current. No schematic-only run of ecl_div2 was repeated on this commit. The setup slack fell from 3.35 ns to 1.04 ns and the hold slack from 0.125 ns to 0.102 ns with the clock gate, whose AND gate the flow times as a gating check, and the setup slack to 0.951 ns with the gate closed under reset; with en_div on the fourth edge it reads 1.052 ns. The additive noise floor at 1 MHz offset is estimated at -154.3 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. In the sequencer's order every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.541 V at slow_cold while the bias starts, and the worst of the 8 slow_cold mismatch samples 1.545 V, short of the 1.5 V design target. Before the follower keep-alives of design review W4 these read 1.512 and 1.517 V. The larger CZ_DIV of design review L1 raised the output pair's Vce at slow_hot, 3 ns after en_out, from 1.475 to 1.499 V; own soa runs at slow_hot with en_out moved by 60, 120 and 180 ps read 1.469 to 1.478 V before and 1.491 to 1.495 V after. With soa's groups at the sequencer's own steps (en_out 20 ns after en_bias instead of 15) slow_hot reads 1.467 V. With every enable high while VCC ramps (design review W2) the input pair and the predriver conduct above 1.6 V, so the datasheet requires VCC to be up before any enable rises, and that row stands in signoff/pending. The node above VCC at slow_hot, 0.845 V while en_div came on the third clock edge, reads 0.181 V with en_div on the fourth (design review W4), and model_parked at fast_hot stands in signoff/pending in its place (design review W5). (Until design review V4 the samples ran at slow_hot, where one put the output pair at 1.550 V in the CI run of 4729feb.) With the level shifter's pulls and the output park of commit 7dadf48, that slow_hot sample rose from 1.502 V, and the ripple figures at slow_cold and slow_hot rose at the same time from 0.123 and 0.146 ps to 0.294 and 0.223 ps, because the pulls made the bench's rippled copy lock to another input edge than its quiet copy, so the solver's error no longer cancelled between them (Design failures). The bench now starts the ripple after both copies divide.
 
 Note that with no LO and the macro enabled, the chain free-runs. At typical the output then carries about 9.0 GHz at 456 mV peak differential (sim with amp=0 on the extracted divider, commit 484a1a0), which the PLL will see. The schematic divider of the zero_input case stays balanced instead, because nothing breaks its symmetry in simulation.
 
@@ -112,6 +112,7 @@ Every figure here is from a clean-clone CI run with an empty HOME, on 8 cores an
 | 7fd8291 | 8, beside `make sens` with two jobs | 3988 s (66 minutes) | 2436 s | 641 s | 294.8 + 12.6 = 307.4 |
 | 7b6c85b | 8, quiet, speed reference 13.8 s | 1596 s (27 minutes) | 879 s | 285 s | 107.3 + 5.5 = 112.8 |
 | 9361a35 | 8, quiet, speed reference 13.9 s | 1724 s (29 minutes) | 972 s | 290 s | 119.5 + 5.6 = 125.1 |
+| 348da9c | 8, quiet, speed reference 13.9 s | 1647 s (27 minutes), SIGNOFF FAIL on model_parked before it was listed | 945 s | 253 s | 116.5 + 4.8 = 121.3 |
 
 The budget is not met. The 2-core CI of 78776d9 took 104 minutes, within the 120 minutes that a 2-core machine allows on this machine but over the 90 aimed at, so a 2-core machine more than 15% slower than this one would not land it. Its sign-off sums to 180 CPU-minutes on 2 cores and 222 on 8, against 150; the 8-core run took 47 minutes, and both gave the same figures. Both 78776d9 runs ended SIGNOFF PASS for ecl_div2 and for the macro, with 28 of 28 rows and 4 of 4 faults.
 
@@ -171,7 +172,7 @@ make            # netlists from xschem, the sequencer library for d_cosim, and t
 make test       # measurement tests, co-simulation and bench cases, then signoff run
 ```
 
-CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI runs of commits 7b6c85b and 9361a35 on eight cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF OPEN for the macro: every row is met but the two in signoff/pending (the all-on stress of design review W2, and the node above VCC at slow_hot of W4), and the four faults of the macro are caught. They took 27 and 29 minutes. No 2-core run was made of either, and one would not finish within the 120 minutes that a 2-core machine allows (see Run time).
+CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI runs of commits 7b6c85b and 9361a35 on eight cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF OPEN for the macro: every row is met but the two in signoff/pending (the all-on stress of design review W2, and the node above VCC at slow_hot of W4), and the four faults of the macro are caught. They took 27 and 29 minutes. With en_div on the fourth clock edge (commit 348da9c) the node above VCC is met and model_parked at fast_hot stands in signoff/pending instead; that run took 27 minutes, and with the pending row added it ends SIGNOFF OPEN. No 2-core run was made of either, and one would not finish within the 120 minutes that a 2-core machine allows (see Run time).
 
 ## Make targets
 
