@@ -185,7 +185,7 @@ The architecture (Misard architecture, all sections) was reviewed before design 
    * - W4
      - At fast_hot and 14 GHz (sim deck with extra saves, schematic ecl_div2), en_div's edge lifted inbuf's tail to 4.536 V, div1's followers to 4.539 V and the dividers' tails to 4.26 to 4.41 V, more than 0.1 V above VCC for 133 to 184 ps. The hv switches saw 4.54 V drain to bulk, and inbuf's Q1/Q2 0.98 V reverse emitter-base. The same floating nodes stopped ``make wake CORNER=ff TEMP=85`` (Design failures).
      - Erodes margin, unmeasured, and stops a command that the specification names
-     - Each switched tail and follower of inbuf and ecl_div2 has a keep-alive, an hv NMOS from its own gate line (4/1 um on a tail, 2/1 um on a follower), and layout/ecl_div2.py draws the four of ecl_div2. soa saves every node of the macro and prints the highest node above VCC once VCC is up, the highest hv drain or source to bulk voltage and the highest reverse emitter-base voltage of any npn13G2. The highest node above VCC reads 0.18 V at typ, slow_cold and fast_hot with the keep-alives (outbuf's enb_gate), against 1.016 V at fast_hot without them (inbuf's tail, own run on schematic netlists). At slow_hot en_div came on the third clock edge while vg_div was still at about 0.6 V, because the bias core leaves its zero-current state late there, so the keep-alives carried almost nothing and inbuf's tail still rose 0.845 V above VCC (CI run of 7b6c85b). misard_seq now raises en_div on the fourth clock edge, 15 ns after en_bias, so the lines are up when the divider group starts at every corner, and soa, which now enables the groups at the sequencer's own steps, reads 0.18 V at slow_hot too. The plan gives the bias two clock steps; the divider group now gives it three, and ready stays on the seventh edge. A stronger start-up device also brought the lines up in time, but moved the wake bench at fast_hot onto a solver stop (Design failures). With the later en_div, the parked output's dip of about 0.1 ns as the dividers start falls where the model's parked level is steady, and model_parked misses by 13.5 mV at fast_hot, which stands in signoff/pending (W5). The follower keep-alives raise the predriver's Vce while the bias starts (Design failures).
+     - Each switched tail and follower of inbuf and ecl_div2 has a keep-alive, an hv NMOS from its own gate line (4/1 um on a tail, 2/1 um on a follower), and layout/ecl_div2.py draws the four of ecl_div2. soa saves every node of the macro and prints the highest node above VCC once VCC is up, the highest hv drain or source to bulk voltage and the highest reverse emitter-base voltage of any npn13G2. The highest node above VCC reads 0.18 V at typ, slow_cold and fast_hot with the keep-alives (outbuf's enb_gate), against 1.016 V at fast_hot without them (inbuf's tail, own run on schematic netlists). At slow_hot en_div came on the third clock edge while vg_div was still at about 0.6 V, because the bias core leaves its zero-current state late there, so the keep-alives carried almost nothing and inbuf's tail still rose 0.845 V above VCC (CI run of 7b6c85b). misard_seq now raises en_div on the fourth clock edge, 15 ns after en_bias, so the lines are up when the divider group starts at 3.6 V at every corner (at slow_hot and 3.0 V, where no row holds the node, they reach 90% of their level about when the switches close, from the startup bench), and soa, which now enables the groups at the sequencer's own steps, reads 0.18 V at slow_hot too. The plan gives the bias two clock steps; the divider group now gives it three, and ready stays on the seventh edge. A stronger start-up device also brought the lines up in time, but moved the wake bench at fast_hot onto a solver stop (Design failures). With the later en_div, the parked output's dip of about 0.1 ns as the dividers start falls where the model's parked level is steady, and model_parked misses by 13.5 mV at fast_hot, which stands in signoff/pending (W5). The follower keep-alives raise the predriver's Vce while the bias starts (Design failures).
      - node_above_vcc (soa at every corner), the no_keep_alive and former_order cases in tests/cases, and ``make commands`` in ``make test``; model_parked pending at fast_hot
    * - W5
      - The model held one parked level from the bias's settle until en_out, and 0 mV before it: 366.6, 299.1, 360.3 and 448.5 mV against the wake bench's 348.9, 289.4, 117.3 and 419.2 mV (typ, slow_cold, slow_hot, fast_hot). The park resistor alone holds the output for about 16 of the 20 parked ns at slow_hot.

@@ -82,7 +82,7 @@ The sequencer has its own rows, which stand at one corner because no transistor 
 | Worst hold slack, slow and fast corners | at least 0 | 0.102 | ns |
 | VDIG current of the routed sequencer while idle, 200 MHz clock, worse of rst_n high and held low (project row) | at most 19 | 10.45 | uA |
 
-Every figure in the three tables above comes from `signoff run signoff/misard.toml` in the CI run of commit 348da9c on eight cores, a fresh clone with an empty HOME (extracted ecl_div2 with its keep-alives, schematic leaf cells). That run ended SIGNOFF FAIL, because model_parked at fast_hot was not yet in signoff/pending, which the next commit added; every figure was taken. Against the CI runs of 7b6c85b and 9361a35, which gave the same figures as each other, only the rows that en_div on the fourth clock edge moves have changed: soa's Vce at typical and slow_hot, the node above VCC, the parked output, the model's parked error, and the flow's setup slack and idle current. No schematic-only run of ecl_div2 was repeated on this commit. The setup slack fell from 3.35 ns to 1.04 ns and the hold slack from 0.125 ns to 0.102 ns with the clock gate, whose AND gate the flow times as a gating check, and the setup slack to 0.951 ns with the gate closed under reset; with en_div on the fourth edge it reads 1.052 ns. The additive noise floor at 1 MHz offset is estimated at -154.3 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. In the sequencer's order every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.541 V at slow_cold while the bias starts, and the worst of the 8 slow_cold mismatch samples 1.545 V, short of the 1.5 V design target. Before the follower keep-alives of design review W4 these read 1.512 and 1.517 V. The larger CZ_DIV of design review L1 raised the output pair's Vce at slow_hot, 3 ns after en_out, from 1.475 to 1.499 V; own soa runs at slow_hot with en_out moved by 60, 120 and 180 ps read 1.469 to 1.478 V before and 1.491 to 1.495 V after. With soa's groups at the sequencer's own steps (en_out 20 ns after en_bias instead of 15) slow_hot reads 1.467 V. With every enable high while VCC ramps (design review W2) the input pair and the predriver conduct above 1.6 V, so the datasheet requires VCC to be up before any enable rises, and that row stands in signoff/pending. The node above VCC at slow_hot, 0.845 V while en_div came on the third clock edge, reads 0.181 V with en_div on the fourth (design review W4), and model_parked at fast_hot stands in signoff/pending in its place (design review W5). (Until design review V4 the samples ran at slow_hot, where one put the output pair at 1.550 V in the CI run of 4729feb.) With the level shifter's pulls and the output park of commit 7dadf48, that slow_hot sample rose from 1.502 V, and the ripple figures at slow_cold and slow_hot rose at the same time from 0.123 and 0.146 ps to 0.294 and 0.223 ps, because the pulls made the bench's rippled copy lock to another input edge than its quiet copy, so the solver's error no longer cancelled between them (Design failures). The bench now starts the ripple after both copies divide.
+Every figure in the three tables above comes from `signoff run signoff/misard.toml` in the CI run of commit 348da9c on eight cores, a fresh clone with an empty HOME (extracted ecl_div2 with its keep-alives, schematic leaf cells). That run ended SIGNOFF FAIL, because model_parked at fast_hot was not yet in signoff/pending, which the next commit added; every figure was taken, and the CI run of 435ade0 gave the same ones and ended SIGNOFF OPEN. Against the CI runs of 7b6c85b and 9361a35, which gave the same figures as each other, only the rows that en_div on the fourth clock edge moves have changed: soa's Vce at typical and slow_hot, the node above VCC, the parked output, the model's parked error, and the flow's setup slack and idle current. No schematic-only run of ecl_div2 was repeated on this commit. The setup slack fell from 3.35 ns to 1.04 ns and the hold slack from 0.125 ns to 0.102 ns with the clock gate, whose AND gate the flow times as a gating check, and the setup slack to 0.951 ns with the gate closed under reset; with en_div on the fourth edge it reads 1.052 ns. The additive noise floor at 1 MHz offset is estimated at -154.3 dBc/Hz at typical (stretch row, limit -150) from .noise at the balanced operating point of each stage, as the document Additive noise floor describes. It is an estimate, because ngspice has no periodic noise analysis. The open margin of design review R9 stands in signoff/pending. In the sequencer's order every Vce is within the 1.6 V limit, but outbuf's predriver reaches 1.541 V at slow_cold while the bias starts, and the worst of the 8 slow_cold mismatch samples 1.545 V, short of the 1.5 V design target. Before the follower keep-alives of design review W4 these read 1.512 and 1.517 V. The larger CZ_DIV of design review L1 raised the output pair's Vce at slow_hot, 3 ns after en_out, from 1.475 to 1.499 V; own soa runs at slow_hot with en_out moved by 60, 120 and 180 ps read 1.469 to 1.478 V before and 1.491 to 1.495 V after. With soa's groups at the sequencer's own steps (en_out 20 ns after en_bias instead of 15) slow_hot reads 1.467 V. With every enable high while VCC ramps (design review W2) the input pair and the predriver conduct above 1.6 V, so the datasheet requires VCC to be up before any enable rises, and that row stands in signoff/pending. The node above VCC at slow_hot, 0.845 V while en_div came on the third clock edge, reads 0.181 V with en_div on the fourth (design review W4), and model_parked at fast_hot stands in signoff/pending in its place (design review W5). (Until design review V4 the samples ran at slow_hot, where one put the output pair at 1.550 V in the CI run of 4729feb.) With the level shifter's pulls and the output park of commit 7dadf48, that slow_hot sample rose from 1.502 V, and the ripple figures at slow_cold and slow_hot rose at the same time from 0.123 and 0.146 ps to 0.294 and 0.223 ps, because the pulls made the bench's rippled copy lock to another input edge than its quiet copy, so the solver's error no longer cancelled between them (Design failures). The bench now starts the ripple after both copies divide.
 
 Note that with no LO and the macro enabled, the chain free-runs. At typical the output then carries about 9.0 GHz at 456 mV peak differential (sim with amp=0 on the extracted divider, commit 484a1a0), which the PLL will see. The schematic divider of the zero_input case stays balanced instead, because nothing breaks its symmetry in simulation.
 
@@ -113,6 +113,7 @@ Every figure here is from a clean-clone CI run with an empty HOME, on 8 cores an
 | 7b6c85b | 8, quiet, speed reference 13.8 s | 1596 s (27 minutes) | 879 s | 285 s | 107.3 + 5.5 = 112.8 |
 | 9361a35 | 8, quiet, speed reference 13.9 s | 1724 s (29 minutes) | 972 s | 290 s | 119.5 + 5.6 = 125.1 |
 | 348da9c | 8, quiet, speed reference 13.9 s | 1647 s (27 minutes), SIGNOFF FAIL on model_parked before it was listed | 945 s | 253 s | 116.5 + 4.8 = 121.3 |
+| 435ade0 | 8, quiet, speed reference 13.9 s | 1598 s (27 minutes) | 894 s | 263 s | 109.1 + 5.0 = 114.1 |
 
 The budget is not met. The 2-core CI of 78776d9 took 104 minutes, within the 120 minutes that a 2-core machine allows on this machine but over the 90 aimed at, so a 2-core machine more than 15% slower than this one would not land it. Its sign-off sums to 180 CPU-minutes on 2 cores and 222 on 8, against 150; the 8-core run took 47 minutes, and both gave the same figures. Both 78776d9 runs ended SIGNOFF PASS for ecl_div2 and for the macro, with 28 of 28 rows and 4 of 4 faults.
 
@@ -172,7 +173,7 @@ make            # netlists from xschem, the sequencer library for d_cosim, and t
 make test       # measurement tests, co-simulation and bench cases, then signoff run
 ```
 
-CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI runs of commits 7b6c85b and 9361a35 on eight cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF OPEN for the macro: every row is met but the two in signoff/pending (the all-on stress of design review W2, and the node above VCC at slow_hot of W4), and the four faults of the macro are caught. They took 27 and 29 minutes. With en_div on the fourth clock edge (commit 348da9c) the node above VCC is met and model_parked at fast_hot stands in signoff/pending instead; that run took 27 minutes, and with the pending row added it ends SIGNOFF OPEN. No 2-core run was made of either, and one would not finish within the 120 minutes that a 2-core machine allows (see Run time).
+CI runs `.ci/run`, which checks the tools, installs what is missing, prints signoff/pending and calls `make test`. You can run it yourself from a fresh clone. The CI runs of commits 7b6c85b and 9361a35 on eight cores (see Run time) ended SIGNOFF PASS for ecl_div2 and SIGNOFF OPEN for the macro: every row is met but the two in signoff/pending (the all-on stress of design review W2, and the node above VCC at slow_hot of W4), and the four faults of the macro are caught. They took 27 and 29 minutes. With en_div on the fourth clock edge (commit 348da9c) the node above VCC is met and model_parked at fast_hot stands in signoff/pending instead; that run took 27 minutes, and the CI run of 435ade0, with the pending row added, gave the same figures and ended SIGNOFF OPEN in 27 minutes. No 2-core run was made of either, and one would not finish within the 120 minutes that a 2-core machine allows (see Run time).
 
 ## Make targets
 
